@@ -1,0 +1,78 @@
+"""Sizing file reader."""
+
+import json
+import math
+from pathlib import Path
+
+from .errors import GaugeError
+
+FORMAT = "obelisk-gauge sizing 1"
+DEVICE_ROLES = (
+    "branch_n", "branch_p",
+    "shifter_in_n", "shifter_in_p", "shifter_n", "shifter_p",
+    "buffer_n", "buffer_p", "edge_n", "edge_p",
+)
+TIMING_KEYS = ("f_hz", "t_nov_ns", "t_edge_max_ns", "t_input_edge_ns")
+BENCH_KEYS = ("skip_periods", "measure_periods", "max_step_ns")
+
+
+def _positive(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise GaugeError(f"sizing file: {where} must be a positive number, not {value!r}")
+    return float(value)
+
+
+def _section(data, key, where):
+    section = data.get(key)
+    if not isinstance(section, dict):
+        raise GaugeError(f"sizing file {where}: section '{key}' is missing")
+    return section
+
+
+def load(path):
+    """Read and check a sizing file; return its contents as a dict."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise GaugeError(f"sizing file {path} does not exist") from None
+    except json.JSONDecodeError as error:
+        raise GaugeError(f"sizing file {path} is not valid JSON: {error}") from None
+    if not isinstance(data, dict) or data.get("format") != FORMAT:
+        raise GaugeError(f"sizing file {path} is not in the format '{FORMAT}'")
+
+    # Check supply and timing
+    supply = _section(data, "supply", path)
+    for key in ("vdd", "vddl"):
+        _positive(supply.get(key), f"supply.{key}")
+    timing = _section(data, "timing", path)
+    for key in TIMING_KEYS:
+        _positive(timing.get(key), f"timing.{key}")
+    half_period_ns = 0.5e9 / timing["f_hz"]
+    if timing["t_nov_ns"] + timing["t_edge_max_ns"] >= half_period_ns:
+        raise GaugeError(
+            f"sizing file: t_nov_ns + t_edge_max_ns ({timing['t_nov_ns'] + timing['t_edge_max_ns']} ns) "
+            f"leave no phase in a half period of {half_period_ns} ns")
+    if timing["t_input_edge_ns"] >= timing["t_nov_ns"]:
+        raise GaugeError("sizing file: t_input_edge_ns must be shorter than t_nov_ns")
+
+    # Check devices
+    devices = _section(data, "devices", path)
+    for role in DEVICE_ROLES:
+        device = devices.get(role)
+        if not isinstance(device, dict) or not isinstance(device.get("model"), str):
+            raise GaugeError(f"sizing file: device '{role}' is missing or has no model")
+        _positive(device.get("w_um"), f"devices.{role}.w_um")
+        _positive(device.get("l_um"), f"devices.{role}.l_um")
+
+    # Check layout and bench counts
+    _positive(_section(data, "layout", path).get("sd_extension_um"), "layout.sd_extension_um")
+    bench = _section(data, "bench", path)
+    for key in BENCH_KEYS:
+        _positive(bench.get(key), f"bench.{key}")
+    for key in ("skip_periods", "measure_periods"):
+        if not isinstance(bench[key], int):
+            raise GaugeError(f"sizing file: bench.{key} must be a whole count of periods")
+    if not isinstance(data.get("kit"), str):
+        raise GaugeError("sizing file: 'kit' is missing")
+    return data

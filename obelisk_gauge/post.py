@@ -1,0 +1,87 @@
+"""Bench post scripts."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from . import design, estimate
+from .errors import GaugeError
+
+NAME_VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
+OFFSET_PAIRS = (0, 5, 10)
+
+
+def read_figures(log_path, names):
+    """Return {name: float} for each name printed once in an ngspice log."""
+    log_path = Path(log_path)
+    try:
+        text = log_path.read_text(errors="replace")
+    except FileNotFoundError:
+        raise GaugeError(f"{log_path} does not exist; the deck did not run") from None
+    found = {}
+    for line in text.splitlines():
+        match = NAME_VALUE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, word = match.groups()
+        if name in found:
+            raise GaugeError(f"{log_path}: '{name}' is printed twice")
+        try:
+            value = float(word)
+        except ValueError:
+            raise GaugeError(f"{log_path}: '{name}' has no number: {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise GaugeError(f"{log_path}: '{name}' is {word}")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise GaugeError(f"{log_path}: no value for {', '.join(missing)} (a failed measure or a cut log)")
+    return found
+
+
+def offset(log_path, sizing_path):
+    """Print the offset bench figures from the deck's log."""
+    sizing = design.load(sizing_path)
+    names = ["vdd_bench"]
+    for c_ff in OFFSET_PAIRS:
+        names += [f"iref_{c_ff}", f"idut_{c_ff}"]
+    values = read_figures(log_path, names)
+
+    # Supply sources read negative while they deliver current
+    pairs = {c_ff: (-values[f"iref_{c_ff}"], -values[f"idut_{c_ff}"]) for c_ff in OFFSET_PAIRS}
+    figures = estimate.offset_figures(pairs, values["vdd_bench"], sizing["timing"]["f_hz"])
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return figures
+
+
+BENCHES = {"offset": offset}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m obelisk_gauge.post",
+                                     description="Turn a bench's ngspice log into figures.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--log", help="ngspice log (default: $SIGNOFF_DIR/run.log)")
+    parser.add_argument("--sizing", default="design/cbcm_pair.json")
+    args = parser.parse_args(argv)
+    log_path = args.log
+    if log_path is None:
+        run_dir = os.environ.get("SIGNOFF_DIR")
+        if not run_dir:
+            print("error: give --log or set SIGNOFF_DIR", file=sys.stderr)
+            return 2
+        log_path = Path(run_dir) / "run.log"
+    try:
+        BENCHES[args.bench](log_path, args.sizing)
+    except GaugeError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
