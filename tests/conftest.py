@@ -1,0 +1,102 @@
+"""Shared fixtures of the test suite."""
+
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SIZING = ROOT / "design" / "cbcm_pair.json"
+
+# Import the package from this checkout
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from obelisk_gauge import design, netlist, spice  # noqa: E402
+
+NAME_VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
+
+
+def read_figures(log, names):
+    """Return {name: float} for each of names, printed once in the log."""
+    found = {}
+    for line in log.splitlines():
+        match = NAME_VALUE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, word = match.groups()
+        assert name not in found, f"'{name}' is printed twice in the log"
+        found[name] = float(word)
+    missing = sorted(set(names) - set(found))
+    assert not missing, f"the log has no value for {', '.join(missing)}"
+    return found
+
+
+@pytest.fixture(scope="session")
+def root():
+    return ROOT
+
+
+@pytest.fixture(scope="session")
+def cases():
+    return CASES
+
+
+@pytest.fixture(scope="session")
+def sizing_path():
+    return SIZING
+
+
+@pytest.fixture
+def sizing():
+    return design.load(SIZING)
+
+
+@pytest.fixture
+def cell_text(sizing):
+    return netlist.render_cell(sizing)
+
+
+@pytest.fixture
+def header():
+    """Return a function that writes a deck's models, corner and cells."""
+
+    def write(process, temp, vdd, vddl, cell_path):
+        corner = spice.standalone(process, temp, vdd, vddl, netlist=cell_path)
+        return "\n".join((
+            f".lib {corner['lib']} {corner['process']}",
+            f".include {corner['netlist']}",
+            f".param vdd={corner['vdd']} vddl={corner['vddl']}",
+            f".temp {corner['temp']}",
+        ))
+
+    return write
+
+
+@pytest.fixture
+def run_decks():
+    """Return a function that runs decks side by side, one thread each.
+
+    It takes {label: (deck text, folder, names)} and returns
+    {label: {name: value}}, each deck in its own folder.
+    """
+
+    def run(jobs):
+        workers = max(1, min(len(jobs), os.cpu_count() or 1))
+        print(f"running {len(jobs)} ngspice deck(s) on {workers} core(s): {', '.join(jobs)}")
+
+        def one(label):
+            text, folder, names = jobs[label]
+            log = spice.run_deck(text, folder)
+            print(f"  {label}: done in {folder}")
+            return read_figures(log, names)
+
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            futures = {label: pool.submit(one, label) for label in jobs}
+            return {label: future.result() for label, future in futures.items()}
+
+    return run
