@@ -328,7 +328,7 @@ load cbcm_pair
 set gap_same 280        ;# ring to ring between devices that share a well or the substrate
 set gap_lv 700          ;# ring to ring beside a 1.8 V device
 set gap_axis 280        ;# ring to ring across the axis
-set branch_np 200       ;# branch NMOS ring to branch PMOS well
+set branch_np 100       ;# branch NMOS ring to branch PMOS well
 set row1_top 0          ;# ring tops of the NMOS row
 set trunk_first 300
 set trunk_pitch 180
@@ -387,7 +387,7 @@ lassign [dict get $branch_n ring_outer] bnx1 bny1 bnx2 bny2
 lassign [dict get $branch_p ring_outer] bpx1 bpy1 bpx2 bpy2
 lassign [dict get $branch_p well] bwx1 bwy1 bwx2 bwy2
 set branch_x [expr {min($pin_x - $bny2 - 60 - 200, $row2_edge - $bwy2 - 300)}]
-set left_edge [expr {$branch_x - $bwy2 - 100}]
+set left_edge [expr {$branch_x - $bwy2}]
 set branch_n_y [expr {$row1_top - $bnx2}]
 set branch_p_y [expr {$branch_n_y + $bnx2 + $branch_np - $bwx1}]
 
@@ -515,15 +515,14 @@ proc draw_branch {side} {
     via1_at $x $p_drain_y
     wire2 $x $n_drain_y $p_drain_y
 
-    # Node route to its pin at the block edge
-    set edge_x [expr {$side * -$left_edge}]
+    # Node pin on metal3 straight over the link, where the DUT lands from above
     set node_y [expr {($n_drain_y + $p_drain_y) / 2}]
-    wire2h $node_y [expr {min($x, $edge_x)}] [expr {max($x, $edge_x)}]
-    pin $node metal2 [expr {$edge_x - $side * 20}] $node_y [expr {$node eq "DUT" ? 8 : 9}]
+    via2_at $x $node_y
+    pin $node metal3 $x $node_y [expr {$node eq "DUT" ? 8 : 9}]
 
     # Gates to the full-width trunks
-    foreach {inst trunk_name} [list $n_inst GN $p_inst GP] {
-        lassign [escape_gate $inst $inward] gx gy
+    foreach {inst trunk_name reach} [list $n_inst GN 0 $p_inst GP 120] {
+        lassign [escape_gate $inst $inward $reach] gx gy
         set ty [trunk_y $trunk_name]
         via1_at $gx $gy
         column "full/$trunk_name" $gx $gy $ty

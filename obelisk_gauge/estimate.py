@@ -26,10 +26,14 @@ def calibrated_capacitance(i_ref, i_dut, vdd, f):
     return (i_dut - i_ref) / (_check("Vdd", vdd) * _check("f", f))
 
 
+LEAD_PAIR = "lead"
+
+
 def offset_figures(pairs, vdd, f):
     """Figures of the offset bench, in fF.
 
-    pairs maps the bench capacitance in fF (0, 5 and 10) to (I_ref, I_DUT).
+    pairs maps the bench capacitance in fF (0, 5 and 10) to (I_ref, I_DUT),
+    and LEAD_PAIR, if present, to the 10 fF pair with equal leads on DUT and REF.
     """
     for c_ff in (0, 5, 10):
         if c_ff not in pairs:
@@ -39,9 +43,14 @@ def offset_figures(pairs, vdd, f):
         i_ref, i_dut = pairs[c_ff]
         return calibrated_capacitance(i_ref, i_dut, vdd, f) * 1e15
 
-    return {
+    figures = {
         "zero_raw": raw_capacitance(pairs[0][1], vdd, f) * 1e15,
         "zero_cal": reading(0),
         "err_10f": reading(10) - 10.0,
         "err_5f": reading(5) - 5.0,
     }
+
+    # Equal leads on DUT and REF must cancel against the bare 10 fF pair
+    if LEAD_PAIR in pairs:
+        figures["lead_gap"] = reading(LEAD_PAIR) - reading(10)
+    return figures

@@ -12,6 +12,7 @@ PHASE_PATHS = (
     {"phase": "PHN_L", "tag": "SN", "tap": "OUT", "gate": "GN"},
 )
 OFFSET_CAPS_FF = (0, 5, 10)
+LEAD_FF = 1.7
 SIM_OPTIONS = "reltol=1e-4 abstol=1e-15"
 
 _environment = jinja2.Environment(
@@ -70,7 +71,7 @@ def render_offset(sizing, source="design/cbcm_pair.json", standalone=None):
     stop = (bench["skip_periods"] + bench["measure_periods"]) * period
     template = _environment.get_template("offset.sp.j2")
     return template.render(
-        source=source, standalone=standalone, caps=OFFSET_CAPS_FF,
+        source=source, standalone=standalone, caps=OFFSET_CAPS_FF, lead_ff=LEAD_FF,
         phase=phase_timing(sizing), options=SIM_OPTIONS,
         step=_number(bench["max_step_ns"] * 1e-9 / 4), max_step=_number(bench["max_step_ns"] * 1e-9),
         start=_number(start), stop=_number(stop),

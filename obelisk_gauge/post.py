@@ -11,7 +11,7 @@ from . import design, estimate
 from .errors import GaugeError
 
 NAME_VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
-OFFSET_PAIRS = (0, 5, 10)
+OFFSET_PAIRS = (0, 5, 10, estimate.LEAD_PAIR)
 
 
 def read_figures(log_path, names):
@@ -46,12 +46,12 @@ def offset(log_path, sizing_path):
     """Print the offset bench figures from the deck's log."""
     sizing = design.load(sizing_path)
     names = ["vdd_bench"]
-    for c_ff in OFFSET_PAIRS:
-        names += [f"iref_{c_ff}", f"idut_{c_ff}"]
+    for pair in OFFSET_PAIRS:
+        names += [f"iref_{pair}", f"idut_{pair}"]
     values = read_figures(log_path, names)
 
     # Supply sources read negative while they deliver current
-    pairs = {c_ff: (-values[f"iref_{c_ff}"], -values[f"idut_{c_ff}"]) for c_ff in OFFSET_PAIRS}
+    pairs = {pair: (-values[f"iref_{pair}"], -values[f"idut_{pair}"]) for pair in OFFSET_PAIRS}
     figures = estimate.offset_figures(pairs, values["vdd_bench"], sizing["timing"]["f_hz"])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

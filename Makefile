@@ -1,0 +1,42 @@
+# obelisk-gauge build
+
+VENV ?= .venv
+PYTHON := $(if $(wildcard $(VENV)/bin/python),$(abspath $(VENV)/bin/python),python3)
+export PATH := $(if $(wildcard $(VENV)/bin/python),$(abspath $(VENV)/bin):,)$(PATH)
+SIZING ?= design/cbcm_pair.json
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+TEMPLATES := $(wildcard obelisk_gauge/templates/*.j2) $(wildcard obelisk_gauge/*.py)
+
+.PHONY: all netlist layout run test pytest pending clean
+
+all: netlist layout
+
+# Render the schematic and the benches
+netlist: build/netlist/cbcm_pair.spice
+
+build/netlist/cbcm_pair.spice build/benches/offset.sp &: $(SIZING) $(TEMPLATES)
+	$(PYTHON) -m obelisk_gauge netlist --sizing $(SIZING) --out build
+
+# Draw the layout in Magic
+layout: build/layout/cbcm_pair.mag
+
+build/layout/cbcm_pair.mag: $(SIZING) layout/cbcm_pair.tcl
+	@test -f "$(MAGICRC)" || { echo "error: no Magic setup for sky130A under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+	SIZING=$(SIZING) LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/cbcm_pair.tcl </dev/null 2>&1 | tee build/layout.log | grep '^layout:'
+	@grep -q '^layout: drc errors: 0$$' build/layout.log || { echo "error: the layout script did not finish clean, see build/layout.log"; exit 1; }
+
+# Sign off every view that was just built
+run: all
+	signoff run signoff/gauge.toml
+
+pytest:
+	$(PYTHON) -m pytest
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test: pytest run pending
+
+clean:
+	rm -rf build

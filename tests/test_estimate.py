@@ -1,0 +1,186 @@
+"""Estimator arithmetic and the offset post script."""
+
+import subprocess
+import sys
+import tomllib
+
+import pytest
+
+from obelisk_gauge import estimate
+from obelisk_gauge.errors import GaugeError
+
+LEAD = estimate.LEAD_PAIR
+
+VDD = 3.3
+F_HZ = 5e6
+# One fF at 3.3 V and 5 MHz draws 16.5 nA
+AMPS_PER_FF = 1e-15 * VDD * F_HZ
+
+
+def limits(root, row_name):
+    """Return (min, max) of a row of the locked limits file."""
+    rows = tomllib.loads((root / "signoff" / "gauge.limits.toml").read_text())["spec"]
+    row = next(row for row in rows if row["name"] == row_name)
+    return row.get("min"), row.get("max")
+
+
+def within(value, bounds):
+    low, high = bounds
+    return (low is None or value >= low) and (high is None or value <= high)
+
+
+def pairs_from_readings(zero_dut_ff, zero_ref_ff, reading_5_ff, reading_10_ff, ref_ff=0.9, lead_ff=1.7):
+    """Synthetic (I_ref, I_DUT) of the bench's pairs from branch loads in fF."""
+    return {
+        0: (zero_ref_ff * AMPS_PER_FF, zero_dut_ff * AMPS_PER_FF),
+        5: (ref_ff * AMPS_PER_FF, (ref_ff + reading_5_ff) * AMPS_PER_FF),
+        10: (ref_ff * AMPS_PER_FF, (ref_ff + reading_10_ff) * AMPS_PER_FF),
+        LEAD: ((ref_ff + lead_ff) * AMPS_PER_FF, (ref_ff + lead_ff + reading_10_ff) * AMPS_PER_FF),
+    }
+
+
+def write_log(path, vdd, pairs):
+    """Write an offset log as ngspice prints it; supplies read negative."""
+    rows = [("vdd_bench", vdd)]
+    for pair, (i_ref, i_dut) in pairs.items():
+        rows += [(f"iref_{pair}", -i_ref), (f"idut_{pair}", -i_dut)]
+    lines = ["  Measurements for Transient Analysis", ""]
+    lines += [f"{name:<20}=  {value:.9e} from=  4.000000e-07 to=  1.200000e-06" for name, value in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_post(root, sizing_path, log_path):
+    """Run the offset post script; return (exit code, figures, stderr)."""
+    result = subprocess.run(
+        [sys.executable, "-m", "obelisk_gauge.post", "offset", "--log", str(log_path), "--sizing", str(sizing_path)],
+        cwd=root, capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name.strip()] = float(value)
+    return result.returncode, figures, result.stderr.strip()
+
+
+# Each case: row, figure, the branch loads that set it, the figure's value, past the limit
+LIMIT_CASES = [
+    ("zero_offset", "zero_raw", (2.01, 2.01, 5.0, 10.0), 2.01, True),
+    ("zero_offset", "zero_raw", (1.99, 1.99, 5.0, 10.0), 1.99, False),
+    ("zero_offset_pair", "zero_cal", (5.01, 3.0, 5.0, 10.0), 2.01, True),
+    ("zero_offset_pair", "zero_cal", (4.99, 3.0, 5.0, 10.0), 1.99, False),
+    ("zero_offset_pair", "zero_cal", (0.99, 3.0, 5.0, 10.0), -2.01, True),
+    ("zero_offset_pair", "zero_cal", (1.01, 3.0, 5.0, 10.0), -1.99, False),
+    ("error_10f", "err_10f", (0.9, 0.9, 5.0, 11.01), 1.01, True),
+    ("error_10f", "err_10f", (0.9, 0.9, 5.0, 10.99), 0.99, False),
+    ("error_10f", "err_10f", (0.9, 0.9, 5.0, 8.99), -1.01, True),
+    ("error_10f", "err_10f", (0.9, 0.9, 5.0, 9.01), -0.99, False),
+]
+
+
+@pytest.mark.parametrize("row, figure, loads, expected, past", LIMIT_CASES,
+                         ids=[f"{case[0]}_{case[3]:+.2f}" for case in LIMIT_CASES])
+def test_figure_lands_on_its_side_of_the_limit(root, sizing_path, tmp_path, row, figure, loads, expected, past):
+    bounds = limits(root, row)
+    pairs = pairs_from_readings(*loads)
+
+    # Compute the figure directly
+    value = estimate.offset_figures(pairs, VDD, F_HZ)[figure]
+    print(f"{row}: {figure} = {value:.6f} fF against {bounds}, expected {expected} fF")
+    assert value == pytest.approx(expected, abs=1e-9), f"{figure} read {value} fF, not {expected} fF"
+    assert within(value, bounds) is not past, (
+        f"{figure} = {value} fF should be {'past' if past else 'inside'} the {row} limit {bounds}")
+
+    # Compute it again through the post script
+    code, figures, stderr = run_post(root, sizing_path, write_log(tmp_path / "run.log", VDD, pairs))
+    assert code == 0, f"post refused a whole log: {stderr}"
+    print(f"  post printed {figure} = {figures[figure]}")
+    assert figures[figure] == pytest.approx(expected, abs=1e-5), f"post printed {figure} = {figures[figure]}"
+
+
+def test_swapped_branches_flip_the_calibrated_sign(root, sizing_path, tmp_path):
+    i_ref, i_dut = 14.85e-9, 31.35e-9
+
+    # Compare both orders of one pair
+    forward = estimate.calibrated_capacitance(i_ref, i_dut, VDD, F_HZ) * 1e15
+    backward = estimate.calibrated_capacitance(i_dut, i_ref, VDD, F_HZ) * 1e15
+    print(f"(I_DUT - I_ref)/(Vdd f): {forward:.6f} fF in order, {backward:.6f} fF swapped")
+    assert forward == pytest.approx(1.0, abs=1e-9), f"reading in order is {forward} fF, not 1 fF"
+    assert backward == pytest.approx(-forward, abs=1e-12), f"swapped reading {backward} fF is not {-forward} fF"
+
+    # Swap every pair of the offset figures
+    pairs = pairs_from_readings(1.2, 0.9, 5.3, 10.4)
+    swapped = {c_ff: (i_dut, i_ref) for c_ff, (i_ref, i_dut) in pairs.items()}
+    straight = estimate.offset_figures(pairs, VDD, F_HZ)
+    crossed = estimate.offset_figures(swapped, VDD, F_HZ)
+    print(f"in order: {straight}")
+    print(f"swapped:  {crossed}")
+    assert straight["zero_cal"] == pytest.approx(0.3, abs=1e-9), f"zero_cal in order is {straight['zero_cal']} fF"
+    assert crossed["zero_cal"] == pytest.approx(-0.3, abs=1e-9), f"zero_cal swapped is {crossed['zero_cal']} fF"
+    assert crossed["err_10f"] == pytest.approx(-10.4 - 10.0, abs=1e-9), f"err_10f swapped is {crossed['err_10f']} fF"
+    assert straight["zero_raw"] == pytest.approx(1.2, abs=1e-9), f"zero_raw in order is {straight['zero_raw']} fF"
+    assert crossed["zero_raw"] == pytest.approx(0.9, abs=1e-9), f"zero_raw swapped is {crossed['zero_raw']} fF"
+
+    # Swap them in the log as well
+    _, in_order, _ = run_post(root, sizing_path, write_log(tmp_path / "in_order.log", VDD, pairs))
+    _, reversed_log, _ = run_post(root, sizing_path, write_log(tmp_path / "swapped.log", VDD, swapped))
+    print(f"post: zero_cal {in_order['zero_cal']} in order, {reversed_log['zero_cal']} swapped")
+    assert reversed_log["zero_cal"] == pytest.approx(-in_order["zero_cal"], abs=1e-5), (
+        f"post read zero_cal {in_order['zero_cal']} and {reversed_log['zero_cal']} fF")
+
+
+def test_hand_calculation(root, sizing_path, cases, sizing):
+    # Check the sizing's frequency that the sums assume
+    assert sizing["timing"]["f_hz"] == 5e6, f"the sums below assume 5 MHz, not {sizing['timing']['f_hz']} Hz"
+
+    # Write the sums out from offset_hand.log
+    # Vdd f = 3.3 V * 5e6 /s = 1.65e7 V/s
+    # zero_raw = 16.5 nA / 1.65e7 = 1.0 fF
+    # zero_cal = (16.5 - 14.85) nA / 1.65e7 = 1.65 nA / 1.65e7 = 0.1 fF
+    # err_5f = (100.7 - 14.9) nA / 1.65e7 - 5 fF = 85.8 nA / 1.65e7 - 5 fF = 5.2 - 5 = 0.2 fF
+    # err_10f = (188.25 - 15.0) nA / 1.65e7 - 10 fF = 173.25 nA / 1.65e7 - 10 fF = 10.5 - 10 = 0.5 fF
+    # lead_gap = (216.58 - 43.0) nA / 1.65e7 - 10.5 fF = 173.58 nA / 1.65e7 - 10.5 fF = 10.52 - 10.5 = 0.02 fF
+    hand = {"zero_raw": 1.0, "zero_cal": 0.1, "err_5f": 0.2, "err_10f": 0.5, "lead_gap": 0.02}
+
+    code, figures, stderr = run_post(root, sizing_path, cases / "offset_hand.log")
+    print(f"post printed {figures}, by hand {hand}")
+    assert code == 0, f"post refused offset_hand.log: {stderr}"
+    for name, value in hand.items():
+        assert figures[name] == pytest.approx(value, abs=1e-5), f"{name} = {figures[name]} fF, by hand {value} fF"
+
+
+# Each case: log in tests/cases, words the message must hold
+BROKEN_LOGS = [
+    ("offset_failed_measure.log", "iref_5"),
+    ("offset_missing_name.log", "idut_5"),
+    ("offset_cut.log", "iref_10"),
+    ("offset_cut_in_number.log", "idut_lead"),
+    ("offset_not_a_number.log", "idut_0"),
+    ("offset_nan.log", "idut_0"),
+    ("offset_twice.log", "iref_0"),
+    ("offset_window_empty.log", "I_ref"),
+    ("offset_window_clipped.log", ""),
+]
+
+
+@pytest.mark.parametrize("log_name, words", BROKEN_LOGS, ids=[case[0][:-4] for case in BROKEN_LOGS])
+def test_broken_log_is_refused(root, sizing_path, cases, log_name, words):
+    code, figures, stderr = run_post(root, sizing_path, cases / log_name)
+    print(f"{log_name}: exit {code}, message {stderr!r}, figures {figures}")
+    assert code != 0, f"post accepted {log_name} and printed {figures}"
+    assert stderr.startswith("error:") and words in stderr, f"post's message for {log_name} is {stderr!r}"
+
+
+def test_missing_log_is_refused(root, sizing_path, tmp_path):
+    log_path = tmp_path / "run.log"
+    code, figures, stderr = run_post(root, sizing_path, log_path)
+    print(f"missing log: exit {code}, message {stderr!r}")
+    assert code != 0, f"post accepted a missing log and printed {figures}"
+    assert "does not exist" in stderr, f"post's message for a missing log is {stderr!r}"
+
+
+def test_estimator_refuses_a_missing_pair():
+    pairs = pairs_from_readings(0.9, 0.9, 5.0, 10.0)
+    del pairs[5]
+    with pytest.raises(GaugeError, match="5 fF") as refused:
+        estimate.offset_figures(pairs, VDD, F_HZ)
+    print(f"no 5 fF pair: {refused.value}")
