@@ -1,0 +1,75 @@
+"""Process kit refusals."""
+
+import json
+import os
+import subprocess
+import sys
+
+import pytest
+
+from obelisk_gauge import kit, spice
+from obelisk_gauge.errors import GaugeError
+
+
+def run_netlist(root, sizing_path, out_dir, env):
+    """Run the netlist command; return (exit code, stderr)."""
+    result = subprocess.run(
+        [sys.executable, "-m", "obelisk_gauge", "netlist", "--sizing", str(sizing_path), "--out", str(out_dir)],
+        cwd=root, env=env, capture_output=True, text=True)
+    return result.returncode, result.stderr.strip()
+
+
+def test_project_kit_is_found():
+    root = kit.kit_root("sky130")
+    library = kit.model_library("sky130")
+    print(f"sky130: {root}, models {library}")
+    assert library.is_file(), f"no combined models at {library}"
+
+
+def test_wrong_kit_name():
+    with pytest.raises(GaugeError) as error:
+        kit.kit_root("nokit")
+    print(f"kit_root('nokit'): {error.value}")
+    assert "'nokit'" in str(error.value) and "sky130" in str(error.value), f"message: {error.value}"
+
+    # Refuse it on the way to the models as well
+    with pytest.raises(GaugeError, match="nokit"):
+        spice.standalone("tt", 27, 3.3, kit_name="nokit")
+
+
+def test_wrong_kit_in_sizing_file(root, sizing_path, tmp_path):
+    data = json.loads(sizing_path.read_text())
+    data["kit"] = "nokit"
+    wrong = tmp_path / "sizing_nokit.json"
+    wrong.write_text(json.dumps(data, indent=2))
+    out_dir = tmp_path / "build"
+
+    code, stderr = run_netlist(root, wrong, out_dir, dict(os.environ))
+    print(f"netlist --sizing sizing_nokit.json: exit {code}, {stderr!r}")
+    assert code != 0, "the netlist command accepted the kit 'nokit'"
+    assert "error" in stderr and "'nokit'" in stderr, f"message: {stderr!r}"
+    assert not out_dir.exists(), f"the refused run wrote {sorted(out_dir.rglob('*'))}"
+
+
+def test_pdk_root_unset(root, sizing_path, tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(GaugeError) as error:
+        kit.kit_root("sky130")
+    print(f"kit_root without PDK_ROOT: {error.value}")
+    assert "PDK_ROOT" in str(error.value), f"message: {error.value}"
+
+    # Refuse it in the command as well
+    env = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+    out_dir = tmp_path / "build"
+    code, stderr = run_netlist(root, sizing_path, out_dir, env)
+    print(f"netlist without PDK_ROOT: exit {code}, {stderr!r}")
+    assert code != 0 and "PDK_ROOT" in stderr, f"exit {code}, message {stderr!r}"
+    assert not out_dir.exists(), f"the refused run wrote {sorted(out_dir.rglob('*'))}"
+
+
+def test_pdk_root_without_the_kit(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(GaugeError) as error:
+        kit.kit_root("sky130")
+    print(f"PDK_ROOT={tmp_path}: {error.value}")
+    assert "not installed" in str(error.value) and str(tmp_path) in str(error.value), f"message: {error.value}"
