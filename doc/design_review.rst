@@ -1,0 +1,259 @@
+Design review of cbcm_pair
+==========================
+
+The CBCM pair was reviewed three times. The plan was reviewed once before any design work.
+A second reading of the plan gave two more cases. The REF pin that came out of that reading
+changes the pin table, so it had a review of its own before it was built, by one reviewer
+who had only the specification and the plan. That reviewer ran short ngspice, Magic and
+netgen cases on a bare branch with ideal gate pulses, not on this block.
+
+Each table gives the failing case, its severity, what was done about it, and the project's
+test or run that covers it. Where nothing covers a case yet, the table says which part of
+the work brings it. Figures from the sign-off run are from ``make run`` on the extracted
+pair at all 27 points (tt, ss and ff at -40, 27 and 125 °C and at 2.97, 3.3 and 3.63 V).
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 1
+     - A fault aimed at a row re-runs that row at all 27 points, so six faults on a long
+       linearity bench would take about 95 minutes on two cores against a 60 minute CI
+       limit.
+     - serious
+     - Faults aim at the short offset and charge benches. Budgets are counts of runs.
+       signoff runs every ngspice job on its own core.
+     - ``tests/test_run_budget.py`` counts the runs that ``signoff/gauge.toml`` asks for
+       against the budget table. The CI wall time is in each closing note.
+   * - 2
+     - A configuration with only stretch rows ends in "no binding row is measured by a
+       bench", so every landing would fail.
+     - serious
+     - One configuration, ``gauge``, holds every row. The ring rows are stretch rows.
+     - ``make run``: the ring rows are printed as not measured and the verdict is OPEN,
+       not FAIL. The ring cell joins the configuration with the ring monitor.
+   * - 3
+     - I_ref = C_L·Vdd·f leaves out the edge charge Q_e, so the 5 % current row could never
+       hold.
+     - serious
+     - The tool will predict I = (C·Vdd + Q_e)·f with Q_e measured at each point.
+     - Not built yet. The sizing tool brings the predicted_currents and predicted_cl rows
+       and a Q_e test against a charge integral.
+   * - 4
+     - Nothing on the die makes the non-overlap gap, and a 0.2 ns gap reads 29 fF at zero.
+     - serious
+     - The tester supplies PHP_L and PHN_L with the gap. Until the phase model lands, the
+       benches drive them from pulse sources with the sizing file's gap and input edge.
+     - Partly. The offset rows at 27 points run with the sizing file's gap. The Icarus
+       check and the phase_overlap fault come with the phase model.
+   * - 5
+     - A near-minimum last driver stage switches the gates in 0.14 to 0.33 ns and reads
+       +0.44 fF at 20 fF.
+     - serious
+     - The last driver stage is a long-channel inverter (L 10 µm), so the gate edges are
+       a few ns.
+     - ``tests/test_circuit.py`` prints the gate edge times at ff, -40 °C, 3.63 V and at
+       ss, 125 °C, 2.97 V and holds them to the sizing file's edge budget. error_10f at
+       27 points after extraction (worst +0.077 fF).
+   * - 6
+     - Sized at ss, -40 °C, the pair misses settling at ss, 125 °C, 2.97 V.
+     - serious
+     - Every rule will be evaluated at all 27 points.
+     - The offset rows at 27 points. The sizing test of the settling point comes with the
+       sizing tool.
+   * - 7
+     - With the PMOS well on VDDH and VDDH down, the PMOS source junction of a powered
+       branch conducts about 6 mA.
+     - serious
+     - Each branch PMOS and its n-tap ring sit on their own branch supply.
+     - LVS (the wells are on VDD_REF and VDD_DUT), and ``tests/test_circuit.py``, which
+       runs the schematic with VDDH and VDDL at 0 V and bounds each branch supply current.
+   * - 8
+     - The swapped_phase fault had nothing to act on.
+     - serious
+     - C_q will be the charge into the DUT node in the intended charge phase over Vdd.
+     - Not built yet. It comes with the charge bench.
+   * - 9
+     - Both layout faults aimed at the ±2 fF zero row, with 0.5 fF of margin.
+     - minor
+     - The layout faults will aim at error_10f, and the metal run is 40 µm.
+     - Not built yet. It comes with the layout faults.
+   * - 10
+     - The devices leave about 0.65 fF of the 2 fF zero-DUT limit for wiring.
+     - minor
+     - The branch devices are turned a quarter turn so that their drains face each other
+       across a 2.5 µm metal2 link, and the DUT pad sits on metal3 straight over the link.
+       The extracted DUT node still carries 0.74 fF, of which about 0.36 fF is the
+       generator's own metal over the two devices, so the plan's 0.25 fF aim is not met.
+     - zero_offset at 27 points after extraction: worst 1.763 fF at ss, 125 °C, 2.97 V,
+       0.24 fF inside the limit. The tool's prediction against the extracted figure comes
+       with the sizing tool.
+   * - 11
+     - The level shifter's 1.8 V PMOS was drawn in a VDDH well.
+     - minor
+     - The input stage sits in its own n-well on VDDL.
+     - LVS, and ``tests/test_circuit.py``, which runs the level shifter at VDDL 1.62 V
+       against VDDH 3.63 V at ss, -40 °C and at ff, 125 °C.
+   * - 12
+     - ``ad=0.12p`` silently removes the junction capacitance.
+     - minor
+     - The template writes areas in µm² and perimeters in µm.
+     - ``tests/test_circuit.py`` compares C_eff at tt with a second figure and shows that a
+       netlist with the areas scaled by 1e-12 fails.
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 1
+     - The reference node had no pin, so a user could not cancel the capacitance of the
+       DUT's leads. 20 µm of minimum metal1 on DUT alone reads about 1.7 fF high.
+     - serious
+     - Fixed. The reference node is the ninth port, REF, in the schematic and the layout,
+       on a metal3 pad that mirrors the DUT pad. You draw the same lead on REF without the
+       DUT.
+     - The offset bench has a fourth pair, 10 fF with 1.7 fF on both DUT and REF. The
+       project row lead_cancel_10f holds its reading within ±0.2 fF of the bare 10 fF
+       pair (worst -0.028 fF at ss, 125 °C, 2.97 V).
+   * - 2
+     - The ring monitor reads C from 1/f_DUT − 1/f_ref = k·C·Vdd/I, and a tester never
+       knows I. A die with I 20 % low reads 125 fF for 100 fF.
+     - serious
+     - Not built yet. The ring monitor must scale its reading by a selectable reference
+       capacitor that the CBCM pair measures, and ring.err_pct must come from frequencies
+       and that measured value only, never from device data of the point.
+     - The rule stands in the pending row unbuilt:block:ring_monitor until the ring
+       monitor is built.
+
+Review of the REF pin change
+----------------------------
+
+The reviewer found the change sound. Equal leads on DUT and REF cancelled to within 0.05 fF
+in every case the reviewer ran. The cases below are about the views, the benches and what
+you must be told.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 1
+     - Plain labels give a LEF with no pins and an extracted netlist with no ports.
+     - serious
+     - The layout script makes each label a port with ``port make``, numbered in the
+       schematic's order, with REF as 9.
+     - ``tests/test_layout.py`` checks the extracted port list in order. The LEF pin test
+       comes with the LEF view.
+   * - 2
+     - LVS might pass a layout whose REF has no label.
+     - serious
+     - None needed in the design. signoff's lvs refuses it.
+     - The fault ref_label_removed, a patch that drops the REF label, is caught by lvs
+       ("the port REF has no label on a drawn shape of the top cell").
+   * - 3
+     - REF tied to DUT reads 0 fF, like an open DUT.
+     - serious
+     - Not built yet. The estimator will print I_ref/(Vdd·f) beside the reading and flag a
+       value outside the band of the sign-off run.
+     - Comes with the estimator (unbuilt:tool:estimate) and the datasheet.
+   * - 4
+     - REF tied to VDDH reads high by the whole C_eff, about +1.6 fF.
+     - serious
+     - Not built yet. The same flag as case 3.
+     - Comes with the estimator and the datasheet.
+   * - 5
+     - REF tied to VSS, VDDL or VDD_DUT reads thousands of fF off.
+     - minor
+     - Not built yet. The estimator will flag readings far outside the DUT range.
+     - Comes with the estimator.
+   * - 6
+     - REF held at 3.3 V with VDD_REF down forward-biases the reference PMOS drain.
+     - minor
+     - The datasheet will say that DUT and REF connect only to passive leads and DUTs.
+     - Comes with the datasheet.
+   * - 7
+     - The lead case with ±1 fF alone passes a REF lead 0.9 fF short.
+     - minor
+     - Fixed. The row lead_cancel_10f holds the gap to the bare 10 fF pair within
+       ±0.2 fF, a fifth of the error_10f allowance.
+     - The offset bench at 27 points.
+   * - 8
+     - A lead case must never feed zero_raw, which would then measure the user's lead.
+     - minor
+     - zero_raw comes from the bare zero pair only. The lead pair feeds lead_gap alone.
+     - ``tests/test_estimate.py`` on the offset figures.
+   * - 9
+     - Pairs that share one REF node split a lead between their references.
+     - minor
+     - Every pair of a bench gets its own REF node (``ref_0``, ``ref_5``, ``ref_10``,
+       ``ref_lead``).
+     - ``tests/test_netlist.py`` checks that each REF node of the offset bench belongs to
+       one pair.
+   * - 10
+     - Magic's default LEF pin covers the whole route, not the pad.
+     - minor
+     - Not built yet. The LEF will be written with ``-pinonly`` and the labels cover the
+       pads.
+     - Comes with the LEF view.
+   * - 11
+     - A wrong port order with the right count passes ngspice silently.
+     - minor
+     - The layout numbers its ports in the schematic's order, and the cell's ``ports`` in
+       the configuration name that order.
+     - LVS, and ``tests/test_layout.py``.
+   * - 12
+     - Leads in different surroundings do not cancel. A VSS neighbour beside 20 µm of the
+       DUT lead alone reads +1.47 fF.
+     - serious
+     - The pins stay on opposite sides of the mirror axis, which keeps the two nodes
+       equal inside the block. The datasheet will tell you to copy the DUT lead on REF
+       with its layers, neighbours and crossings.
+     - Comes with the datasheet and the real-DUT bench.
+   * - 13
+     - The DUT and REF nodes may extract to different capacitances.
+     - minor
+     - Both branches are drawn from one mirrored description, and the gate trunks span
+       both branches.
+     - ``tests/test_layout.py`` sums the extracted capacitance on DUT and on REF and
+       holds them within 0.05 fF. zero_cal after extraction is within 0.003 fF.
+   * - 14
+     - A Verilog-A model with REF carrying only a capacitance gave a singular matrix.
+     - minor
+     - Not built yet. The model will switch REF between VDD_REF and VSS as the DUT branch.
+     - Comes with the Verilog-A view.
+   * - 15
+     - A symbol with the pins in another order wires users' DUTs to the wrong pin.
+     - minor
+     - Not built yet. The symbol test will compare the pins in order.
+     - Comes with the symbol.
+   * - 16
+     - The offset bench grows from three pairs to four.
+     - minor
+     - The run count does not change (27 offset runs). Each run carries one more pair.
+     - ``tests/test_run_budget.py``.
+   * - 17
+     - REF and DUT have no ESD protection.
+     - minor
+     - The datasheet will say that neither pin may reach a pad, and that anything added to
+       DUT must be copied on REF.
+     - Comes with the datasheet.
