@@ -53,6 +53,9 @@ def load(path):
         raise GaugeError(
             f"sizing file: t_nov_ns + t_edge_max_ns ({timing['t_nov_ns'] + timing['t_edge_max_ns']} ns) "
             f"leave no phase in a half period of {half_period_ns} ns")
+    if timing["t_nov_ns"] + timing["t_input_edge_ns"] >= half_period_ns:
+        raise GaugeError(
+            f"sizing file: t_nov_ns + t_input_edge_ns leave no input pulse in a half period of {half_period_ns} ns")
     if timing["t_input_edge_ns"] >= timing["t_nov_ns"]:
         raise GaugeError("sizing file: t_input_edge_ns must be shorter than t_nov_ns")
 

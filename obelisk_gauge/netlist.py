@@ -63,12 +63,18 @@ def render_cell(sizing, source="design/cbcm_pair.json"):
     return template.render(source=source, ports=PORTS, d=device_views(sizing), paths=PHASE_PATHS)
 
 
-def render_offset(sizing, source="design/cbcm_pair.json", standalone=None):
-    """Offset bench; standalone adds models, cells and corner for own runs."""
+def measure_window(sizing):
+    """Start and stop of the averaging window, in whole periods after the skipped ones."""
     bench = sizing["bench"]
     period = 1.0 / sizing["timing"]["f_hz"]
     start = bench["skip_periods"] * period
-    stop = (bench["skip_periods"] + bench["measure_periods"]) * period
+    return start, start + bench["measure_periods"] * period
+
+
+def render_offset(sizing, source="design/cbcm_pair.json", standalone=None):
+    """Offset bench; standalone adds models, cells and corner for own runs."""
+    bench = sizing["bench"]
+    start, stop = measure_window(sizing)
     template = _environment.get_template("offset.sp.j2")
     return template.render(
         source=source, standalone=standalone, caps=OFFSET_CAPS_FF, lead_ff=LEAD_FF,

@@ -7,34 +7,53 @@ import re
 import sys
 from pathlib import Path
 
-from . import design, estimate
+from . import design, estimate, netlist
 from .errors import GaugeError
 
-NAME_VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
+MEASURE = re.compile(
+    r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s+from=\s*(\S+)\s+to=\s*(\S+)\s*$")
 OFFSET_PAIRS = (0, 5, 10, estimate.LEAD_PAIR)
 
 
-def read_figures(log_path, names):
-    """Return {name: float} for each name printed once in an ngspice log."""
+def _number(word, name, log_path, line):
+    try:
+        value = float(word)
+    except ValueError:
+        raise GaugeError(f"{log_path}: '{name}' has no number: {line.strip()!r}") from None
+    if not math.isfinite(value):
+        raise GaugeError(f"{log_path}: '{name}' is {word}")
+    return value
+
+
+def read_measures(log_path, names, window):
+    """Return {name: float} for each .meas printed once over the given window.
+
+    A line must carry its from= and to= fields, so a log cut inside a line is refused.
+    ngspice clips a window that runs past the end of the run and still prints a value,
+    so each window is compared with the one the bench asked for.
+    """
     log_path = Path(log_path)
     try:
         text = log_path.read_text(errors="replace")
     except FileNotFoundError:
         raise GaugeError(f"{log_path} does not exist; the deck did not run") from None
+    start, stop = window
+    tolerance = 1e-6 * (stop - start)
     found = {}
     for line in text.splitlines():
-        match = NAME_VALUE.match(line)
-        if not match or match.group(1) not in names:
+        words = line.split()
+        if not words or words[0] not in names:
             continue
-        name, word = match.groups()
+        name = words[0]
         if name in found:
             raise GaugeError(f"{log_path}: '{name}' is printed twice")
-        try:
-            value = float(word)
-        except ValueError:
-            raise GaugeError(f"{log_path}: '{name}' has no number: {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise GaugeError(f"{log_path}: '{name}' is {word}")
+        match = MEASURE.match(line)
+        if not match:
+            raise GaugeError(f"{log_path}: '{name}' is not a whole measure line: {line.strip()!r}")
+        value, low, high = (_number(word, name, log_path, line) for word in match.groups()[1:])
+        if abs(low - start) > tolerance or abs(high - stop) > tolerance:
+            raise GaugeError(f"{log_path}: '{name}' was measured from {low:g} to {high:g} s, "
+                             f"not over the bench's window {start:g} to {stop:g} s")
         found[name] = value
     missing = [name for name in names if name not in found]
     if missing:
@@ -48,7 +67,7 @@ def offset(log_path, sizing_path):
     names = ["vdd_bench"]
     for pair in OFFSET_PAIRS:
         names += [f"iref_{pair}", f"idut_{pair}"]
-    values = read_figures(log_path, names)
+    values = read_measures(log_path, names, netlist.measure_window(sizing))
 
     # Supply sources read negative while they deliver current
     pairs = {pair: (-values[f"iref_{pair}"], -values[f"idut_{pair}"]) for pair in OFFSET_PAIRS}

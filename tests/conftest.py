@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SIZING = ROOT / "design" / "cbcm_pair.json"
 
-# Import the package from this checkout
+# Import this checkout's package
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 

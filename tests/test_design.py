@@ -61,14 +61,15 @@ def test_zero_or_negative_size(tmp_path, raw, role, key, value):
 
 @pytest.mark.parametrize("t_nov_ns, t_edge_max_ns", [(50.0, 50.0), (60.0, 45.0), (95.0, 10.0)])
 def test_no_room_for_a_phase(tmp_path, raw, t_nov_ns, t_edge_max_ns):
-    # Fill or overfill the 100 ns half period at 5 MHz
+    # Fill the half period
+    # At 5 MHz each case fills or overfills the 100 ns half period.
     raw["timing"].update(f_hz=5e6, t_nov_ns=t_nov_ns, t_edge_max_ns=t_edge_max_ns)
     message = refused(write(tmp_path, raw))
     assert "no phase" in message, f"message for t_nov {t_nov_ns} ns and t_edge_max {t_edge_max_ns} ns: {message}"
 
 
 def test_room_for_a_phase_just_left(tmp_path, raw):
-    # Leave 0.5 ns of the half period
+    # Leave half a nanosecond
     raw["timing"].update(f_hz=5e6, t_nov_ns=49.5, t_edge_max_ns=50.0, t_input_edge_ns=2.0)
     sizing = design.load(write(tmp_path, raw))
     width = float(netlist.phase_timing(sizing)["width"])
@@ -77,7 +78,8 @@ def test_room_for_a_phase_just_left(tmp_path, raw):
 
 
 def test_no_room_for_the_input_pulse(tmp_path, raw):
-    # Let slow input edges fill the half period
+    # Give the inputs slow edges
+    # The gate budget leaves room, but the input pulse has no flat top.
     raw["timing"].update(f_hz=5e6, t_nov_ns=60.0, t_edge_max_ns=30.0, t_input_edge_ns=50.0)
     half_period_ns = 100.0
     top_ns = half_period_ns - 60.0 - 50.0

@@ -6,7 +6,7 @@ import tomllib
 
 import pytest
 
-from obelisk_gauge import estimate
+from obelisk_gauge import design, estimate
 from obelisk_gauge.errors import GaugeError
 
 LEAD = estimate.LEAD_PAIR
@@ -20,7 +20,8 @@ AMPS_PER_FF = 1e-15 * VDD * F_HZ
 def limits(root, row_name):
     """Return (min, max) of a row of the locked limits file."""
     rows = tomllib.loads((root / "signoff" / "gauge.limits.toml").read_text())["spec"]
-    row = next(row for row in rows if row["name"] == row_name)
+    row = next((row for row in rows if row["name"] == row_name), None)
+    assert row is not None, f"no row {row_name} in signoff/gauge.limits.toml"
     return row.get("min"), row.get("max")
 
 
@@ -52,6 +53,8 @@ def write_log(path, vdd, pairs):
 
 def run_post(root, sizing_path, log_path):
     """Run the offset post script; return (exit code, figures, stderr)."""
+    f_hz = design.load(sizing_path)["timing"]["f_hz"]
+    assert f_hz == F_HZ, f"the synthetic currents assume {F_HZ} Hz, the sizing file has {f_hz} Hz"
     result = subprocess.run(
         [sys.executable, "-m", "obelisk_gauge.post", "offset", "--log", str(log_path), "--sizing", str(sizing_path)],
         cwd=root, capture_output=True, text=True)
@@ -90,7 +93,7 @@ def test_figure_lands_on_its_side_of_the_limit(root, sizing_path, tmp_path, row,
     assert within(value, bounds) is not past, (
         f"{figure} = {value} fF should be {'past' if past else 'inside'} the {row} limit {bounds}")
 
-    # Compute it again through the post script
+    # Compute it through post
     code, figures, stderr = run_post(root, sizing_path, write_log(tmp_path / "run.log", VDD, pairs))
     assert code == 0, f"post refused a whole log: {stderr}"
     print(f"  post printed {figure} = {figures[figure]}")
@@ -100,14 +103,14 @@ def test_figure_lands_on_its_side_of_the_limit(root, sizing_path, tmp_path, row,
 def test_swapped_branches_flip_the_calibrated_sign(root, sizing_path, tmp_path):
     i_ref, i_dut = 14.85e-9, 31.35e-9
 
-    # Compare both orders of one pair
+    # Compare one pair both ways
     forward = estimate.calibrated_capacitance(i_ref, i_dut, VDD, F_HZ) * 1e15
     backward = estimate.calibrated_capacitance(i_dut, i_ref, VDD, F_HZ) * 1e15
     print(f"(I_DUT - I_ref)/(Vdd f): {forward:.6f} fF in order, {backward:.6f} fF swapped")
     assert forward == pytest.approx(1.0, abs=1e-9), f"reading in order is {forward} fF, not 1 fF"
     assert backward == pytest.approx(-forward, abs=1e-12), f"swapped reading {backward} fF is not {-forward} fF"
 
-    # Swap every pair of the offset figures
+    # Swap every pair
     pairs = pairs_from_readings(1.2, 0.9, 5.3, 10.4)
     swapped = {c_ff: (i_dut, i_ref) for c_ff, (i_ref, i_dut) in pairs.items()}
     straight = estimate.offset_figures(pairs, VDD, F_HZ)
@@ -120,19 +123,18 @@ def test_swapped_branches_flip_the_calibrated_sign(root, sizing_path, tmp_path):
     assert straight["zero_raw"] == pytest.approx(1.2, abs=1e-9), f"zero_raw in order is {straight['zero_raw']} fF"
     assert crossed["zero_raw"] == pytest.approx(0.9, abs=1e-9), f"zero_raw swapped is {crossed['zero_raw']} fF"
 
-    # Swap them in the log as well
-    _, in_order, _ = run_post(root, sizing_path, write_log(tmp_path / "in_order.log", VDD, pairs))
-    _, reversed_log, _ = run_post(root, sizing_path, write_log(tmp_path / "swapped.log", VDD, swapped))
+    # Swap them in the log
+    code, in_order, stderr = run_post(root, sizing_path, write_log(tmp_path / "in_order.log", VDD, pairs))
+    assert code == 0, f"post refused the log in order: {stderr}"
+    code, reversed_log, stderr = run_post(root, sizing_path, write_log(tmp_path / "swapped.log", VDD, swapped))
+    assert code == 0, f"post refused the swapped log: {stderr}"
     print(f"post: zero_cal {in_order['zero_cal']} in order, {reversed_log['zero_cal']} swapped")
     assert reversed_log["zero_cal"] == pytest.approx(-in_order["zero_cal"], abs=1e-5), (
         f"post read zero_cal {in_order['zero_cal']} and {reversed_log['zero_cal']} fF")
 
 
-def test_hand_calculation(root, sizing_path, cases, sizing):
-    # Check the sizing's frequency that the sums assume
-    assert sizing["timing"]["f_hz"] == 5e6, f"the sums below assume 5 MHz, not {sizing['timing']['f_hz']} Hz"
-
-    # Write the sums out from offset_hand.log
+def test_hand_calculation(root, sizing_path, cases):
+    # Work offset_hand.log by hand
     # Vdd f = 3.3 V * 5e6 /s = 1.65e7 V/s
     # zero_raw = 16.5 nA / 1.65e7 = 1.0 fF
     # zero_cal = (16.5 - 14.85) nA / 1.65e7 = 1.65 nA / 1.65e7 = 0.1 fF
@@ -157,8 +159,8 @@ BROKEN_LOGS = [
     ("offset_not_a_number.log", "idut_0"),
     ("offset_nan.log", "idut_0"),
     ("offset_twice.log", "iref_0"),
-    ("offset_window_empty.log", "I_ref"),
-    ("offset_window_clipped.log", ""),
+    ("offset_window_empty.log", "iref_0"),
+    ("offset_window_clipped.log", "window"),
 ]
 
 

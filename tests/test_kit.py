@@ -32,7 +32,7 @@ def test_wrong_kit_name():
     print(f"kit_root('nokit'): {error.value}")
     assert "'nokit'" in str(error.value) and "sky130" in str(error.value), f"message: {error.value}"
 
-    # Refuse it on the way to the models as well
+    # Refuse it for the models
     with pytest.raises(GaugeError, match="nokit"):
         spice.standalone("tt", 27, 3.3, kit_name="nokit")
 
@@ -58,7 +58,7 @@ def test_pdk_root_unset(root, sizing_path, tmp_path, monkeypatch):
     print(f"kit_root without PDK_ROOT: {error.value}")
     assert "PDK_ROOT" in str(error.value), f"message: {error.value}"
 
-    # Refuse it in the command as well
+    # Refuse it in the command
     env = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
     out_dir = tmp_path / "build"
     code, stderr = run_netlist(root, sizing_path, out_dir, env)

@@ -38,7 +38,7 @@ def row_points(row, corners):
         unknown = set(names) - {corner["name"] for corner in chosen}
         assert not unknown, f"row {row['name']} names unknown corners {sorted(unknown)}"
     elif samples:
-        # Run mismatch samples at the typical corner only
+        # Sample at the typical corner
         chosen = [corner for corner in corners if corner["process"] == "tt"]
     else:
         chosen = corners
@@ -62,7 +62,7 @@ def count_runs(config):
     cells = {cell["name"] for cell in config.get("cell", [])}
     rows = {row["name"]: row for row in config.get("spec", [])}
 
-    # Merge the points of the rows on each bench
+    # Merge row points per bench
     bench_points = defaultdict(set)
     for row in config.get("spec", []):
         bench = row["figure"].split(".")[0]
@@ -70,7 +70,7 @@ def count_runs(config):
             continue
         bench_points[bench] |= row_points(row, corners)
 
-    # Count each fault copy's row again
+    # Count each fault's row
     fault_runs = {}
     for fault in config.get("fault", []):
         aim = fault.get("fails", "")
@@ -109,7 +109,7 @@ def test_project_configuration_within_budget(root):
     bench_runs, fault_runs = count_runs(config)
     report("signoff/gauge.toml", bench_runs, fault_runs)
 
-    # Show the runs of benches already written
+    # Show the written benches
     written = {bench["name"] for bench in config.get("bench", [])}
     now = {bench: runs for bench, runs in bench_runs.items() if bench in written}
     print(f"  benches written now: {now}, {sum(now.values())} runs")
@@ -133,7 +133,7 @@ def test_counter_on_cases(root, cases, case, benches, faults):
     assert bench_runs == benches, f"{case}: counted {bench_runs}, expected {benches}"
     assert sum(fault_runs.values()) == faults, f"{case}: counted {sum(fault_runs.values())} fault runs, expected {faults}"
 
-    # Count the rows again in reverse order
+    # Recount in reverse order
     config["spec"].reverse()
     assert count_runs(config)[0] == benches, f"{case}: the count depends on the order of the rows"
 
