@@ -134,7 +134,7 @@ def test_swapped_branches_flip_the_calibrated_sign(root, sizing_path, tmp_path):
 
 
 def test_hand_calculation(root, sizing_path, cases):
-    # Work offset_hand.log by hand
+    # Work offset_hand.out by hand
     # Vdd f = 3.3 V * 5e6 /s = 1.65e7 V/s
     # zero_raw = 16.5 nA / 1.65e7 = 1.0 fF
     # zero_cal = (16.5 - 14.85) nA / 1.65e7 = 1.65 nA / 1.65e7 = 0.1 fF
@@ -143,24 +143,24 @@ def test_hand_calculation(root, sizing_path, cases):
     # lead_gap = (216.58 - 43.0) nA / 1.65e7 - 10.5 fF = 173.58 nA / 1.65e7 - 10.5 fF = 10.52 - 10.5 = 0.02 fF
     hand = {"zero_raw": 1.0, "zero_cal": 0.1, "err_5f": 0.2, "err_10f": 0.5, "lead_gap": 0.02}
 
-    code, figures, stderr = run_post(root, sizing_path, cases / "offset_hand.log")
+    code, figures, stderr = run_post(root, sizing_path, cases / "offset_hand.out")
     print(f"post printed {figures}, by hand {hand}")
-    assert code == 0, f"post refused offset_hand.log: {stderr}"
+    assert code == 0, f"post refused offset_hand.out: {stderr}"
     for name, value in hand.items():
         assert figures[name] == pytest.approx(value, abs=1e-5), f"{name} = {figures[name]} fF, by hand {value} fF"
 
 
 # Each case: log in tests/cases, words the message must hold
 BROKEN_LOGS = [
-    ("offset_failed_measure.log", "iref_5"),
-    ("offset_missing_name.log", "idut_5"),
-    ("offset_cut.log", "iref_10"),
-    ("offset_cut_in_number.log", "idut_lead"),
-    ("offset_not_a_number.log", "idut_0"),
-    ("offset_nan.log", "idut_0"),
-    ("offset_twice.log", "iref_0"),
-    ("offset_window_empty.log", "iref_0"),
-    ("offset_window_clipped.log", "window"),
+    ("offset_failed_measure.out", "iref_5"),
+    ("offset_missing_name.out", "idut_5"),
+    ("offset_cut.out", "iref_10"),
+    ("offset_cut_in_number.out", "idut_lead"),
+    ("offset_not_a_number.out", "idut_0"),
+    ("offset_nan.out", "idut_0"),
+    ("offset_twice.out", "iref_0"),
+    ("offset_window_empty.out", "iref_0"),
+    ("offset_window_clipped.out", "window"),
 ]
 
 
