@@ -442,44 +442,43 @@ proc to_trunk {side net x y names} {
     dict lappend half_trunks $key $x
 }
 
-proc draw_half {side} {
-    global devices row1_positions row2_positions row1_top row2_bottom half_names
+# Place one row of one half, with gates facing the channel and sources tied to the rings
+proc draw_row {side row} {
+    global devices half_names row1_positions row2_positions row1_top row2_bottom
     global terminals_row1 terminals_row2 vss_y vddh_y vddl_y vddh_ends vddl_ends
     set names [dict get $half_names $side]
     set path [dict get $names PATH]
     set outer [expr {$side < 0 ? "left" : "right"}]
     set inner [expr {$side < 0 ? "right" : "left"}]
-
-    # NMOS row, ring tops aligned
-    foreach entry $row1_positions {
-        lassign $entry role name centre
-        set device [dict get $devices $role]
-        lassign [dict get $device ring_outer] x1 y1 x2 y2
-        set inst [place "M${path}$name" $device 0 [expr {-$side * $centre}] [expr {$row1_top - $y2}]]
-        lassign [dict get $terminals_row1 $name] gate_net drain_net
-        lassign [escape_gate $inst top] gx gy
-        to_trunk $side $gate_net $gx $gy $names
-        grow_spare_pad $inst bottom
-        lassign [escape_sd $inst $inner 0] dx dy
-        to_trunk $side $drain_net $dx $dy $names
-        lassign [escape_sd $inst $outer 1] sx sy
-        wire1 $sx $vss_y $sy
+    if {$row == 1} {
+        set positions $row1_positions
+        set terminals $terminals_row1
+        set facing top
+        set spare bottom
+    } else {
+        set positions $row2_positions
+        set terminals $terminals_row2
+        set facing bottom
+        set spare top
     }
-
-    # PMOS row, ring bottoms aligned
-    foreach entry $row2_positions {
+    foreach entry $positions {
         lassign $entry role name centre
         set device [dict get $devices $role]
         lassign [dict get $device ring_outer] x1 y1 x2 y2
-        set inst [place "M${path}$name" $device 0 [expr {-$side * $centre}] [expr {$row2_bottom - $y1}]]
-        lassign [dict get $terminals_row2 $name] gate_net drain_net
-        lassign [escape_gate $inst bottom] gx gy
+        set y [expr {$row == 1 ? $row1_top - $y2 : $row2_bottom - $y1}]
+        set inst [place "M${path}$name" $device 0 [expr {-$side * $centre}] $y]
+        lassign [dict get $terminals $name] gate_net drain_net
+        lassign [escape_gate $inst $facing] gx gy
         to_trunk $side $gate_net $gx $gy $names
-        grow_spare_pad $inst top
+        grow_spare_pad $inst $spare
         lassign [escape_sd $inst $inner 0] dx dy
         to_trunk $side $drain_net $dx $dy $names
         lassign [escape_sd $inst $outer 1] sx sy
-        if {$name eq "IP"} {
+
+        # Run each source to its rail
+        if {$row == 1} {
+            wire1 $sx $vss_y $sy
+        } elseif {$name eq "IP"} {
             wire1 $sx $sy $vddl_y
             via1_at $sx $vddl_y
             via2_at $sx $vddl_y
@@ -491,8 +490,11 @@ proc draw_half {side} {
     }
 }
 
-draw_half -1
-draw_half 1
+foreach side {-1 1} {
+    draw_row $side 1
+    draw_row $side 2
+}
+
 
 # Branches at the block edges, drains facing each other across a short link
 proc draw_branch {side} {
