@@ -189,29 +189,20 @@ proc via2_at {x y} {
     paint_rect via2 [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
 }
 
-proc wire2 {x y1 y2} {
-    global m2_width
-    set h [expr {$m2_width / 2}]
-    paint_rect metal2 [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+# Straight wires of a given layer and width
+proc vertical {layer width x y1 y2} {
+    set h [expr {$width / 2}]
+    paint_rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
 }
 
-proc wire2h {y x1 x2} {
-    global m2_width
-    set h [expr {$m2_width / 2}]
-    paint_rect metal2 $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+proc horizontal {layer width y x1 x2} {
+    set h [expr {$width / 2}]
+    paint_rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
 }
 
-proc wire1 {x y1 y2} {
-    global m1_bar
-    set h [expr {$m1_bar / 2}]
-    paint_rect metal1 [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
-}
-
-proc trunk {y x1 x2} {
-    global m3_width
-    set h [expr {$m3_width / 2}]
-    paint_rect metal3 $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
-}
+proc wire1 {x y1 y2} { vertical metal1 $::m1_bar $x $y1 $y2 }
+proc wire2 {x y1 y2} { vertical metal2 $::m2_width $x $y1 $y2 }
+proc trunk {y x1 x2} { horizontal metal3 $::m3_width $y $x1 $x2 }
 
 # Escape a source/drain stripe sideways across the ring; a tie joins it to the ring
 # Returns the global point at the outer end of the bar
