@@ -171,23 +171,20 @@ set via2_pad 100       ;# metal2 and metal3 pad under a via2
 set via2_size 56
 set escape_gap 60      ;# landing centre beyond the ring's outer diffusion
 
-proc via1_at {x y} {
-    global landing via1_size
-    set h [expr {$landing / 2}]
-    set v [expr {$via1_size / 2}]
-    paint_rect metal1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    paint_rect metal2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    paint_rect via1 [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
+# Square pads on two metals with the via between them
+proc square {layer size x y} {
+    set h [expr {$size / 2}]
+    paint_rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-proc via2_at {x y} {
-    global via2_pad via2_size
-    set h [expr {$via2_pad / 2}]
-    set v [expr {$via2_size / 2}]
-    paint_rect metal2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    paint_rect metal3 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    paint_rect via2 [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
+proc via_stack {lower upper via pad size x y} {
+    square $lower $pad $x $y
+    square $upper $pad $x $y
+    square $via $size $x $y
 }
+
+proc via1_at {x y} { via_stack metal1 metal2 via1 $::landing $::via1_size $x $y }
+proc via2_at {x y} { via_stack metal2 metal3 via2 $::via2_pad $::via2_size $x $y }
 
 # Straight wires of a given layer and width
 proc vertical {layer width x y1 y2} {
