@@ -130,7 +130,9 @@ Second reading of the plan
        DUT.
      - The offset bench has a fourth pair, 10 fF with 1.7 fF on both DUT and REF. The
        project row lead_cancel_10f holds its reading within ±0.2 fF of the bare 10 fF
-       pair (worst -0.028 fF at ss, 125 °C, 2.97 V).
+       pair (worst -0.028 fF at ss, 125 °C, 2.97 V). ``tests/test_leads.py`` runs the
+       schematic at tt with the lead on DUT alone, which reads +1.72 fF, and with the
+       copy on REF, which reads -0.015 fF.
    * - 2
      - The ring monitor reads C from 1/f_DUT − 1/f_ref = k·C·Vdd/I, and a tester never
        knows I. A die with I 20 % low reads 125 fF for 100 fF.
