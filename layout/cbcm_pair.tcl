@@ -501,13 +501,21 @@ proc draw_branch {side} {
     set n_drain_y [expr {($b + $d) / 2}]
     lassign [rect_global $p_inst [dict get $devices branch_p sd_right]] a b c d
     set p_drain_y [expr {($b + $d) / 2}]
-    via1_at $x $n_drain_y
-    via1_at $x $p_drain_y
-    wire2 $x $n_drain_y $p_drain_y
+
+    # Set each via off its stripe, away from the gate, which cuts the coupling to it
+    set offset [expr {$::m1_bar / 2 + $::landing / 2 - 12}]
+    set n_via_y [expr {$n_drain_y + $offset}]
+    set p_via_y [expr {$p_drain_y - $offset}]
+    via1_at $x $n_via_y
+    via1_at $x $p_via_y
+    wire2 $x $n_via_y $p_via_y
 
     # Node pin on metal3 straight over the link, where the DUT lands from above
-    set node_y [expr {($n_drain_y + $p_drain_y) / 2}]
-    via2_at $x $node_y
+    # The link itself gives the via its metal2 enclosure along its length.
+    set node_y [expr {($n_via_y + $p_via_y) / 2}]
+    paint_rect metal2 [expr {$x - $::via2_size / 2}] [expr {$node_y - $::via2_size / 2 - 9}] [expr {$x + $::via2_size / 2}] [expr {$node_y + $::via2_size / 2 + 9}]
+    square via2 $::via2_size $x $node_y
+    square metal3 $::via2_pad $x $node_y
     pin $node metal3 $x $node_y [expr {$node eq "DUT" ? 8 : 9}]
 
     # Gates to the full-width trunks
