@@ -62,7 +62,7 @@ Review of the plan
        a few ns.
      - ``tests/test_circuit.py`` prints the gate edge times at ff, -40 °C, 3.63 V and at
        ss, 125 °C, 2.97 V and holds them to the sizing file's edge budget. error_10f at
-       27 points after extraction (worst +0.077 fF).
+       27 points after extraction (worst +0.076 fF).
    * - 6
      - Sized at ss, -40 °C, the pair misses settling at ss, 125 °C, 2.97 V.
      - serious
@@ -90,11 +90,12 @@ Review of the plan
      - The devices leave about 0.65 fF of the 2 fF zero-DUT limit for wiring.
      - minor
      - The branch devices are turned a quarter turn so that their drains face each other
-       across a 2.5 µm metal2 link, and the DUT pad sits on metal3 straight over the link.
-       The extracted DUT node still carries 0.74 fF, of which about 0.36 fF is the
-       generator's own metal over the two devices, so the plan's 0.25 fF aim is not met.
-     - zero_offset at 27 points after extraction: worst 1.763 fF at ss, 125 °C, 2.97 V,
-       0.24 fF inside the limit. The tool's prediction against the extracted figure comes
+       across a 2 µm metal2 link, and the DUT pad sits on metal3 straight over the link.
+       The extracted DUT node still carries 0.72 fF. About 0.36 fF of it is the
+       generator's own metal over the two devices, and 0.10 fF is coupling to the NMOS
+       gate route, so the plan's 0.25 fF aim is not met.
+     - zero_offset at 27 points after extraction: worst 1.741 fF at ss, 125 °C, 2.97 V,
+       0.26 fF inside the limit. The tool's prediction against the extracted figure comes
        with the sizing tool.
    * - 11
      - The level shifter's 1.8 V PMOS was drawn in a VDDH well.
@@ -130,7 +131,7 @@ Second reading of the plan
        DUT.
      - The offset bench has a fourth pair, 10 fF with 1.7 fF on both DUT and REF. The
        project row lead_cancel_10f holds its reading within ±0.2 fF of the bare 10 fF
-       pair (worst -0.028 fF at ss, 125 °C, 2.97 V). ``tests/test_leads.py`` runs the
+       pair (worst -0.027 fF at ss, 125 °C, 2.97 V). ``tests/test_leads.py`` runs the
        schematic at tt with the lead on DUT alone, which reads +1.72 fF, and with the
        copy on REF, which reads -0.015 fF.
    * - 2
@@ -237,7 +238,8 @@ you must be told.
      - Both branches are drawn from one mirrored description, and the gate trunks span
        both branches.
      - ``tests/test_layout.py`` sums the extracted capacitance on DUT and on REF and
-       holds them within 0.05 fF. zero_cal after extraction is within 0.003 fF.
+       holds them within 0.05 fF (0.7236 fF on each). zero_cal after extraction is within
+       0.0032 fF of zero.
    * - 14
      - A Verilog-A model with REF carrying only a capacitance gave a singular matrix.
      - minor
