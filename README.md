@@ -43,7 +43,22 @@ builds. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that e
 
 The ports are in this order in the schematic, the extracted netlist and the layout.
 
-## Layout
+## Results
+
+These figures are from `make run` on the extracted layout, at tt, ss and ff, each at -40, 27
+and 125 °C and at 2.97, 3.3 and 3.63 V (27 points). Rows that need benches not built yet are
+listed in `signoff/pending`.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| zero_offset (DUT branch alone, no DUT) | at most 2 fF | 1.741 fF | ss, 125 °C, 2.97 V |
+| zero_offset_pair (calibrated, no DUT) | within ±2 fF | -0.003 fF | ss, 125 °C, 2.97 V |
+| error_10f | within ±1 fF | +0.076 fF | ss, -40 °C, 2.97 V |
+| error_5f (stretch) | within ±0.5 fF | +0.055 fF | ss, 125 °C, 2.97 V |
+| lead_cancel_10f (project row) | within ±0.2 fF | -0.027 fF | ss, 125 °C, 2.97 V |
+| pair_area (stretch) | at most 2500 µm² | 1588 µm² | 71.3 µm by 22.3 µm |
+
+## Files
 
 | Folder | Contains |
 |---|---|
