@@ -1,11 +1,12 @@
 Design review of cbcm_pair
 ==========================
 
-The CBCM pair was reviewed three times. The plan was reviewed once before any design work.
-A second reading of the plan gave two more cases. The REF pin that came out of that reading
-changes the pin table, so it had a review of its own before it was built, by one reviewer
-who had only the specification and the plan. That reviewer ran short ngspice, Magic and
-netgen cases on a bare branch with ideal gate pulses, not on this block.
+Three reviews feed these tables. The first is the review of the plan, made before any
+design work. A second reading of the plan, with no simulation, gave two more cases. The REF
+pin that came out of that reading changes the pin table, so it had a review of its own
+before it was built, by one reviewer who had only the specification and the plan. That
+reviewer ran short ngspice, Magic and netgen cases on a bare branch with ideal gate pulses,
+not on this block.
 
 Each table gives the failing case, its severity, what was done about it, and the project's
 test or run that covers it. Where nothing covers a case yet, the table says which part of

@@ -134,7 +134,7 @@ def test_swapped_branches_flip_the_calibrated_sign(root, sizing_path, tmp_path):
 
 
 def test_hand_calculation(root, sizing_path, cases):
-    # Work offset_hand.out by hand
+    # Work out the figures of offset_hand.out from its currents
     # Vdd f = 3.3 V * 5e6 /s = 1.65e7 V/s
     # zero_raw = 16.5 nA / 1.65e7 = 1.0 fF
     # zero_cal = (16.5 - 14.85) nA / 1.65e7 = 1.65 nA / 1.65e7 = 0.1 fF
@@ -144,10 +144,10 @@ def test_hand_calculation(root, sizing_path, cases):
     hand = {"zero_raw": 1.0, "zero_cal": 0.1, "err_5f": 0.2, "err_10f": 0.5, "lead_gap": 0.02}
 
     code, figures, stderr = run_post(root, sizing_path, cases / "offset_hand.out")
-    print(f"post printed {figures}, by hand {hand}")
+    print(f"post printed {figures}, worked out {hand}")
     assert code == 0, f"post refused offset_hand.out: {stderr}"
     for name, value in hand.items():
-        assert figures[name] == pytest.approx(value, abs=1e-5), f"{name} = {figures[name]} fF, by hand {value} fF"
+        assert figures[name] == pytest.approx(value, abs=1e-5), f"{name} = {figures[name]} fF, worked out {value} fF"
 
 
 # Each case: log in tests/cases, words the message must hold
