@@ -186,3 +186,13 @@ def test_estimator_refuses_a_missing_pair():
     with pytest.raises(GaugeError, match="5 fF") as refused:
         estimate.offset_figures(pairs, VDD, F_HZ)
     print(f"no 5 fF pair: {refused.value}")
+
+
+def test_lead_pair_never_moves_the_zero_figures():
+    pairs = {0: (14.85e-9, 16.5e-9), 5: (14.9e-9, 100.7e-9), 10: (15.0e-9, 188.25e-9)}
+    bare = estimate.offset_figures(pairs, 3.3, 5e6)
+    with_lead = estimate.offset_figures({**pairs, estimate.LEAD_PAIR: (43.0e-9, 216.58e-9)}, 3.3, 5e6)
+    print(f"without the lead pair {bare}, with it {with_lead}")
+    for name in ("zero_raw", "zero_cal", "err_5f", "err_10f"):
+        assert with_lead[name] == bare[name], f"the lead pair moved {name}"
+    assert "lead_gap" not in bare
