@@ -1,12 +1,7 @@
 # cbcm_pair layout
-#
-# Run from the project root:
-#   SIZING=design/cbcm_pair.json LAYOUT_OUT=build/layout \
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cbcm_pair.tcl
 
 package require json
 
-set root [pwd]
 set sizing_file [expr {[info exists env(SIZING)] ? $env(SIZING) : "design/cbcm_pair.json"}]
 set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 set sizing_file [file normalize $sizing_file]
@@ -20,15 +15,6 @@ set sizing [json::json2dict [read $handle]]
 close $handle
 snap internal
 puts "layout: sizing from $sizing_file, cells into [pwd]"
-
-# Internal units are 5 nm
-proc u {microns} { return [expr {int(round($microns * 200.0))}] }
-
-proc fail {message} {
-    puts "layout: error: $message"
-    quit -noprompt
-    exit 1
-}
 
 # Paint one rectangle in the top cell
 proc paint_rect {layer x1 y1 x2 y2} {
@@ -254,19 +240,6 @@ proc grow_spare_pad {inst side} {
     }
 }
 
-# Tie a ring side to metal1 with a row of contacts
-proc tie_ring {inst side} {
-    set device [dict get $inst device]
-    lassign [dict get $device ring_$side] x1 y1 x2 y2
-    if {$side eq "top" || $side eq "bottom"} {
-        paint_local $inst metal1 [list [expr {$x1 - 12}] [expr {$y1 - 6}] [expr {$x2 + 12}] [expr {$y2 + 6}]]
-        paint_local $inst viali [list $x1 $y1 $x2 $y2]
-    } else {
-        paint_local $inst metal1 [list [expr {$x1 - 6}] [expr {$y1 - 12}] [expr {$x2 + 6}] [expr {$y2 + 12}]]
-        paint_local $inst viali [list $x1 $y1 $x2 $y2]
-    }
-}
-
 # Label a port on metal over a small box
 proc pin {name layer x y index} {
     box [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
@@ -406,11 +379,6 @@ set half_names {
 set half_trunks [dict create]
 set vddh_ends {}
 set vddl_ends {}
-
-proc add_tap {side net x} {
-    global half_trunks
-    dict lappend half_trunks "$side/$net" $x
-}
 
 # Connect a terminal at (x, y) to its trunk in the channel
 proc to_trunk {side net x y names} {
