@@ -54,7 +54,7 @@ listed in `signoff/pending`.
 | zero_offset (DUT branch alone, no DUT) | at most 2 fF | 1.741 fF | ss, 125 °C, 2.97 V |
 | zero_offset_pair (calibrated, no DUT) | within ±2 fF | -0.003 fF | ss, 125 °C, 2.97 V |
 | error_10f | within ±1 fF | +0.076 fF | ss, -40 °C, 2.97 V |
-| error_5f (stretch) | within ±0.5 fF | +0.055 fF | ss, 125 °C, 2.97 V |
+| error_5f (stretch) | within ±0.5 fF | +0.053 fF | ss, 125 °C, 2.97 V |
 | lead_cancel_10f (project row) | within ±0.2 fF | -0.027 fF | ss, 125 °C, 2.97 V |
 | pair_area (stretch) | at most 2500 µm² | 1588 µm² | 71.3 µm by 22.3 µm |
 
