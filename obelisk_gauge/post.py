@@ -61,9 +61,8 @@ def read_measures(log_path, names, window):
     return found
 
 
-def offset(log_path, sizing_path):
-    """Print the offset bench figures from the deck's log."""
-    sizing = design.load(sizing_path)
+def offset_figures(log_path, sizing):
+    """Offset bench figures, in fF, from the deck's log."""
     names = ["vdd_bench"]
     for pair in OFFSET_PAIRS:
         names += [f"iref_{pair}", f"idut_{pair}"]
@@ -71,7 +70,12 @@ def offset(log_path, sizing_path):
 
     # Supply sources read negative while they deliver current
     pairs = {pair: (-values[f"iref_{pair}"], -values[f"idut_{pair}"]) for pair in OFFSET_PAIRS}
-    figures = estimate.offset_figures(pairs, values["vdd_bench"], sizing["timing"]["f_hz"])
+    return estimate.offset_figures(pairs, values["vdd_bench"], sizing["timing"]["f_hz"])
+
+
+def offset(log_path, sizing_path):
+    """Print the offset bench figures from the deck's log."""
+    figures = offset_figures(log_path, design.load(sizing_path))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return figures

@@ -2,7 +2,7 @@
 
 from concurrent.futures import ThreadPoolExecutor
 
-from obelisk_gauge import design, estimate, netlist, post, spice
+from obelisk_gauge import design, netlist, post, spice
 
 LEAD_LINE = f"clead_ref ref_lead 0 {netlist.LEAD_FF}f"
 
@@ -10,10 +10,7 @@ LEAD_LINE = f"clead_ref ref_lead 0 {netlist.LEAD_FF}f"
 def _lead_gap(sizing, deck, folder):
     log = spice.run_deck(deck, folder)
     (folder / "run.out").write_text(log)
-    names = ["vdd_bench"] + [f"{kind}_{pair}" for pair in post.OFFSET_PAIRS for kind in ("iref", "idut")]
-    values = post.read_measures(folder / "run.out", names, netlist.measure_window(sizing))
-    pairs = {pair: (-values[f"iref_{pair}"], -values[f"idut_{pair}"]) for pair in post.OFFSET_PAIRS}
-    return estimate.offset_figures(pairs, values["vdd_bench"], sizing["timing"]["f_hz"])["lead_gap"]
+    return post.offset_figures(folder / "run.out", sizing)["lead_gap"]
 
 
 def test_lead_on_dut_alone_reads_the_lead_and_a_copy_on_ref_cancels_it(tmp_path, root):
