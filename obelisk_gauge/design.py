@@ -16,7 +16,7 @@ TIMING_KEYS = ("f_hz", "t_nov_ns", "t_edge_max_ns", "t_input_edge_ns")
 BENCH_KEYS = ("skip_periods", "measure_periods", "max_step_ns")
 
 
-def _positive(value, where):
+def positive(value, where):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
         raise GaugeError(f"sizing file: {where} must be a positive number, not {value!r}")
     return float(value)
@@ -44,10 +44,10 @@ def load(path):
     # Check supply and timing
     supply = _section(data, "supply", path)
     for key in ("vdd", "vddl"):
-        _positive(supply.get(key), f"supply.{key}")
+        positive(supply.get(key), f"supply.{key}")
     timing = _section(data, "timing", path)
     for key in TIMING_KEYS:
-        _positive(timing.get(key), f"timing.{key}")
+        positive(timing.get(key), f"timing.{key}")
     half_period_ns = 0.5e9 / timing["f_hz"]
     if timing["t_nov_ns"] + timing["t_edge_max_ns"] >= half_period_ns:
         raise GaugeError(
@@ -65,17 +65,33 @@ def load(path):
         device = devices.get(role)
         if not isinstance(device, dict) or not isinstance(device.get("model"), str):
             raise GaugeError(f"sizing file: device '{role}' is missing or has no model")
-        _positive(device.get("w_um"), f"devices.{role}.w_um")
-        _positive(device.get("l_um"), f"devices.{role}.l_um")
+        positive(device.get("w_um"), f"devices.{role}.w_um")
+        positive(device.get("l_um"), f"devices.{role}.l_um")
 
     # Check layout and bench counts
-    _positive(_section(data, "layout", path).get("sd_extension_um"), "layout.sd_extension_um")
+    positive(_section(data, "layout", path).get("sd_extension_um"), "layout.sd_extension_um")
     bench = _section(data, "bench", path)
     for key in BENCH_KEYS:
-        _positive(bench.get(key), f"bench.{key}")
+        positive(bench.get(key), f"bench.{key}")
     for key in ("skip_periods", "measure_periods"):
         if not isinstance(bench[key], int):
             raise GaugeError(f"sizing file: bench.{key} must be a whole count of periods")
     if not isinstance(data.get("kit"), str):
         raise GaugeError("sizing file: 'kit' is missing")
     return data
+
+
+def prediction_at(sizing, process, temp, vdd):
+    """The sizing tool's predictions at one point."""
+    predictions = sizing.get("predictions")
+    if not isinstance(predictions, dict) or not predictions:
+        raise GaugeError("sizing file has no predictions; write it with obelisk-gauge size")
+    for entry in predictions.values():
+        if (entry.get("process") == process and abs(entry.get("temp", math.nan) - temp) < 1e-6
+                and abs(entry.get("vdd", math.nan) - vdd) < 1e-6):
+            for key in ("c_l_fF", "c_wire_fF", "c_eff_fF", "vdd"):
+                positive(entry.get(key), f"predictions at {process}, {temp:g} C, {vdd:g} V: {key}")
+            if not isinstance(entry.get("q_e_fC"), dict) or len(entry["q_e_fC"]) < 2:
+                raise GaugeError(f"sizing file: predictions at {process}, {temp:g} C, {vdd:g} V have no edge charges")
+            return entry
+    raise GaugeError(f"sizing file has no predictions at {process}, {temp:g} C, {vdd:g} V")

@@ -12,8 +12,14 @@ PHASE_PATHS = (
     {"phase": "PHN_L", "tag": "SN", "tap": "OUT", "gate": "GN"},
 )
 OFFSET_CAPS_FF = (0, 5, 10)
+LINEARITY_CAPS_FF = (10, 20, 50, 100, 200)
+DEFAULT_SIZING = "build/design/cbcm_pair.json"
 LEAD_FF = 1.7
-SIM_OPTIONS = "reltol=1e-4 abstol=1e-15"
+# Integrate with Gear at a fine step
+# Trapezoidal runs, with and without trtol=1, stalled or stopped on some cell transients,
+# and Gear at 0.2 ns read 0.025 fF low at 10 fF. Gear at the sizing file's 0.05 ns finished
+# every deck tried and is the reference the others were judged by.
+SIM_OPTIONS = "reltol=1e-4 abstol=1e-15 method=gear"
 
 _environment = jinja2.Environment(
     loader=jinja2.PackageLoader("obelisk_gauge", "templates"),
@@ -58,7 +64,7 @@ def phase_timing(sizing):
     }
 
 
-def render_cell(sizing, source="design/cbcm_pair.json"):
+def render_cell(sizing, source=DEFAULT_SIZING):
     template = _environment.get_template("cbcm_pair.spice.j2")
     return template.render(source=source, ports=PORTS, d=device_views(sizing), paths=PHASE_PATHS)
 
@@ -71,17 +77,24 @@ def measure_window(sizing):
     return start, start + bench["measure_periods"] * period
 
 
-def render_offset(sizing, source="design/cbcm_pair.json", standalone=None):
-    """Offset bench; standalone adds models, cells and corner for own runs."""
+def _render_bench(template_name, sizing, source, standalone, **extra):
     bench = sizing["bench"]
     start, stop = measure_window(sizing)
-    template = _environment.get_template("offset.sp.j2")
+    template = _environment.get_template(template_name)
     return template.render(
-        source=source, standalone=standalone, caps=OFFSET_CAPS_FF, lead_ff=LEAD_FF,
-        phase=phase_timing(sizing), options=SIM_OPTIONS,
+        source=source, standalone=standalone, phase=phase_timing(sizing), options=SIM_OPTIONS,
         step=_number(bench["max_step_ns"] * 1e-9 / 4), max_step=_number(bench["max_step_ns"] * 1e-9),
-        start=_number(start), stop=_number(stop),
-    )
+        start=_number(start), stop=_number(stop), **extra)
+
+
+def render_offset(sizing, source=DEFAULT_SIZING, standalone=None):
+    """Offset bench; standalone adds models, cells and corner for own runs."""
+    return _render_bench("offset.sp.j2", sizing, source, standalone, caps=OFFSET_CAPS_FF, lead_ff=LEAD_FF)
+
+
+def render_linearity(sizing, source=DEFAULT_SIZING, standalone=None):
+    """Linearity bench, the offset bench's timing with the five range pairs."""
+    return _render_bench("linearity.sp.j2", sizing, source, standalone, caps=LINEARITY_CAPS_FF)
 
 
 def write_all(sizing_path, out_dir):
@@ -92,6 +105,7 @@ def write_all(sizing_path, out_dir):
     for relative, text in (
         ("netlist/cbcm_pair.spice", render_cell(sizing, str(sizing_path))),
         ("benches/offset.sp", render_offset(sizing, str(sizing_path))),
+        ("benches/linearity.sp", render_linearity(sizing, str(sizing_path))),
     ):
         path = out_dir / relative
         path.parent.mkdir(parents=True, exist_ok=True)

@@ -13,6 +13,8 @@ from .errors import GaugeError
 MEASURE = re.compile(
     r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s+from=\s*(\S+)\s+to=\s*(\S+)\s*$")
 OFFSET_PAIRS = (0, 5, 10, estimate.LEAD_PAIR)
+POINT_VARIABLES = ("SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+VDD_MATCH = 1e-3
 
 
 def _number(word, name, log_path, line):
@@ -38,7 +40,8 @@ def read_measures(log_path, names, window):
     except FileNotFoundError:
         raise GaugeError(f"{log_path} does not exist; the deck did not run") from None
     start, stop = window
-    tolerance = 1e-6 * (stop - start)
+    # Allow for the six digits the deck writes
+    tolerance = 1e-5 * max(abs(start), abs(stop))
     found = {}
     for line in text.splitlines():
         words = line.split()
@@ -63,17 +66,11 @@ def read_measures(log_path, names, window):
 
 def offset_figures(log_path, sizing):
     """Offset bench figures, in fF, from the deck's log."""
-    names = ["vdd_bench"]
-    for pair in OFFSET_PAIRS:
-        names += [f"iref_{pair}", f"idut_{pair}"]
-    values = read_measures(log_path, names, netlist.measure_window(sizing))
-
-    # Supply sources read negative while they deliver current
-    pairs = {pair: (-values[f"iref_{pair}"], -values[f"idut_{pair}"]) for pair in OFFSET_PAIRS}
-    return estimate.offset_figures(pairs, values["vdd_bench"], sizing["timing"]["f_hz"])
+    vdd, pairs = bench_currents(log_path, sizing, OFFSET_PAIRS)
+    return estimate.offset_figures(pairs, vdd, sizing["timing"]["f_hz"])
 
 
-def offset(log_path, sizing_path):
+def offset(log_path, sizing_path, point=None):
     """Print the offset bench figures from the deck's log."""
     figures = offset_figures(log_path, design.load(sizing_path))
     for name, value in figures.items():
@@ -81,7 +78,57 @@ def offset(log_path, sizing_path):
     return figures
 
 
-BENCHES = {"offset": offset}
+def bench_currents(log_path, sizing, pairs):
+    """vdd_bench and {pair: (I_ref, I_DUT)} from a pair bench's log."""
+    names = ["vdd_bench"]
+    for pair in pairs:
+        names += [f"iref_{pair}", f"idut_{pair}"]
+    values = read_measures(log_path, names, netlist.measure_window(sizing))
+
+    # Supply sources read negative while they deliver current
+    currents = {pair: (-values[f"iref_{pair}"], -values[f"idut_{pair}"]) for pair in pairs}
+    return values["vdd_bench"], currents
+
+
+def linearity_figures(log_path, sizing, point):
+    """Linearity bench figures against the sizing file's predictions at point (process, temp, vdd)."""
+    prediction = design.prediction_at(sizing, *point)
+    vdd, pairs = bench_currents(log_path, sizing, netlist.LINEARITY_CAPS_FF)
+    if abs(vdd - prediction["vdd"]) > VDD_MATCH:
+        raise GaugeError(f"{log_path}: the bench ran at {vdd:g} V, not at the point's {prediction['vdd']:g} V")
+    return estimate.linearity_figures(pairs, vdd, sizing["timing"]["f_hz"], prediction)
+
+
+def run_point():
+    """(process, temp, vdd) of the signoff run, from its environment."""
+    missing = [name for name in POINT_VARIABLES if not os.environ.get(name)]
+    if missing:
+        raise GaugeError(f"{', '.join(missing)} not set; give --point PROCESS,TEMP,VDD")
+    return parse_point(",".join(os.environ[name] for name in POINT_VARIABLES))
+
+
+def parse_point(text):
+    words = text.split(",")
+    if len(words) != 3:
+        raise GaugeError(f"point {text!r} is not PROCESS,TEMP,VDD")
+    try:
+        temp, vdd = float(words[1]), float(words[2])
+    except ValueError:
+        temp = vdd = math.nan
+    if not (math.isfinite(temp) and math.isfinite(vdd)):
+        raise GaugeError(f"point {text!r} has a temperature or supply that is not a number")
+    return words[0].strip(), temp, vdd
+
+
+def linearity(log_path, sizing_path, point=None):
+    """Print the linearity bench figures from the deck's log."""
+    figures = linearity_figures(log_path, design.load(sizing_path), point or run_point())
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return figures
+
+
+BENCHES = {"offset": offset, "linearity": linearity}
 
 
 def main(argv=None):
@@ -89,7 +136,8 @@ def main(argv=None):
                                      description="Turn a bench's ngspice log into figures.")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--log", help="ngspice log (default: $SIGNOFF_DIR/run.log)")
-    parser.add_argument("--sizing", default="design/cbcm_pair.json")
+    parser.add_argument("--sizing", default=netlist.DEFAULT_SIZING)
+    parser.add_argument("--point", help="PROCESS,TEMP,VDD (default: $SIGNOFF_PROCESS, _TEMP and _VDD)")
     args = parser.parse_args(argv)
     log_path = args.log
     if log_path is None:
@@ -99,7 +147,8 @@ def main(argv=None):
             return 2
         log_path = Path(run_dir) / "run.log"
     try:
-        BENCHES[args.bench](log_path, args.sizing)
+        point = parse_point(args.point) if args.point else None
+        BENCHES[args.bench](log_path, args.sizing, point)
     except GaugeError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
