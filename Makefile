@@ -3,18 +3,26 @@
 VENV ?= .venv
 PYTHON := $(if $(wildcard $(VENV)/bin/python),$(abspath $(VENV)/bin/python),python3)
 export PATH := $(if $(wildcard $(VENV)/bin/python),$(abspath $(VENV)/bin):,)$(PATH)
-SIZING ?= design/cbcm_pair.json
+START := design/start.json
+RANGE ?= 10f:200f
+SIZING := build/design/cbcm_pair.json
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TEMPLATES := $(wildcard obelisk_gauge/templates/*.j2) $(wildcard obelisk_gauge/*.py)
 
-.PHONY: all netlist layout run test pytest pending clean
+.PHONY: all size netlist layout run test pytest pending clean
 
-all: netlist layout
+all: size netlist layout
+
+# Size the pair from the kit's data
+size: $(SIZING)
+
+$(SIZING): $(START) $(TEMPLATES)
+	$(PYTHON) -m obelisk_gauge size --range $(RANGE) --start $(START) --out $(SIZING)
 
 # Render the schematic and the benches
 netlist: build/netlist/cbcm_pair.spice
 
-build/netlist/cbcm_pair.spice build/benches/offset.sp &: $(SIZING) $(TEMPLATES)
+build/netlist/cbcm_pair.spice build/benches/offset.sp build/benches/linearity.sp &: $(SIZING) $(TEMPLATES)
 	$(PYTHON) -m obelisk_gauge netlist --sizing $(SIZING) --out build
 
 # Draw the layout in Magic

@@ -2,7 +2,7 @@
 
 package require json
 
-set sizing_file [expr {[info exists env(SIZING)] ? $env(SIZING) : "design/cbcm_pair.json"}]
+set sizing_file [expr {[info exists env(SIZING)] ? $env(SIZING) : "build/design/cbcm_pair.json"}]
 set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 set sizing_file [file normalize $sizing_file]
 file mkdir $out_dir

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import kit, netlist, design
+from . import characterise, design, kit, netlist, size
 from .errors import GaugeError
 
 
@@ -14,11 +14,22 @@ def _netlist(args):
         print(f"wrote {path}")
 
 
+def _size(args):
+    size.size(args.range, args.out, kit_name=args.kit, jobs=args.jobs, start_path=args.start)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="obelisk-gauge", description="CBCM capacitance monitor tool")
     commands = parser.add_subparsers(dest="command", required=True)
+    size_parser = commands.add_parser("size", help="choose devices and timing for a DUT range")
+    size_parser.add_argument("--range", required=True, help="DUT range MIN:MAX, such as 10f:200f")
+    size_parser.add_argument("--out", default="build/design/cbcm_pair.json")
+    size_parser.add_argument("--kit", default="sky130")
+    size_parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: every core)")
+    size_parser.add_argument("--start", default="design/start.json", help="fixed parts and candidates")
+    size_parser.set_defaults(run=_size)
     netlist_parser = commands.add_parser("netlist", help="write the cell netlist and benches")
-    netlist_parser.add_argument("--sizing", default="design/cbcm_pair.json")
+    netlist_parser.add_argument("--sizing", default="build/design/cbcm_pair.json")
     netlist_parser.add_argument("--out", default="build")
     netlist_parser.set_defaults(run=_netlist)
     args = parser.parse_args(argv)

@@ -1,6 +1,7 @@
 """Process kit lookup."""
 
 import os
+import re
 from pathlib import Path
 
 from .errors import GaugeError
@@ -29,3 +30,38 @@ def model_library(kit):
     if not lib.is_file():
         raise GaugeError(f"kit '{kit}' has no combined model library at {lib}")
     return lib
+
+
+def _model_files(kit):
+    folder = kit_root(kit) / "libs.tech" / "combined"
+    files = sorted(folder.rglob("*.spice"))
+    if not files:
+        raise GaugeError(f"kit '{kit}' has no model files under {folder}")
+    return files
+
+
+def mismatch_coefficients(kit, models):
+    """Threshold mismatch coefficient of each model, in V um, read from the kit's model files.
+
+    It is sw_mm_vth0 times mismatch_factor, as the models' delvto applies it over sqrt(l*w*mult).
+    """
+    texts = {path: path.read_text(errors="replace") for path in _model_files(kit)}
+    factors = set()
+    for text in texts.values():
+        factors |= {float(word) for word in re.findall(r"^\.param\s+mismatch_factor\s*=\s*(\S+)", text, re.M)}
+    if len(factors) != 1:
+        raise GaugeError(f"kit '{kit}': mismatch_factor is set to {sorted(factors) or 'nothing'} in its model files")
+    factor = factors.pop()
+    result = {}
+    for model in models:
+        name = f"sw_mm_vth0_{model}"
+        values = []
+        for text in texts.values():
+            values += re.findall(rf"^\+?\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text, re.M)
+        if len(values) != 1:
+            raise GaugeError(f"kit '{kit}': {name} is defined {len(values)} times in its model files, not once")
+        use = f"{name}*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)"
+        if not any(use in text for text in texts.values()):
+            raise GaugeError(f"kit '{kit}': no model applies {name} as a threshold shift over sqrt(l*w*mult)")
+        result[model] = float(values[0]) * factor
+    return result

@@ -1,0 +1,395 @@
+"""Device data of the sizing tool from short ngspice runs."""
+
+import math
+import os
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import jinja2
+
+from . import netlist, spice
+from .errors import GaugeError
+
+PROCESSES = ("tt", "ss", "ff")
+# Survey timing: long enough for every candidate's edges and settling
+PROBE_F_HZ = 2.5e6
+PROBE_T_NOV_NS = 60.0
+STEP_S = 0.1e-9
+# Shift gates far enough that the charge change on 50 fF clears the solver's tolerance
+SHIFT_V = 0.25
+MISMATCH_C_FF = 50.0
+SERIES = (1.0, 2.0, 5.0)
+GATE_EDGES = ("gp_fall", "gp_rise", "gn_rise", "gn_fall")
+# Input edge that moves each gate: (phase, way of the input, way of the gate)
+GATE_CAUSE = {
+    "gp_fall": ("php_l", "rise", "fall"),
+    "gp_rise": ("php_l", "fall", "rise"),
+    "gn_rise": ("phn_l", "rise", "rise"),
+    "gn_fall": ("phn_l", "fall", "fall"),
+}
+# Use Gear with a fine step for the timing runs
+# Trapezoidal steps ring in an off device's source current, which the crowbar measure
+# rectifies, and Gear at 0.5 ns loses 1 % of the charge. The gate offset sources also
+# stop runs at abstol=1e-15.
+TIMING_OPTIONS = "reltol=1e-4 abstol=1e-14 vntol=1e-6 method=gear"
+TIMING_MAX_STEP_S = 0.05e-9
+
+# Retry a time step too small with these, in order
+# Which setting stalls differs from point to point; each of these finished runs that another stopped.
+FALLBACK_OPTIONS = (TIMING_OPTIONS + " trtol=1", TIMING_OPTIONS + " gmin=1e-13")
+
+# Run surveys the same way
+# The many drivers of a survey stopped trapezoidal runs, and Gear with trtol=1, on a time step too small.
+SURVEY_OPTIONS = TIMING_OPTIONS
+VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
+
+_environment = jinja2.Environment(
+    loader=jinja2.PackageLoader("obelisk_gauge", "templates"),
+    undefined=jinja2.StrictUndefined,
+    keep_trailing_newline=True,
+)
+
+
+def points(supply):
+    """The sizing points: every process at every temperature and supply."""
+    return [{"process": process, "temp": temp, "vdd": vdd}
+            for process in PROCESSES for temp in supply["temps"] for vdd in supply["vdd_points"]]
+
+
+def point_key(point):
+    return f"{point['process']}/{point['temp']}/{point['vdd']}"
+
+
+def point_label(point):
+    return f"{point['process']}, {point['temp']} C, {point['vdd']} V"
+
+
+def load_grid(c_min_ff, c_max_ff):
+    """Loads of the prediction table: the ends and the 1-2-5 values between them."""
+    loads = {c_min_ff, c_max_ff}
+    decade = 10.0 ** math.floor(math.log10(c_min_ff))
+    while decade <= c_max_ff:
+        for step in SERIES:
+            value = step * decade
+            if c_min_ff < value < c_max_ff:
+                loads.add(round(value, 9))
+        decade *= 10
+    return sorted(loads)
+
+
+def read_values(log, names, where):
+    """Return {name: float} of each name printed once as 'name = number'."""
+    found = {}
+    for line in log.splitlines():
+        match = VALUE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, word = match.groups()
+        if name in found:
+            raise GaugeError(f"{where}: '{name}' is printed twice")
+        try:
+            value = float(word)
+        except ValueError:
+            raise GaugeError(f"{where}: '{name}' has no number: {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise GaugeError(f"{where}: '{name}' is {word}")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise GaugeError(f"{where}: no value for {', '.join(missing[:6])}"
+                         + (f" and {len(missing) - 6} more" if len(missing) > 6 else ""))
+    return found
+
+
+def _views(devices, extension, bare=False):
+    views = netlist.device_views({"devices": devices, "layout": {"sd_extension_um": extension}})
+    if bare:
+        for view in views.values():
+            view["ad"] = view["pd"] = "0"
+    return views
+
+
+def _n(value):
+    return f"{value:.6g}"
+
+
+def probe_timing(t_input_edge_ns):
+    return netlist.phase_timing({"timing": {"f_hz": PROBE_F_HZ, "t_nov_ns": PROBE_T_NOV_NS,
+                                            "t_input_edge_ns": t_input_edge_ns}})
+
+
+# Survey: branch statics, settling from a step, driver edges
+
+def survey_deck(start, point, branches, combos, c_max_ff, lib):
+    """Deck and measure names of one survey run at one point."""
+    period = 1.0 / PROBE_F_HZ
+    extension = start["layout"]["sd_extension_um"]
+    measures, names = [], []
+
+    def meas(name, body):
+        measures.append(f".meas tran {name} {body}")
+        names.append(name)
+
+    rendered_branches = []
+    for index, branch in enumerate(branches):
+        rendered_branches.append({"index": index, "d": _views(branch, extension),
+                                  "bare": _views(branch, extension, bare=True)})
+        meas(f"q_all{index}", f"integ i(vall{index}) from=1n to=101n")
+        meas(f"q_bare{index}", f"integ i(vbare{index}) from=1n to=101n")
+        meas(f"i_rp{index}", f"find i(vrp{index}) at=50n")
+        meas(f"i_rn{index}", f"find i(vrn{index}) at=50n")
+        meas(f"settle_rise{index}", f"trig v(gps) val={{vdd/2}} fall=1 td={_n(period)} "
+                                    f"targ v(set{index}) val={{0.999*vdd}} rise=1 td={_n(period)}")
+        meas(f"settle_fall{index}", f"trig v(gns) val={{vdd/2}} rise=1 td={_n(period)} "
+                                    f"targ v(set{index}) val={{0.001*vdd}} fall=1 td={_n(period)}")
+
+    rendered_combos = []
+    for index, combo in enumerate(combos):
+        rendered_combos.append({"index": index, "branch": combo["branch"], "edge": combo["edge"],
+                                "d": _views(combo["devices"], extension)})
+        for edge, (phase, in_way, way) in GATE_CAUSE.items():
+            gate = f"{edge[:2]}{index}"
+            first, last = ("0.1", "0.9") if way == "rise" else ("0.9", "0.1")
+            meas(f"{edge}_edge{index}", f"trig v({gate}) val={{{first}*vdd}} {way}=1 td={_n(period)} "
+                                        f"targ v({gate}) val={{{last}*vdd}} {way}=1 td={_n(period)}")
+            meas(f"{edge}_delay{index}", f"trig v({phase}) val={{vddl/2}} {in_way}=1 td={_n(period)} "
+                                         f"targ v({gate}) val={{vdd/2}} {way}=1 td={_n(period)}")
+
+    text = _environment.get_template("survey.sp.j2").render(
+        point=point, lib=lib, vddl=start["supply"]["vddl"], probe=probe_timing(start["timing"]["t_input_edge_ns"]),
+        step=_n(STEP_S), branches=rendered_branches, combos=rendered_combos, c_max_ff=_n(c_max_ff),
+        options=SURVEY_OPTIONS, tstep=_n(0.25e-9), tstop=_n(2 * period), max_step=_n(1e-9),
+        measures=measures)
+    return text, names
+
+
+def survey_figures(values, point, branches, combos):
+    """Per-branch and per-pair figures of one survey point, in SI units."""
+    vdd = point["vdd"]
+    branch_data = []
+    for index in range(len(branches)):
+        q_all, q_bare = -values[f"q_all{index}"], -values[f"q_bare{index}"]
+        branch_data.append({
+            "c_l": q_all / vdd,
+            "c_junction": (q_all - q_bare) / vdd,
+            "c_overlap": q_bare / vdd,
+            "r_on_p": 0.05 / abs(values[f"i_rp{index}"]),
+            "r_on_n": 0.05 / abs(values[f"i_rn{index}"]),
+            "settle": max(values[f"settle_rise{index}"], values[f"settle_fall{index}"]),
+            "settle_rise": values[f"settle_rise{index}"],
+            "settle_fall": values[f"settle_fall{index}"],
+        })
+    combo_data = []
+    for index in range(len(combos)):
+        combo_data.append({
+            "edges": {edge: values[f"{edge}_edge{index}"] for edge in GATE_EDGES},
+            "delays": {edge: values[f"{edge}_delay{index}"] for edge in GATE_EDGES},
+        })
+    return branch_data, combo_data
+
+
+# Timing: edge charge, crowbar, settling in phase and threshold sensitivity
+
+def gate_ramps(f_hz, t_nov, edges, delays):
+    """Pulse parameters of GP and GN rebuilt from edge times and delays, in seconds.
+
+    The ramps keep their order and spacing; the whole set is moved so that one
+    period, from the PMOS turn-on to the NMOS turn-off, fits in [0, T).
+    """
+    period = 1.0 / f_hz
+    full = {edge: value / 0.8 for edge, value in edges.items()}
+    mid = {
+        "gp_fall": t_nov / 2 + delays["gp_fall"],
+        "gp_rise": period / 2 - t_nov / 2 + delays["gp_rise"],
+        "gn_rise": period / 2 + t_nov / 2 + delays["gn_rise"],
+        "gn_fall": period - t_nov / 2 + delays["gn_fall"],
+    }
+    start = {edge: mid[edge] - full[edge] / 2 for edge in GATE_EDGES}
+    slack = period - (start["gn_fall"] + full["gn_fall"] - start["gp_fall"])
+    if slack <= 0:
+        raise GaugeError(f"the gate ramps at {f_hz:g} Hz and a {t_nov * 1e9:g} ns gap overlap across the period")
+    start = {edge: value - start["gp_fall"] + slack / 2 for edge, value in start.items()}
+    ramps = {}
+    for gate, first, second in (("gp", "gp_fall", "gp_rise"), ("gn", "gn_rise", "gn_fall")):
+        width = start[second] - start[first] - full[first]
+        if width <= 0:
+            raise GaugeError(f"the {gate.upper()} ramps at {f_hz:g} Hz and a {t_nov * 1e9:g} ns gap overlap")
+        ramps[gate] = {"delay": start[first], "first": full[first], "second": full[second], "width": width}
+    return ramps, start
+
+
+def timing_deck(start_file, point, combos, loads_ff, lib):
+    """Deck and measure names of one timing run at one point.
+
+    combos: [{devices, f_hz, t_nov, edges, delays}] with the survey's figures at this point.
+    """
+    extension = start_file["layout"]["sd_extension_um"]
+    c_max = max(loads_ff)
+    measures, names, rendered, stop = [], [], [], 0.0
+
+    def meas(name, body):
+        measures.append(f".meas tran {name} {body}")
+        names.append(name)
+
+    for index, combo in enumerate(combos):
+        period = 1.0 / combo["f_hz"]
+        ramps, starts = gate_ramps(combo["f_hz"], combo["t_nov"], combo["edges"], combo["delays"])
+        window = f"from={_n(period)} to={_n(2 * period)}"
+        branches = [{"name": f"{index}_{k}", "c_ff": c} for k, c in enumerate(loads_ff)]
+        for branch in branches:
+            name = branch["name"]
+            meas(f"qsp{name}", f"integ i(vsp{name}) {window}")
+            meas(f"qsb{name}", f"integ i(vsb{name}) {window}")
+            meas(f"qcb{name}", f"integ v(cb{name}) {window}")
+        top = f"{index}_{loads_ff.index(c_max)}"
+        meas(f"end_hi{index}", f"find v(nd{top}) at={_n(period + starts['gp_rise'])}")
+        meas(f"end_lo{index}", f"find v(nd{top}) at={_n(period + starts['gn_fall'])}")
+        rendered.append({
+            "index": index, "d": _views(combo["devices"], extension), "branches": branches,
+            "f_hz": _n(combo["f_hz"]), "t_nov_ns": _n(combo["t_nov"] * 1e9), "period": _n(period),
+            "gp": {key: _n(value) for key, value in ramps["gp"].items()},
+            "gn": {key: _n(value) for key, value in ramps["gn"].items()},
+        })
+        stop = max(stop, 2 * period)
+    text = _environment.get_template("timing.sp.j2").render(
+        point=point, lib=lib, vddl=start_file["supply"]["vddl"], combos=rendered,
+        options=TIMING_OPTIONS, tstep=_n(0.25e-9), tstop=_n(stop * 1.001), max_step=_n(TIMING_MAX_STEP_S),
+        measures=measures)
+    return text, names
+
+
+def timing_figures(values, point, combos, loads_ff):
+    """Per-pair figures of one timing point: charge per period of each load, crowbar, settling."""
+    vdd = point["vdd"]
+    result = []
+    for index, _combo in enumerate(combos):
+        q = {c: -(values[f"qsp{index}_{k}"] + values[f"qsb{index}_{k}"]) for k, c in enumerate(loads_ff)}
+        result.append({
+            "q_period": q,
+            "crowbar": max(values[f"qcb{index}_{k}"] for k in range(len(loads_ff))),
+            "end_hi_error": vdd - values[f"end_hi{index}"],
+            "end_lo_error": values[f"end_lo{index}"],
+        })
+    return result
+
+
+# Confirmation: the chosen pair with its own drivers
+
+def confirm_sets(loads_ff):
+    """Driver sets of the confirmation, a REF and a DUT branch each as in the benches.
+
+    The REF branch's edge charge moves with the DUT branch's load through the shared
+    gates, so every load gets its own set with an empty REF branch. Sets b and c shift
+    the thresholds of the 50 fF set's branches.
+    """
+    mid = MISMATCH_C_FF
+    sets = [(f"p{index}", ((0.0, ""), (c_ff, ""))) for index, c_ff in enumerate(loads_ff)]
+    sets += [("b", ((0.0, "n"), (mid, "p"))), ("c", ((0.0, "p"), (mid, "n")))]
+    return sets
+
+
+def _branch_name(set_name, slot):
+    return f"{set_name}{slot}"
+
+
+def confirm_deck(start, point, sizing, loads_ff, lib):
+    """Deck and measure names of one confirmation run of a whole sizing at one point."""
+    phase = netlist.phase_timing(sizing)
+    period = 1.0 / sizing["timing"]["f_hz"]
+    window = f"from={_n(2 * period)} to={_n(3 * period)}"
+    measures, names, sets = [], [], []
+
+    def meas(name, body):
+        measures.append(f".meas tran {name} {body}")
+        names.append(name)
+
+    for set_name, branches in confirm_sets(loads_ff):
+        rendered = []
+        for slot, (c_ff, shift) in enumerate(branches):
+            name = _branch_name(set_name, slot)
+            rendered.append({"name": name, "c_ff": c_ff, "shift": shift})
+            for kind, probe in (("qsp", f"i(vsp{name})"), ("qsb", f"i(vsb{name})"), ("qcb", f"v(cb{name})")):
+                meas(f"{kind}{name}", f"integ {probe} {window}")
+        sets.append({"name": set_name, "branches": rendered})
+
+    # Sample the largest load as each input phase starts to end
+    top = _branch_name(f"p{loads_ff.index(max(loads_ff))}", 1)
+    php_end = 2 * period + float(phase["php_delay"]) + float(phase["edge"]) + float(phase["width"])
+    phn_end = 2 * period + float(phase["phn_delay"]) + float(phase["edge"]) + float(phase["width"])
+    meas("end_hi", f"find v(nd{top}) at={_n(php_end)}")
+    meas("end_lo", f"find v(nd{top}) at={_n(phn_end)}")
+
+    text = _environment.get_template("confirm.sp.j2").render(
+        point=point, lib=lib, vddl=start["supply"]["vddl"], phase=phase,
+        d=_views(sizing["devices"], start["layout"]["sd_extension_um"]), sets=sets, shift_v=_n(SHIFT_V),
+        options=TIMING_OPTIONS, tstep=_n(0.25e-9), tstop=_n(3 * period * 1.001), max_step=_n(TIMING_MAX_STEP_S),
+        measures=measures)
+    return text, names
+
+
+def confirm_figures(values, point, loads_ff):
+    """Charge per period of each load, crowbar, phase-end error and threshold sensitivities (C/V)."""
+    charges, crowbar = {}, 0.0
+    for set_name, branches in confirm_sets(loads_ff):
+        for slot, (_c_ff, shift) in enumerate(branches):
+            name = _branch_name(set_name, slot)
+            charges[set_name, slot] = -(values[f"qsp{name}"] + values[f"qsb{name}"])
+            if not shift:
+                crowbar = max(crowbar, values[f"qcb{name}"])
+    nominal = {c_ff: charges[f"p{index}", 1] for index, c_ff in enumerate(loads_ff)}
+    reference = {c_ff: charges[f"p{index}", 0] for index, c_ff in enumerate(loads_ff)}
+    mid = f"p{loads_ff.index(MISMATCH_C_FF)}"
+    return {
+        "q_period": nominal,
+        "q_reference": reference,
+        "crowbar": crowbar,
+        "end_hi_error": point["vdd"] - values["end_hi"],
+        "end_lo_error": values["end_lo"],
+        "sensitivities": {
+            "dut_n": (charges["c", 1] - charges[mid, 1]) / SHIFT_V,
+            "dut_p": (charges["b", 1] - charges[mid, 1]) / SHIFT_V,
+            "ref_n": (charges["b", 0] - charges[mid, 0]) / SHIFT_V,
+            "ref_p": (charges["c", 0] - charges[mid, 0]) / SHIFT_V,
+        },
+    }
+
+
+# Running many points
+
+def run_points(decks, folder, jobs, stage, progress=print):
+    """Run {key: (text, names)} in folders under folder, jobs at a time; return {key: values}."""
+    folder = Path(folder)
+    total = len(decks)
+    done = []
+
+    def one(key):
+        text, names = decks[key]
+        run_folder = folder / key.replace("/", "_")
+        options = [line for line in text.splitlines() if line.startswith(".options ")]
+        for attempt in range(len(FALLBACK_OPTIONS) + 1):
+            try:
+                log = spice.run_deck(text, run_folder)
+                break
+            except GaugeError:
+                log_path = run_folder / "run.log"
+                stalled = log_path.is_file() and "Timestep too small" in log_path.read_text(errors="replace")
+                if not stalled or attempt == len(FALLBACK_OPTIONS) or len(options) != 1:
+                    raise
+                text = text.replace(options[0], f".options {FALLBACK_OPTIONS[attempt]}")
+                options = [f".options {FALLBACK_OPTIONS[attempt]}"]
+                progress(f"size: {stage} at {key} stopped on a time step too small; "
+                         f"running again with {FALLBACK_OPTIONS[attempt]}")
+        values = read_values(log, names, f"{stage} run at {key} ({run_folder})")
+        done.append(key)
+        progress(f"size: {stage} {len(done)}/{total} done ({key})")
+        return values
+
+    workers = max(1, min(jobs, total))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {key: pool.submit(one, key) for key in decks}
+        return {key: future.result() for key, future in futures.items()}
+
+
+def default_jobs():
+    return max(1, len(os.sched_getaffinity(0)))
