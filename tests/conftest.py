@@ -2,6 +2,7 @@
 
 import os
 import re
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,7 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-SIZING = ROOT / "design" / "cbcm_pair.json"
+SIZING = ROOT / "build" / "design" / "cbcm_pair.json"
 
 # Import this checkout's package
 if str(ROOT) not in sys.path:
@@ -48,12 +49,16 @@ def cases():
 
 @pytest.fixture(scope="session")
 def sizing_path():
+    """The sizing file that the views use, written by make size if it is out of date."""
+    print("make size (the sizing tool, if its inputs changed)")
+    subprocess.run(["make", "-s", "size"], cwd=ROOT, check=True)
+    assert SIZING.is_file(), f"make size wrote no {SIZING}"
     return SIZING
 
 
 @pytest.fixture
-def sizing():
-    return design.load(SIZING)
+def sizing(sizing_path):
+    return design.load(sizing_path)
 
 
 @pytest.fixture

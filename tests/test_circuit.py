@@ -5,6 +5,7 @@ import re
 import pytest
 
 from obelisk_gauge import estimate, netlist, spice
+from pair_benches import gate_edge_starts, input_edges, pair_deck, write_cell
 
 BRANCH_DEVICES = ("XMPR", "XMNR", "XMPD", "XMND")
 GATE_EDGES = (("gp", "fall"), ("gp", "rise"), ("gn", "rise"), ("gn", "fall"))
@@ -19,73 +20,6 @@ def slowest(times):
     """Return (name, value) of the longest of {name: seconds}."""
     name = max(times, key=times.get)
     return name, times[name]
-
-
-def write_cell(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "cbcm_pair.spice"
-    path.write_text(text)
-    return path
-
-
-def phase_sources(sizing):
-    """PHP_L and PHN_L pulse sources at the sizing file's timing, {vddl} high."""
-    phase = netlist.phase_timing(sizing)
-    return "\n".join(
-        f"v{name} {name} 0 pulse(0 {{vddl}} {phase[delay]} {phase['edge']} {phase['edge']} "
-        f"{phase['width']} {phase['period']})"
-        for name, delay in (("php_l", "php_delay"), ("phn_l", "phn_delay")))
-
-
-def pair_deck(title, header, sizing, periods, measures):
-    """One pair, every supply from {vdd} and VDDL from {vddl}, pulsed phases."""
-    step_ns = sizing["bench"]["max_step_ns"]
-    stop = periods / sizing["timing"]["f_hz"]
-
-    # Keep windows inside the run
-    # ngspice silently clips a window that ends after the run and still prints a value.
-    for line in measures:
-        for word in re.findall(r"\b(?:to|td)=(\S+)", line):
-            assert float(word) < stop, f"'{line}' reaches past the end of the run at {stop:g} s"
-    return "\n".join([
-        f"* {title}",
-        header,
-        "vddh vddh 0 {vdd}",
-        "vddl vddl 0 {vddl}",
-        "vref sup_ref 0 {vdd}",
-        "vdut sup_dut 0 {vdd}",
-        phase_sources(sizing),
-        "x1 sup_ref sup_dut vddh vddl 0 php_l phn_l dut ref cbcm_pair",
-        f".options {netlist.SIM_OPTIONS}",
-        f".tran {step_ns * 0.25e-9:.6g} {stop:.6g} 0 {step_ns * 1e-9:.6g}",
-        *measures,
-        ".end",
-    ]) + "\n"
-
-
-def input_edges(sizing, period_index):
-    """Start of each input edge in one period: (phase, way) -> seconds."""
-    phase = {key: float(value) for key, value in netlist.phase_timing(sizing).items()}
-    base = period_index * phase["period"]
-    top = phase["edge"] + phase["width"]
-    return {
-        ("php_l", "rise"): base + phase["php_delay"],
-        ("php_l", "fall"): base + phase["php_delay"] + top,
-        ("phn_l", "rise"): base + phase["phn_delay"],
-        ("phn_l", "fall"): base + phase["phn_delay"] + top,
-    }
-
-
-def gate_edge_starts(sizing, period_index):
-    """Start of the input edge that moves each gate: (gate, way) -> seconds."""
-    edges = input_edges(sizing, period_index)
-    # PHP_L high turns the PMOS on, so GP falls; PHN_L high raises GN
-    return {
-        ("gp", "fall"): edges["php_l", "rise"],
-        ("gp", "rise"): edges["php_l", "fall"],
-        ("gn", "rise"): edges["phn_l", "rise"],
-        ("gn", "fall"): edges["phn_l", "fall"],
-    }
 
 
 def test_slowest_in_both_orders():

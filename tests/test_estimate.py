@@ -40,6 +40,12 @@ def pairs_from_readings(zero_dut_ff, zero_ref_ff, reading_5_ff, reading_10_ff, r
     }
 
 
+@pytest.fixture
+def hand_sizing(cases):
+    """A fixed 5 MHz sizing file, so the cases keep their windows."""
+    return cases / "sizing_hand.json"
+
+
 def write_log(path, vdd, pairs):
     """Write an offset log as ngspice prints it; supplies read negative."""
     rows = [("vdd_bench", vdd)]
@@ -51,12 +57,12 @@ def write_log(path, vdd, pairs):
     return path
 
 
-def run_post(root, sizing_path, log_path):
+def run_post(root, hand_sizing, log_path):
     """Run the offset post script; return (exit code, figures, stderr)."""
-    f_hz = design.load(sizing_path)["timing"]["f_hz"]
+    f_hz = design.load(hand_sizing)["timing"]["f_hz"]
     assert f_hz == F_HZ, f"the synthetic currents assume {F_HZ} Hz, the sizing file has {f_hz} Hz"
     result = subprocess.run(
-        [sys.executable, "-m", "obelisk_gauge.post", "offset", "--log", str(log_path), "--sizing", str(sizing_path)],
+        [sys.executable, "-m", "obelisk_gauge.post", "offset", "--log", str(log_path), "--sizing", str(hand_sizing)],
         cwd=root, capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():
@@ -82,7 +88,7 @@ LIMIT_CASES = [
 
 @pytest.mark.parametrize("row, figure, loads, expected, past", LIMIT_CASES,
                          ids=[f"{case[0]}_{case[3]:+.2f}" for case in LIMIT_CASES])
-def test_figure_lands_on_its_side_of_the_limit(root, sizing_path, tmp_path, row, figure, loads, expected, past):
+def test_figure_lands_on_its_side_of_the_limit(root, hand_sizing, tmp_path, row, figure, loads, expected, past):
     bounds = limits(root, row)
     pairs = pairs_from_readings(*loads)
 
@@ -94,13 +100,13 @@ def test_figure_lands_on_its_side_of_the_limit(root, sizing_path, tmp_path, row,
         f"{figure} = {value} fF should be {'past' if past else 'inside'} the {row} limit {bounds}")
 
     # Compute it through post
-    code, figures, stderr = run_post(root, sizing_path, write_log(tmp_path / "run.log", VDD, pairs))
+    code, figures, stderr = run_post(root, hand_sizing, write_log(tmp_path / "run.log", VDD, pairs))
     assert code == 0, f"post refused a whole log: {stderr}"
     print(f"  post printed {figure} = {figures[figure]}")
     assert figures[figure] == pytest.approx(expected, abs=1e-5), f"post printed {figure} = {figures[figure]}"
 
 
-def test_swapped_branches_flip_the_calibrated_sign(root, sizing_path, tmp_path):
+def test_swapped_branches_flip_the_calibrated_sign(root, hand_sizing, tmp_path):
     i_ref, i_dut = 14.85e-9, 31.35e-9
 
     # Compare one pair both ways
@@ -124,16 +130,16 @@ def test_swapped_branches_flip_the_calibrated_sign(root, sizing_path, tmp_path):
     assert crossed["zero_raw"] == pytest.approx(0.9, abs=1e-9), f"zero_raw swapped is {crossed['zero_raw']} fF"
 
     # Swap them in the log
-    code, in_order, stderr = run_post(root, sizing_path, write_log(tmp_path / "in_order.log", VDD, pairs))
+    code, in_order, stderr = run_post(root, hand_sizing, write_log(tmp_path / "in_order.log", VDD, pairs))
     assert code == 0, f"post refused the log in order: {stderr}"
-    code, reversed_log, stderr = run_post(root, sizing_path, write_log(tmp_path / "swapped.log", VDD, swapped))
+    code, reversed_log, stderr = run_post(root, hand_sizing, write_log(tmp_path / "swapped.log", VDD, swapped))
     assert code == 0, f"post refused the swapped log: {stderr}"
     print(f"post: zero_cal {in_order['zero_cal']} in order, {reversed_log['zero_cal']} swapped")
     assert reversed_log["zero_cal"] == pytest.approx(-in_order["zero_cal"], abs=1e-5), (
         f"post read zero_cal {in_order['zero_cal']} and {reversed_log['zero_cal']} fF")
 
 
-def test_hand_calculation(root, sizing_path, cases):
+def test_hand_calculation(root, hand_sizing, cases):
     # Work out the figures of offset_hand.out from its currents
     # Vdd f = 3.3 V * 5e6 /s = 1.65e7 V/s
     # zero_raw = 16.5 nA / 1.65e7 = 1.0 fF
@@ -143,7 +149,7 @@ def test_hand_calculation(root, sizing_path, cases):
     # lead_gap = (216.58 - 43.0) nA / 1.65e7 - 10.5 fF = 173.58 nA / 1.65e7 - 10.5 fF = 10.52 - 10.5 = 0.02 fF
     hand = {"zero_raw": 1.0, "zero_cal": 0.1, "err_5f": 0.2, "err_10f": 0.5, "lead_gap": 0.02}
 
-    code, figures, stderr = run_post(root, sizing_path, cases / "offset_hand.out")
+    code, figures, stderr = run_post(root, hand_sizing, cases / "offset_hand.out")
     print(f"post printed {figures}, worked out {hand}")
     assert code == 0, f"post refused offset_hand.out: {stderr}"
     for name, value in hand.items():
@@ -165,16 +171,16 @@ BROKEN_LOGS = [
 
 
 @pytest.mark.parametrize("log_name, words", BROKEN_LOGS, ids=[case[0][:-4] for case in BROKEN_LOGS])
-def test_broken_log_is_refused(root, sizing_path, cases, log_name, words):
-    code, figures, stderr = run_post(root, sizing_path, cases / log_name)
+def test_broken_log_is_refused(root, hand_sizing, cases, log_name, words):
+    code, figures, stderr = run_post(root, hand_sizing, cases / log_name)
     print(f"{log_name}: exit {code}, message {stderr!r}, figures {figures}")
     assert code != 0, f"post accepted {log_name} and printed {figures}"
     assert stderr.startswith("error:") and words in stderr, f"post's message for {log_name} is {stderr!r}"
 
 
-def test_missing_log_is_refused(root, sizing_path, tmp_path):
+def test_missing_log_is_refused(root, hand_sizing, tmp_path):
     log_path = tmp_path / "run.log"
-    code, figures, stderr = run_post(root, sizing_path, log_path)
+    code, figures, stderr = run_post(root, hand_sizing, log_path)
     print(f"missing log: exit {code}, message {stderr!r}")
     assert code != 0, f"post accepted a missing log and printed {figures}"
     assert "does not exist" in stderr, f"post's message for a missing log is {stderr!r}"

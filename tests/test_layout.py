@@ -40,6 +40,22 @@ def test_branch_nodes_carry_equal_wiring(extracted_pair):
     assert abs(dut - ref) * 1e15 <= SYMMETRY_FF, "DUT and REF wiring differ by more than 0.05 fF"
 
 
+def test_effective_load_against_extracted_node(extracted_pair, sizing):
+    """The tool's C_eff at tt against its device part plus the extracted REF node.
+
+    signoff's cbcm_pair.wiring_fF sums the wiring of every net in the cell (121.8 fF in the
+    first run that reported it), so the branch node's own share is read from the netlist.
+    """
+    tool = sizing["predictions"]["tt/27/3.3"]
+    device_part = tool["c_eff_fF"] - tool["c_wire_fF"]
+    wiring, count = extracted.node_capacitance(extracted_pair, "REF")
+    extracted_ff = device_part + wiring * 1e15
+    print(f"tt, 27 C, 3.3 V: device part {device_part:.4f} fF, extracted REF wiring {wiring * 1e15:.4f} fF "
+          f"({count} capacitors), sum {extracted_ff:.4f} fF; the tool's C_eff {tool['c_eff_fF']:.4f} fF with "
+          f"a {tool['c_wire_fF']:.4f} fF wiring allowance")
+    assert abs(tool["c_eff_fF"] - extracted_ff) <= 0.10 * extracted_ff, "the tool's C_eff is 10 % or more off"
+
+
 def test_node_capacitance_sums_every_capacitor():
     text = (CASES / "extracted_small.spice").read_text()
     total, count = extracted.node_capacitance(text, "DUT")

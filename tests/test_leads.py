@@ -2,7 +2,7 @@
 
 from concurrent.futures import ThreadPoolExecutor
 
-from obelisk_gauge import design, netlist, post, spice
+from obelisk_gauge import netlist, post, spice
 
 LEAD_LINE = f"clead_ref ref_lead 0 {netlist.LEAD_FF}f"
 
@@ -13,8 +13,7 @@ def _lead_gap(sizing, deck, folder):
     return post.offset_figures(folder / "run.out", sizing)["lead_gap"]
 
 
-def test_lead_on_dut_alone_reads_the_lead_and_a_copy_on_ref_cancels_it(tmp_path, root):
-    sizing = design.load(root / "design" / "cbcm_pair.json")
+def test_lead_on_dut_alone_reads_the_lead_and_a_copy_on_ref_cancels_it(tmp_path, sizing):
     cell = tmp_path / "cbcm_pair.spice"
     cell.write_text(netlist.render_cell(sizing))
     matched = netlist.render_offset(sizing, standalone=spice.standalone("tt", 27, 3.3, 1.8, netlist=cell))

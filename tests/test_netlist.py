@@ -1,19 +1,15 @@
 """Rendered netlist and bench checks."""
 
-from pathlib import Path
-
 from obelisk_gauge import design, netlist
 
-ROOT = Path(__file__).resolve().parent.parent
-SIZING = ROOT / "design" / "cbcm_pair.json"
 
 
 def _instances(text, prefix):
     return [line.split() for line in text.splitlines() if line.lower().startswith(prefix)]
 
 
-def test_cell_ports_and_bulks():
-    text = netlist.render_cell(design.load(SIZING))
+def test_cell_ports_and_bulks(sizing):
+    text = netlist.render_cell(sizing)
     subckt = next(line.split() for line in text.splitlines() if line.startswith(".subckt"))
     print("ports:", " ".join(subckt[2:]))
     assert subckt[2:] == list(netlist.PORTS)
@@ -27,8 +23,8 @@ def test_cell_ports_and_bulks():
     print(f"{len(devices)} devices, bulks as drawn")
 
 
-def test_cell_has_no_multiplier_and_areas_in_square_microns():
-    text = netlist.render_cell(design.load(SIZING))
+def test_cell_has_no_multiplier_and_areas_in_square_microns(sizing):
+    text = netlist.render_cell(sizing)
     for words in _instances(text, "x"):
         params = dict(word.split("=") for word in words[6:])
         assert "m" not in params, f"{words[0]} carries m="
@@ -37,8 +33,8 @@ def test_cell_has_no_multiplier_and_areas_in_square_microns():
     print("no m= and every area in um2")
 
 
-def test_offset_pairs_have_own_reference_nodes():
-    text = netlist.render_offset(design.load(SIZING))
+def test_offset_pairs_have_own_reference_nodes(sizing):
+    text = netlist.render_offset(sizing)
     pairs = _instances(text, "xpair_")
     ref_nodes = [words[9] for words in pairs]
     print("REF nodes:", " ".join(ref_nodes))
