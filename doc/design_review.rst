@@ -11,7 +11,7 @@ not on this block.
 Each table gives the failing case, its severity, what was done about it, and the project's
 test or run that covers it. Where nothing covers a case yet, the table says which part of
 the work brings it. Figures from the sign-off run are from ``make run`` on the extracted
-pair at all 27 points (tt, ss and ff at -40, 27 and 125 °C and at 2.97, 3.3 and 3.63 V).
+pair, sized by ``make size`` for 10 to 200 fF, at all 27 points (tt, ss and ff at -40, 27 and 125 °C and at 2.97, 3.3 and 3.63 V).
 
 Review of the plan
 ------------------
@@ -45,9 +45,13 @@ Review of the plan
      - I_ref = C_L·Vdd·f leaves out the edge charge Q_e, so the 5 % current row could never
        hold.
      - serious
-     - The tool will predict I = (C·Vdd + Q_e)·f with Q_e measured at each point.
-     - Not built yet. The sizing tool brings the predicted_currents and predicted_cl rows
-       and a Q_e test against a charge integral.
+     - The sizing tool predicts I = ((C_L + C_wire + C)·Vdd + Q_e(C))·f, with Q_e measured
+       at each point and each load by its confirmation run, which drives a REF and a DUT
+       branch from the chosen drivers as the cell does.
+     - predicted_currents (worst 1.23 %) and predicted_cl (worst 7.98 %) at 27 points after
+       extraction. ``tests/test_size_figures.py`` compares the tool's Q_e at tt, 27 °C,
+       3.3 V with a charge integral of the reference supply over one period of the cell
+       (0.365 fC against 0.343 fC, within the 10 % bound).
    * - 4
      - Nothing on the die makes the non-overlap gap, and a 0.2 ns gap reads 29 fF at zero.
      - serious
@@ -59,17 +63,22 @@ Review of the plan
      - A near-minimum last driver stage switches the gates in 0.14 to 0.33 ns and reads
        +0.44 fF at 20 fF.
      - serious
-     - The last driver stage is a long-channel inverter (L 10 µm), so the gate edges are
-       a few ns.
-     - ``tests/test_circuit.py`` prints the gate edge times at ff, -40 °C, 3.63 V and at
-       ss, 125 °C, 2.97 V and holds them to the sizing file's edge budget. error_10f at
-       27 points after extraction (worst +0.076 fF).
+     - The last driver stage is a long-channel inverter whose length the sizing tool
+       chooses. Its injection budget, a calibrated error of at most 1 % of C at 10 and
+       200 fF at every point, rejects the shorter stages. It chose L 15 µm.
+     - ``tests/test_size_figures.py`` compares the tool's gate edges and delays at ff,
+       -40 °C, 3.63 V and at ss, 125 °C, 2.97 V with the same figures read off a
+       transient of the cell (all within 3 %), and its 10 fF error at tt with the offset
+       bench. ``tests/test_circuit.py`` holds the edges to the sizing file's edge budget.
+       cal_error at 27 points after extraction (worst 0.78 %).
    * - 6
      - Sized at ss, -40 °C, the pair misses settling at ss, 125 °C, 2.97 V.
      - serious
-     - Every rule will be evaluated at all 27 points.
-     - The offset rows at 27 points. The sizing test of the settling point comes with the
-       sizing tool.
+     - Every rule is evaluated at all 27 points and the sizing file names each rule's
+       worst point.
+     - ``tests/test_size_figures.py`` reads the settling rule's worst point from the sizing
+       file that ``make size`` wrote: ss, 125 °C, 2.97 V. The offset and linearity rows at
+       27 points after extraction.
    * - 7
      - With the PMOS well on VDDH and VDDH down, the PMOS source junction of a powered
        branch conducts about 6 mA.
@@ -95,9 +104,13 @@ Review of the plan
        The extracted DUT node still carries 0.72 fF. About 0.36 fF of it is the
        generator's own metal over the two devices, and 0.10 fF is coupling to the NMOS
        gate route, so the plan's 0.25 fF aim is not met.
-     - zero_offset at 27 points after extraction: worst 1.741 fF at ss, 125 °C, 2.97 V,
-       0.26 fF inside the limit. The tool's prediction against the extracted figure comes
-       with the sizing tool.
+     - zero_offset at 27 points after extraction: worst 1.806 fF at ss, 27 °C, 2.97 V.
+       ``tests/test_layout.py`` compares the tool's C_eff at tt with its device part plus
+       the extracted REF node (1.626 fF against 1.625 fF). signoff's cbcm_pair.wiring_fF
+       sums every net of the cell (121.8 fF), so the test reads the node from the
+       extracted netlist. The tool's wiring allowance was fitted to the first layout,
+       whose branch widths the tool chose again, so this test does not check its width
+       term.
    * - 11
      - The level shifter's 1.8 V PMOS was drawn in a VDDH well.
      - minor

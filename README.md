@@ -7,8 +7,9 @@ capacitance on the DUT pin is
 
     C = (I_DUT - I_ref) / (Vdd f)
 
-The Python package `obelisk_gauge` writes the block's schematic and testbenches from the
-sizing file `design/cbcm_pair.json`, and a Magic script draws its layout from the same file.
+The Python package `obelisk_gauge` sizes the block from the kit's device data, writes its
+schematic and testbenches from templates, and a Magic script draws its layout from the same
+sizing file. `make` runs these steps in order: size, netlist, layout.
 
 ## Set-up and use
 
@@ -16,7 +17,7 @@ On a fresh machine with the tools below, two commands do everything:
 
 | Command | What it does |
 |---|---|
-| `make run` | builds every view into `build/` and runs `signoff run signoff/gauge.toml`, which prints the specification table |
+| `make run` | sizes the pair, builds every view into `build/` and runs `signoff run signoff/gauge.toml`, which prints the specification table |
 | `make test` | runs the pytest suite, then `make run`, then prints `signoff/pending` |
 
 `.ci/run` makes the virtual environment `.venv` with the Python packages and then calls
@@ -43,28 +44,101 @@ builds. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that e
 
 The ports are in this order in the schematic, the extracted netlist and the layout.
 
+## Sizing the pair
+
+    obelisk-gauge size --range 10f:200f [--out build/design/cbcm_pair.json] [--kit sky130] [--jobs N]
+
+`make size` runs this command. It reads the fixed parts of the pair and the candidate
+branch devices and edge-control stages from `design/start.json`, and writes the sizing file
+`build/design/cbcm_pair.json`, which every later step reads. Do not edit the sizing file. To
+change the design, edit the start file and run `make` again.
+
+The tool works at 27 points: tt, ss and ff, each at -40, 27 and 125 °C and at 2.97, 3.3 and
+3.63 V. It runs ngspice in three stages, one run for each point and one thread for each run.
+
+| Stage | Circuit | What it measures |
+|---|---|---|
+| survey | every candidate's branch devices and driver chain | device load (junction and overlap), on-resistance, settling of C_max from a full-swing step, gate edge times and delays |
+| timing | every candidate's branch, gates driven by ramps rebuilt from the survey, at its own f and gap | edge charge at each load, crowbar charge, node at the end of each phase |
+| confirmation | the chosen candidate's drivers, each loading a REF branch and a DUT branch as in the cell | the predictions: edge charge at each load, crowbar charge, phase-end error, threshold sensitivities |
+
+For each candidate the tool sets the gap t_nov, which is the smallest gap on a 1 ns grid that
+clears the gate ramps, and f, which is the highest frequency on a 0.5 MHz grid at which C_max
+settles. It then keeps the candidates that meet every rule, takes the highest f, and then the
+least C_eff. The chosen candidate must also meet every rule in the confirmation run, or the
+next one is tried. The tool reads the mismatch coefficients (sw_mm_vth0 times
+mismatch_factor) from the kit's model files. A range with min at or above max, a value that
+is zero, negative or not a capacitance, a missing `$PDK_ROOT` and a kit that is not installed
+are refused before any run. A sizing that cannot meet a rule fails with the rule and the point.
+
+A run can stop on a time step too small. The tool then runs it again with `trtol=1`, and then
+with `gmin=1e-13`, and says so in its progress lines.
+
+The sizing that `make size` chose for 10 to 200 fF:
+
+| Item | Value |
+|---|---|
+| branch NMOS, PMOS (W/L, µm) | 0.42/0.5, 0.84/0.5 |
+| edge-control stage NMOS, PMOS (W/L, µm) | 0.42/15, 1.5/15 |
+| f | 9.5 MHz |
+| t_nov (gap at PHP_L and PHN_L) | 16 ns |
+| slowest gate edge (10 to 90 %) | 12.2 ns, budget 12.5 ns |
+
+Each rule is judged at all 27 points. The table gives the worst point of each.
+
+| Rule | Figure | Worst | Limit | Where |
+|---|---|---|---|---|
+| 2, settling | step settling of 200 fF to 0.1 % | 21.03 ns, 0.23 ns inside the conduction window | conduction window | ss, 125 °C, 2.97 V |
+| 2, settling | node's distance from its rail at phase end | 0.067 % | 0.1 % | ss, 125 °C, 2.97 V |
+| 3, crowbar | gate gap less the two half ramps | 0.21 ns | at least 0 | ss, 125 °C, 2.97 V |
+| 3, crowbar | charge through both devices, share of C_min·Vdd | 0.65 % | 1 % | ff, 125 °C, 2.97 V |
+| 4, effective load | C_eff with wiring | 1.703 fF | 2 fF | ss, -40 °C, 2.97 V |
+| 5, frequency | highest f that settles | 9.54 MHz | at least f | ss, 125 °C, 2.97 V |
+| 6, mismatch | 3σ of the reading at 50 fF | 0.060 fF | 1.5 fF | ff, 125 °C, 3.63 V |
+| finding 5, injection | calibrated error at 10 and 200 fF, share of C | 0.98 % | 1 % | tt, -40 °C, 2.97 V |
+
+The injection budget is the project's own. It is a third of the 3 % cal_error limit, and it
+is the rule that sets the edge-control stage's length.
+
+The sizing file holds, at every point, the device load, the wiring allowance, C_eff, the edge
+charge at 0, 10, 20, 50, 100 and 200 fF, I_ref, I_DUT at each load, the current per fF, the
+settling time, the gate edges and delays, the crowbar charge, the injection and σ(Ĉ) at
+50 fF. The wiring allowance is 0.36 fF plus 0.29 fF for each µm of branch device width. It
+was fitted to the extraction of the first layout, whose branch devices had the widths chosen
+here, so it matches the present layout (0.7254 fF against 0.7236 fF extracted) but its width
+term has not been checked against a layout of other widths.
+
 ## Results
 
-These figures are from `make run` on the extracted layout, at tt, ss and ff, each at -40, 27
-and 125 °C and at 2.97, 3.3 and 3.63 V (27 points). Rows that need benches not built yet are
-listed in `signoff/pending`.
+These figures are from `make run` on the extracted layout at the 27 points. Rows that need
+benches not built yet are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| zero_offset (DUT branch alone, no DUT) | at most 2 fF | 1.741 fF | ss, 125 °C, 2.97 V |
-| zero_offset_pair (calibrated, no DUT) | within ±2 fF | -0.003 fF | ss, 125 °C, 2.97 V |
-| error_10f | within ±1 fF | +0.076 fF | ss, -40 °C, 2.97 V |
-| error_5f (stretch) | within ±0.5 fF | +0.053 fF | ss, 125 °C, 2.97 V |
-| lead_cancel_10f (project row) | within ±0.2 fF | -0.027 fF | ss, 125 °C, 2.97 V |
-| pair_area (stretch) | at most 2500 µm² | 1588 µm² | 71.3 µm by 22.3 µm |
+| zero_offset (DUT branch alone, no DUT) | at most 2 fF | 1.806 fF | ss, 27 °C, 2.97 V |
+| zero_offset_pair (calibrated, no DUT) | within ±2 fF | -0.004 fF | tt, 125 °C, 2.97 V |
+| error_10f | within ±1 fF | +0.118 fF | tt, 125 °C, 2.97 V |
+| cal_error (20 to 200 fF) | at most 3 % | 0.78 % | ss, 125 °C, 2.97 V |
+| fit_residual (10 to 200 fF) | at most 1 fF | 0.024 fF | ss, 27 °C, 2.97 V |
+| predicted_currents (I_DUT, 10 to 200 fF) | at most 5 % | 1.23 % | ff, 125 °C, 3.63 V |
+| predicted_cl (C_eff) | at most 10 % | 7.98 % | ff, 125 °C, 3.63 V |
+| error_5f (stretch) | within ±0.5 fF | +0.084 fF | tt, 125 °C, 2.97 V |
+| lead_cancel_10f (project row) | within ±0.2 fF | -0.038 fF | ff, 125 °C, 3.3 V |
+| pair_area (stretch) | at most 2500 µm² | 1811 µm² | |
+
+The linearity bench loads five pairs with 10, 20, 50, 100 and 200 fF, and its post script
+compares each pair with the sizing file's predictions at the run's point
+(`SIGNOFF_PROCESS`, `SIGNOFF_TEMP` and `SIGNOFF_VDD`). Most of the predicted_cl gap is the
+extracted branch node's coupling to the gate routes, which the tool counts as a grounded
+wiring allowance.
 
 ## Files
 
 | Folder | Contains |
 |---|---|
-| `obelisk_gauge/` | the package: sizing file reader, netlist writer, estimator, bench post scripts, command line |
-| `obelisk_gauge/templates/` | jinja2 templates of the cell and the benches |
-| `design/` | the starting sizing file |
+| `obelisk_gauge/` | the package: sizing tool, sizing file reader, netlist writer, estimator, bench post scripts, command line |
+| `obelisk_gauge/templates/` | jinja2 templates of the cell, the benches and the sizing tool's decks |
+| `design/` | `start.json`, the fixed parts and candidates that `obelisk-gauge size` chooses from |
 | `layout/` | the Magic Tcl layout script |
 | `signoff/` | `gauge.toml`, the locked `gauge.limits.toml` and `pending` |
 | `doc/` | the design review table |
