@@ -88,13 +88,7 @@ def read_values(log, names, where):
         name, word = match.groups()
         if name in found:
             raise GaugeError(f"{where}: '{name}' is printed twice")
-        try:
-            value = float(word)
-        except ValueError:
-            raise GaugeError(f"{where}: '{name}' has no number: {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise GaugeError(f"{where}: '{name}' is {word}")
-        found[name] = value
+        found[name] = spice.measured_number(word, name, where, line)
     missing = [name for name in names if name not in found]
     if missing:
         raise GaugeError(f"{where}: no value for {', '.join(missing[:6])}"
@@ -374,8 +368,11 @@ def run_points(decks, folder, jobs, stage, progress=print):
             except GaugeError:
                 log_path = run_folder / "run.log"
                 stalled = log_path.is_file() and "Timestep too small" in log_path.read_text(errors="replace")
-                if not stalled or attempt == len(FALLBACK_OPTIONS) or len(options) != 1:
+                if not stalled or len(options) != 1:
                     raise
+                if attempt == len(FALLBACK_OPTIONS):
+                    raise GaugeError(f"{stage} run at {key} stopped on a time step too small with its own "
+                                     f"options and each fallback; see {log_path}") from None
                 text = text.replace(options[0], f".options {FALLBACK_OPTIONS[attempt]}")
                 options = [f".options {FALLBACK_OPTIONS[attempt]}"]
                 progress(f"size: {stage} at {key} stopped on a time step too small; "

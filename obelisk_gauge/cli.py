@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import characterise, design, kit, netlist, size
+from . import design, kit, netlist, size
 from .errors import GaugeError
 
 

@@ -29,17 +29,23 @@ def _section(data, key, where):
     return section
 
 
-def load(path):
-    """Read and check a sizing file; return its contents as a dict."""
+def read_json(path, kind, file_format):
+    """Read a JSON file of the tool and check its format line."""
     path = Path(path)
     try:
         data = json.loads(path.read_text())
     except FileNotFoundError:
-        raise GaugeError(f"sizing file {path} does not exist") from None
+        raise GaugeError(f"{kind} {path} does not exist") from None
     except json.JSONDecodeError as error:
-        raise GaugeError(f"sizing file {path} is not valid JSON: {error}") from None
-    if not isinstance(data, dict) or data.get("format") != FORMAT:
-        raise GaugeError(f"sizing file {path} is not in the format '{FORMAT}'")
+        raise GaugeError(f"{kind} {path} is not valid JSON: {error}") from None
+    if not isinstance(data, dict) or data.get("format") != file_format:
+        raise GaugeError(f"{kind} {path} is not in the format '{file_format}'")
+    return data
+
+
+def load(path):
+    """Read and check a sizing file; return its contents as a dict."""
+    data = read_json(path, "sizing file", FORMAT)
 
     # Check supply and timing
     supply = _section(data, "supply", path)

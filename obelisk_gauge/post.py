@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import design, estimate, netlist
+from . import design, estimate, netlist, spice
 from .errors import GaugeError
 
 MEASURE = re.compile(
@@ -15,16 +15,6 @@ MEASURE = re.compile(
 OFFSET_PAIRS = (0, 5, 10, estimate.LEAD_PAIR)
 POINT_VARIABLES = ("SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_VDD")
 VDD_MATCH = 1e-3
-
-
-def _number(word, name, log_path, line):
-    try:
-        value = float(word)
-    except ValueError:
-        raise GaugeError(f"{log_path}: '{name}' has no number: {line.strip()!r}") from None
-    if not math.isfinite(value):
-        raise GaugeError(f"{log_path}: '{name}' is {word}")
-    return value
 
 
 def read_measures(log_path, names, window):
@@ -53,7 +43,7 @@ def read_measures(log_path, names, window):
         match = MEASURE.match(line)
         if not match:
             raise GaugeError(f"{log_path}: '{name}' is not a whole measure line: {line.strip()!r}")
-        value, low, high = (_number(word, name, log_path, line) for word in match.groups()[1:])
+        value, low, high = (spice.measured_number(word, name, log_path, line) for word in match.groups()[1:])
         if abs(low - start) > tolerance or abs(high - stop) > tolerance:
             raise GaugeError(f"{log_path}: '{name}' was measured from {low:g} to {high:g} s, "
                              f"not over the bench's window {start:g} to {stop:g} s")

@@ -46,15 +46,7 @@ def _device(value, where):
 
 def load_start(path):
     """Read and check the start file."""
-    path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise GaugeError(f"start file {path} does not exist") from None
-    except json.JSONDecodeError as error:
-        raise GaugeError(f"start file {path} is not valid JSON: {error}") from None
-    if not isinstance(data, dict) or data.get("format") != START_FORMAT:
-        raise GaugeError(f"start file {path} is not in the format '{START_FORMAT}'")
+    data = design.read_json(path, "start file", START_FORMAT)
     for key in ("supply", "timing", "fixed_devices", "candidates", "wiring", "layout", "bench"):
         if not isinstance(data.get(key), dict):
             raise GaugeError(f"start file {path}: section '{key}' is missing")

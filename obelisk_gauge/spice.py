@@ -1,5 +1,6 @@
 """ngspice runs of the tool's own decks."""
 
+import math
 import shutil
 import subprocess
 from pathlib import Path
@@ -9,6 +10,17 @@ from .errors import GaugeError
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 FAILURE_MARKS = ("simulation(s) aborted", "Timestep too small", "no such vector", "fatal error")
+
+
+def measured_number(word, name, where, line):
+    """A figure's number from a log line; refuse text and infinities."""
+    try:
+        value = float(word)
+    except ValueError:
+        raise GaugeError(f"{where}: '{name}' has no number: {line.strip()!r}") from None
+    if not math.isfinite(value):
+        raise GaugeError(f"{where}: '{name}' is {word}")
+    return value
 
 
 def standalone(process, temp, vdd, vddl=1.8, netlist="build/netlist/cbcm_pair.spice", kit_name="sky130"):

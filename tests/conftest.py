@@ -1,7 +1,6 @@
 """Shared fixtures of the test suite."""
 
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -17,24 +16,12 @@ SIZING = ROOT / "build" / "design" / "cbcm_pair.json"
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from obelisk_gauge import design, netlist, spice  # noqa: E402
-
-NAME_VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
+from obelisk_gauge import characterise, design, netlist, spice  # noqa: E402
 
 
 def read_figures(log, names):
     """Return {name: float} for each of names, printed once in the log."""
-    found = {}
-    for line in log.splitlines():
-        match = NAME_VALUE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, word = match.groups()
-        assert name not in found, f"'{name}' is printed twice in the log"
-        found[name] = float(word)
-    missing = sorted(set(names) - set(found))
-    assert not missing, f"the log has no value for {', '.join(missing)}"
-    return found
+    return characterise.read_values(log, names, "test run")
 
 
 @pytest.fixture(scope="session")

@@ -70,3 +70,15 @@ def gate_edge_starts(sizing, period_index):
         ("gn", "rise"): edges["phn_l", "rise"],
         ("gn", "fall"): edges["phn_l", "fall"],
     }
+
+
+def write_currents_log(path, vdd, pairs, window):
+    """Write a pair bench's measures as ngspice prints them; supplies read negative."""
+    start, stop = window
+    rows = [("vdd_bench", vdd)]
+    for pair, (i_ref, i_dut) in pairs.items():
+        rows += [(f"iref_{pair}", -i_ref), (f"idut_{pair}", -i_dut)]
+    lines = ["  Measurements for Transient Analysis", ""]
+    lines += [f"{name:<20}=  {value:.12e} from=  {start:.6e} to=  {stop:.6e}" for name, value in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path

@@ -8,6 +8,7 @@ import pytest
 
 from obelisk_gauge import design, estimate
 from obelisk_gauge.errors import GaugeError
+from pair_benches import write_currents_log
 
 LEAD = estimate.LEAD_PAIR
 
@@ -47,14 +48,8 @@ def hand_sizing(cases):
 
 
 def write_log(path, vdd, pairs):
-    """Write an offset log as ngspice prints it; supplies read negative."""
-    rows = [("vdd_bench", vdd)]
-    for pair, (i_ref, i_dut) in pairs.items():
-        rows += [(f"iref_{pair}", -i_ref), (f"idut_{pair}", -i_dut)]
-    lines = ["  Measurements for Transient Analysis", ""]
-    lines += [f"{name:<20}=  {value:.9e} from=  4.000000e-07 to=  1.200000e-06" for name, value in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    """Write an offset log over the 5 MHz case's window."""
+    return write_currents_log(path, vdd, pairs, (4e-7, 1.2e-6))
 
 
 def run_post(root, hand_sizing, log_path):

@@ -11,6 +11,7 @@ import pytest
 
 from obelisk_gauge import design, estimate, netlist
 from obelisk_gauge.errors import GaugeError
+from pair_benches import write_currents_log
 
 VDD = 3.3
 F_HZ = 10e6
@@ -60,15 +61,8 @@ def pairs_from(readings_ff, ref_ff=None, dut_a=None):
 
 
 def write_log(path, sizing_path, pairs, vdd=VDD):
-    """Write a linearity log as ngspice prints it; supplies read negative."""
-    start, stop = netlist.measure_window(design.load(sizing_path))
-    rows = [("vdd_bench", vdd)]
-    for c, (i_ref, i_dut) in pairs.items():
-        rows += [(f"iref_{c}", -i_ref), (f"idut_{c}", -i_dut)]
-    lines = ["  Measurements for Transient Analysis", ""]
-    lines += [f"{name:<20}=  {value:.12e} from=  {start:.6e} to=  {stop:.6e}" for name, value in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    """Write a linearity log over the sizing file's window."""
+    return write_currents_log(path, vdd, pairs, netlist.measure_window(design.load(sizing_path)))
 
 
 def run_post(root, sizing_path, log_path=None, point=POINT, environment=None):

@@ -1,7 +1,6 @@
 """Rendered netlist and bench checks."""
 
-from obelisk_gauge import design, netlist
-
+from obelisk_gauge import netlist
 
 
 def _instances(text, prefix):
