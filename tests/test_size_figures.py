@@ -179,6 +179,8 @@ def test_settling_against_hand_figure(sizing):
           f"ln(1000) R_on C {hand_ns:.3f} ns with R_on {r_on:.0f} ohm")
     # The simple figure runs short because R_on grows as the device leaves its linear region
     assert hand_ns < tool["settle_ns"] < 1.6 * hand_ns
+    print(f"the sizing file's 6.9 R_on C figure {tool['settle_6p9_rc_ns']:.3f} ns")
+    assert tool["settle_6p9_rc_ns"] == pytest.approx(hand_ns, rel=2e-3)
 
 
 def test_settling_picks_the_hot_slow_point(sizing):
