@@ -84,7 +84,8 @@ The sizing that `make size` chose for 10 to 200 fF:
 | t_nov (gap at PHP_L and PHN_L) | 16 ns |
 | slowest gate edge (10 to 90 %) | 12.2 ns, budget 12.5 ns |
 
-Each rule is judged at all 27 points. The table gives the worst point of each.
+Rule 1 of the plan is the source of the data above, not a limit. Every other rule is judged
+at all 27 points, and the table gives the worst point of each.
 
 | Rule | Figure | Worst | Limit | Where |
 |---|---|---|---|---|
