@@ -16,9 +16,9 @@ TIMING_KEYS = ("f_hz", "t_nov_ns", "t_edge_max_ns", "t_input_edge_ns")
 BENCH_KEYS = ("skip_periods", "measure_periods", "max_step_ns")
 
 
-def positive(value, where):
+def positive(value, where, kind="sizing file"):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise GaugeError(f"sizing file: {where} must be a positive number, not {value!r}")
+        raise GaugeError(f"{kind}: {where} must be a positive number, not {value!r}")
     return float(value)
 
 

@@ -173,11 +173,6 @@ def crowbar_row(points, c_min):
                 CROWBAR_SHARE * 100, values, margins, 100)
 
 
-def static_load_bound(c_l, c_wire, c_min):
-    """Rule 4 before the timing runs: device and wiring load alone against the limit."""
-    return c_l + c_wire - min(C_EFF_MAX_F, C_EFF_SHARE_OF_MIN * c_min)
-
-
 def effective_load_row(points, c_min):
     """Rule 4: C_eff, wiring included, under 2 fF and a fifth of C_min."""
     limit = min(C_EFF_MAX_F, C_EFF_SHARE_OF_MIN * c_min)
@@ -185,6 +180,11 @@ def effective_load_row(points, c_min):
     margins = {key: limit - value for key, value in values.items()}
     return _row("effective_load", 4, f"C_eff with wiring; aim {C_EFF_AIM_F * 1e15:g} fF", "fF",
                 round(limit * 1e15, 6), values, margins, 1e15)
+
+
+def static_load_row(points, c_wire, c_min):
+    """Rule 4 before the timing runs: device and wiring load alone, without edge charge."""
+    return effective_load_row({key: {"c_eff": data["c_l"] + c_wire} for key, data in points.items()}, c_min)
 
 
 def frequency_row(f_max, f_hz):

@@ -5,7 +5,7 @@ import math
 import re
 from pathlib import Path
 
-from . import characterise, design, kit, rules
+from . import characterise, design, estimate, kit, rules
 from .errors import GaugeError
 
 START_FORMAT = "obelisk-gauge start 1"
@@ -40,7 +40,7 @@ def _device(value, where):
     if not isinstance(value, dict) or not isinstance(value.get("model"), str):
         raise GaugeError(f"start file: {where} has no model")
     for key in ("w_um", "l_um"):
-        design.positive(value.get(key), f"{where}.{key}")
+        design.positive(value.get(key), f"{where}.{key}", "start file")
     return value
 
 
@@ -61,9 +61,9 @@ def load_start(path):
                 _device(option.get(side) if isinstance(option, dict) else None,
                         f"candidates.{kind}[{index}].{side}")
     for key in ("t_input_edge_ns", "f_step_hz", "t_nov_step_ns", "t_edge_step_ns"):
-        design.positive(data["timing"].get(key), f"timing.{key}")
+        design.positive(data["timing"].get(key), f"timing.{key}", "start file")
     for key in ("fixed_fF", "per_um_width_fF"):
-        design.positive(data["wiring"].get(key), f"wiring.{key}")
+        design.positive(data["wiring"].get(key), f"wiring.{key}", "start file")
     return data
 
 
@@ -158,11 +158,7 @@ def _rows(combo, figures, c_min, confirmed=False):
 def _prediction(point, data, loads, c_max):
     vdd, f_hz = data["vdd"], data["f_hz"]
     r_on = max(data["r_on_n"], data["r_on_p"])
-
-    def current(c):
-        return ((data["c_l"] + data["c_wire"] + c * 1e-15) * vdd + data["q_e"][c]) * f_hz
-
-    return {
+    prediction = {
         "process": point["process"], "temp": point["temp"], "vdd": vdd,
         "c_l_fF": data["c_l"] * 1e15,
         "c_junction_fF": data["c_junction"] * 1e15,
@@ -172,8 +168,13 @@ def _prediction(point, data, loads, c_max):
         "r_on_n_ohm": data["r_on_n"],
         "r_on_p_ohm": data["r_on_p"],
         "q_e_fC": {f"{c:g}": data["q_e"][c] * 1e15 for c in loads},
-        "i_ref_nA": current(0.0) * 1e9,
-        "i_dut_nA": {f"{c:g}": current(c) * 1e9 for c in loads if c > 0},
+    }
+
+    # Predict currents with the post scripts' arithmetic
+    prediction["i_ref_nA"] = estimate.predicted_current(prediction, 0.0, f_hz) * 1e9
+    prediction["i_dut_nA"] = {f"{c:g}": estimate.predicted_current(prediction, c, f_hz) * 1e9
+                              for c in loads if c > 0}
+    prediction.update({
         "i_dut_per_fF_nA": vdd * f_hz * 1e-15 * 1e9,
         "settle_ns": max(data["settle_rise"], data["settle_fall"]) * 1e9,
         "settle_6p9_rc_ns": 6.9 * r_on * (c_max + data["c_l"]) * 1e9,
@@ -182,7 +183,8 @@ def _prediction(point, data, loads, c_max):
         "crowbar_fC": data["crowbar"] * 1e15,
         "injection_pct": data["injection"] * 100,
         **({"sigma_50f_fF": data["sigma"] * 1e15} if "sigma" in data else {}),
-    }
+    })
+    return prediction
 
 
 def _round(value):
@@ -245,18 +247,12 @@ def size(range_text, out, kit_name="sky130", jobs=None, start_path="design/start
 
     # Drop candidates whose static load already breaks rule 4
     for index, combo in enumerate(combos):
-        c_wire = wiring_allowance(start, combo["devices"])
-        excess = {key: rules.static_load_bound(data["c_l"], c_wire, c_min) for key, data in combo["survey"].items()}
-        key, value = rules.greatest(excess)
-        combo["failure"] = None
-        if value > 0:
-            combo["failure"] = {"name": "effective_load", "rule": 4, "point": key, "unit": "fF",
-                                "worst": round((value + min(rules.C_EFF_MAX_F, rules.C_EFF_SHARE_OF_MIN * c_min))
-                                               * 1e15, 6),
-                                "limit": round(min(rules.C_EFF_MAX_F, rules.C_EFF_SHARE_OF_MIN * c_min) * 1e15, 6)}
-            combo["c_eff_worst"] = combo["failure"]["worst"] * 1e-15
-            progress(f"size: candidate {index}: device and wiring load alone reach {combo['failure']['worst']} fF "
-                     f"at {key}, over rule 4's {combo['failure']['limit']} fF; not run further")
+        row = rules.static_load_row(combo["survey"], wiring_allowance(start, combo["devices"]), c_min)
+        combo["failure"] = None if row["met"] else row
+        if not row["met"]:
+            combo["c_eff_worst"] = row["worst"] * 1e-15
+            progress(f"size: candidate {index}: device and wiring load alone reach {row['worst']} fF "
+                     f"at {row['point']}, over rule 4's {row['limit']} fF; not run further")
     timed_combos = [combo for combo in combos if combo["failure"] is None]
     if not timed_combos:
         failure = combos[0]["failure"]
@@ -307,8 +303,7 @@ def size(range_text, out, kit_name="sky130", jobs=None, start_path="design/start
     chosen = None
     for index in feasible:
         combo = combos[index]
-        trial = _sizing_file(start, combo, combos, kit_name, range_text, start_path, c_min_ff, c_max_ff, grid,
-                             loads, points, coefficients)
+        trial = {"timing": _timing(start, combo), "devices": combo["devices"]}
         decks = {characterise.point_key(point): characterise.confirm_deck(start, point, trial, loads, lib)
                  for point in points}
         values = characterise.run_points(decks, work / f"confirm{index}", jobs, f"confirm {index}", progress)
@@ -318,7 +313,6 @@ def size(range_text, out, kit_name="sky130", jobs=None, start_path="design/start
             confirm = characterise.confirm_figures(values[key], point, loads)
             figures[key] = _confirmed(start, combo, survey[key][0][combo["branch"]], combo["survey"][key], confirm,
                                       point, loads, coefficients)
-        combo["screening"] = combo["figures"]
         combo["figures"] = figures
         combo["rows"] = _rows(combo, combo["figures"], c_min, confirmed=True)
         combo["failure"] = rules.first_failure(combo["rows"])
@@ -355,11 +349,20 @@ def size(range_text, out, kit_name="sky130", jobs=None, start_path="design/start
     return result
 
 
+def _timing(start, combo):
+    """The sizing file's timing section for a candidate."""
+    step = start["timing"]["t_edge_step_ns"]
+    slowest = max(max(data["edges"].values()) for data in combo["survey"].values()) * 1e9
+    return {
+        "f_hz": combo["f_hz"],
+        "t_nov_ns": combo["t_nov"] * 1e9,
+        "t_edge_max_ns": math.ceil(slowest / step - 1e-9) * step,
+        "t_input_edge_ns": start["timing"]["t_input_edge_ns"],
+    }
+
+
 def _sizing_file(start, chosen, combos, kit_name, range_text, start_path, c_min_ff, c_max_ff, grid, loads,
                  points, coefficients):
-    edge_step = start["timing"]["t_edge_step_ns"]
-    slowest = max(max(data["edges"].values()) for data in chosen["figures"].values()) * 1e9
-    t_edge_max = math.ceil(slowest / edge_step - 1e-9) * edge_step
     predictions = {}
     for point in points:
         key = characterise.point_key(point)
@@ -372,12 +375,7 @@ def _sizing_file(start, chosen, combos, kit_name, range_text, start_path, c_min_
         "kit": kit_name,
         "range": {"c_min_fF": c_min_ff, "c_max_fF": c_max_ff, "loads_fF": grid},
         "supply": start["supply"],
-        "timing": {
-            "f_hz": chosen["f_hz"],
-            "t_nov_ns": chosen["t_nov"] * 1e9,
-            "t_edge_max_ns": t_edge_max,
-            "t_input_edge_ns": start["timing"]["t_input_edge_ns"],
-        },
+        "timing": _timing(start, chosen),
         "devices": chosen["devices"],
         "layout": start["layout"],
         "bench": start["bench"],

@@ -322,10 +322,11 @@ def test_first_failure():
 
 @pytest.mark.parametrize("c_min_ff, limit_ff", [(10.0, 2.0), (5.0, 1.0)], ids=["two_fF", "fifth_of_5f"])
 @pytest.mark.parametrize("share, past", [(1 + SHARE, True), (1 - SHARE, False)], ids=["past", "inside"])
-def test_static_load_bound(c_min_ff, limit_ff, share, past):
+def test_static_load_row(c_min_ff, limit_ff, share, past):
     # Split the load between device and wiring
     total = limit_ff * FF * share
-    excess = rules.static_load_bound(0.6 * total, 0.4 * total, c_min_ff * FF)
-    print(f"C_min {c_min_ff} fF, load {total * 1e15:.6f} fF against {limit_ff} fF: excess {excess * 1e15:+.6f} fF")
-    assert (excess > 0) is past, f"load {share} of the limit gave excess {excess} F"
-    assert excess == pytest.approx(limit_ff * FF * (share - 1), abs=1e-24), f"excess is {excess} F"
+    row = rules.static_load_row({"ss/125/2.97": {"c_l": 0.6 * total}}, 0.4 * total, c_min_ff * FF)
+    print(f"C_min {c_min_ff} fF, load {total * 1e15:.6f} fF against {limit_ff} fF")
+    report(row)
+    assert row["met"] is not past, f"load {share} of the limit gave met {row['met']}"
+    assert row["margin"] == pytest.approx(limit_ff * (1 - share), abs=1e-6), f"margin is {row['margin']} fF"
