@@ -187,47 +187,41 @@ proc wire1 {x y1 y2} { vertical metal1 $::m1_bar $x $y1 $y2 }
 proc wire2 {x y1 y2} { vertical metal2 $::m2_width $x $y1 $y2 }
 proc trunk {y x1 x2} { horizontal metal3 $::m3_width $y $x1 $x2 }
 
-# Escape a source/drain stripe sideways across the ring; a tie joins it to the ring
+# Escape a terminal across the ring, sideways from a source/drain stripe or up or down from a gate pad
 # Returns the global point at the outer end of the bar
-proc escape_sd {inst side tie {reach 0}} {
+proc escape {inst terminal side {reach 0}} {
     global m1_bar escape_gap
     set device [dict get $inst device]
-    lassign [dict get $device sd_$side] x1 y1 x2 y2
+    lassign [dict get $device ${terminal}_$side] x1 y1 x2 y2
     lassign [dict get $device ring_outer] ox1 oy1 ox2 oy2
     set h [expr {$m1_bar / 2}]
     set extra [expr {$escape_gap + $reach}]
-    if {$side eq "right"} {
-        set bar [list [expr {$x1 - 6}] -$h [expr {$ox2 + $extra}] $h]
-        set end [list [expr {$ox2 + $extra}] 0]
-    } else {
-        set bar [list [expr {$ox1 - $extra}] -$h [expr {$x2 + 6}] $h]
-        set end [list [expr {$ox1 - $extra}] 0]
+    switch $side {
+        right {
+            set bar [list [expr {$x1 - 6}] -$h [expr {$ox2 + $extra}] $h]
+            set end [list [expr {$ox2 + $extra}] 0]
+        }
+        left {
+            set bar [list [expr {$ox1 - $extra}] -$h [expr {$x2 + 6}] $h]
+            set end [list [expr {$ox1 - $extra}] 0]
+        }
+        top {
+            set bar [list -$h $y1 $h [expr {$oy2 + $extra}]]
+            set end [list 0 [expr {$oy2 + $extra}]]
+        }
+        bottom {
+            set bar [list -$h [expr {$oy1 - $extra}] $h $y2]
+            set end [list 0 [expr {$oy1 - $extra}]]
+        }
     }
     paint_local $inst metal1 $bar
-    if {$tie} {
-        lassign [dict get $device ring_$side] rx1 ry1 rx2 ry2
-        paint_local $inst viali [list $rx1 -17 $rx2 17]
-    }
     return [to_global $inst {*}$end]
 }
 
-# Escape a gate pad across the ring; returns the global point at the outer end
-proc escape_gate {inst side {reach 0}} {
-    global m1_bar escape_gap
-    set device [dict get $inst device]
-    lassign [dict get $device gate_$side] x1 y1 x2 y2
-    lassign [dict get $device ring_outer] ox1 oy1 ox2 oy2
-    set h [expr {$m1_bar / 2}]
-    set extra [expr {$escape_gap + $reach}]
-    if {$side eq "top"} {
-        set bar [list -$h $y1 $h [expr {$oy2 + $extra}]]
-        set end [list 0 [expr {$oy2 + $extra}]]
-    } else {
-        set bar [list -$h [expr {$oy1 - $extra}] $h $y2]
-        set end [list 0 [expr {$oy1 - $extra}]]
-    }
-    paint_local $inst metal1 $bar
-    return [to_global $inst {*}$end]
+# Tie a source stripe to its guard ring
+proc tie_to_ring {inst side} {
+    lassign [dict get $inst device ring_$side] rx1 ry1 rx2 ry2
+    paint_local $inst viali [list $rx1 -17 $rx2 17]
 }
 
 # Grow a spare gate pad, which on a thin device is under the metal1 area rule
@@ -424,12 +418,13 @@ proc draw_row {side row} {
         set y [expr {$row == 1 ? $row1_top - $y2 : $row2_bottom - $y1}]
         set inst [place "M${path}$name" $device 0 [expr {-$side * $centre}] $y]
         lassign [dict get $terminals $name] gate_net drain_net
-        lassign [escape_gate $inst $facing] gx gy
+        lassign [escape $inst gate $facing] gx gy
         to_trunk $side $gate_net $gx $gy $names
         grow_spare_pad $inst $spare
-        lassign [escape_sd $inst $inner 0] dx dy
+        lassign [escape $inst sd $inner] dx dy
         to_trunk $side $drain_net $dx $dy $names
-        lassign [escape_sd $inst $outer 1] sx sy
+        lassign [escape $inst sd $outer] sx sy
+        tie_to_ring $inst $outer
 
         # Run each source to its rail
         if {$row == 1} {
@@ -488,7 +483,7 @@ proc draw_branch {side} {
 
     # Gates to the full-width trunks
     foreach {inst trunk_name reach} [list $n_inst GN 0 $p_inst GP 120] {
-        lassign [escape_gate $inst $inward $reach] gx gy
+        lassign [escape $inst gate $inward $reach] gx gy
         set ty [trunk_y $trunk_name]
         via1_at $gx $gy
         column "full/$trunk_name" $gx $gy $ty
@@ -497,9 +492,11 @@ proc draw_branch {side} {
     }
 
     # Sources tied to their rings, to VSS and to the branch supply pin
-    lassign [escape_sd $n_inst right 1] sx sy
+    lassign [escape $n_inst sd right] sx sy
+    tie_to_ring $n_inst right
     wire1 $sx $vss_y $sy
-    lassign [escape_sd $p_inst left 1] sx sy
+    lassign [escape $p_inst sd left] sx sy
+    tie_to_ring $p_inst left
     wire1 $sx $sy $top_edge
     pin $supply metal1 $sx [expr {$top_edge - 20}] [expr {$supply eq "VDD_REF" ? 1 : 2}]
 }
