@@ -145,10 +145,10 @@ def test_hand_calculation(root, hand_sizing, cases):
     hand = {"zero_raw": 1.0, "zero_cal": 0.1, "err_5f": 0.2, "err_10f": 0.5, "lead_gap": 0.02}
 
     code, figures, stderr = run_post(root, hand_sizing, cases / "offset_hand.out")
-    print(f"post printed {figures}, worked out {hand}")
+    print(f"post printed {figures}, expected {hand}")
     assert code == 0, f"post refused offset_hand.out: {stderr}"
     for name, value in hand.items():
-        assert figures[name] == pytest.approx(value, abs=1e-5), f"{name} = {figures[name]} fF, worked out {value} fF"
+        assert figures[name] == pytest.approx(value, abs=1e-5), f"{name} = {figures[name]} fF, expected {value} fF"
 
 
 # Each case: log in tests/cases, words the message must hold

@@ -97,13 +97,13 @@ def test_fit_residual_of_a_line_is_zero():
 
 
 @pytest.mark.parametrize("order", [0, 1], ids=["in_order", "reversed"])
-def test_fit_residual_by_hand(order):
+def test_fit_residual_against_leverage(order):
     # Leverage of x=50 in {10, 20, 50, 100, 200}: 1/5 + (50 - 76)^2 / 24120 = 0.228027,
     # so a 1 fF step at 50 fF leaves 1 - 0.228027 = 0.771973 fF there
     points = [(c, 1.02 * c + 0.3 + (1.0 if c == 50 else 0.0)) for c in (10, 20, 50, 100, 200)]
     points = points if order == 0 else points[::-1]
     residual = estimate.fit_residual(points)
-    print(f"fit residual with +1 fF at 50 fF: {residual:.6f} fF, worked out 0.771973 fF")
+    print(f"fit residual with +1 fF at 50 fF: {residual:.6f} fF, expected 0.771973 fF")
     assert residual == pytest.approx(0.771973, abs=1e-5), f"residual is {residual} fF, not 0.771973 fF"
 
 
@@ -128,7 +128,7 @@ def test_hand_case(root, predicted_sizing, tmp_path, step_ff):
     readings = {c: 1.01 * c + 0.2 + (step_ff if c == 10 else 0.0) for c in CAPS}
     pairs = pairs_from(readings, ref_ff={50: 1.5})
 
-    # Work out each figure by hand
+    # Compute each figure from the chosen readings
     # cal_err_pct: 20 to 200 fF only; |0.01 C + 0.2| / C is largest at 20 fF, 0.4 / 20 = 2 %
     #   (10 fF reads 10.3 fF + the step, 8 % off with the 0.5 fF step, and is left out)
     # fit_residual: the line fits exactly; the step at x=10 leaves step * (1 - 1/5 - (10 - 76)^2 / 24120)
@@ -141,7 +141,7 @@ def test_hand_case(root, predicted_sizing, tmp_path, step_ff):
         "current_gap_pct": (i_dut_10 - 385.5e-9) / i_dut_10 * 100,
         "cl_gap_pct": 0.1 / 1.5 * 100,
     }
-    print(f"step {step_ff} fF at 10 fF, worked out {hand}")
+    print(f"step {step_ff} fF at 10 fF, expected {hand}")
 
     # Compare the product's arithmetic
     prediction = design.prediction_at(design.load(predicted_sizing), "tt", 27, 3.3)
@@ -149,7 +149,7 @@ def test_hand_case(root, predicted_sizing, tmp_path, step_ff):
     print(f"  estimate.linearity_figures: {direct}")
     for name, value in hand.items():
         assert direct[name] == pytest.approx(value, rel=1e-6, abs=1e-9), (
-            f"{name} = {direct[name]}, worked out {value}")
+            f"{name} = {direct[name]}, expected {value}")
 
     # Compare the printed figures
     code, figures, stdout, stderr = run_post(root, predicted_sizing, write_log(tmp_path / "run.log",
@@ -159,37 +159,37 @@ def test_hand_case(root, predicted_sizing, tmp_path, step_ff):
     assert set(figures) == set(hand), f"post printed {sorted(figures)}"
     for name, value in hand.items():
         assert figures[name] == pytest.approx(printed(value), rel=1e-6, abs=1e-9), (
-            f"post printed {name} = {figures[name]}, worked out {value}")
+            f"post printed {name} = {figures[name]}, expected {value}")
 
 
 # Worst picks in either order
 
-@pytest.mark.parametrize("first, second", [(20, 100), (100, 20), (10, 200), (200, 10)])
-def test_current_gap_takes_the_largest(root, predicted_sizing, tmp_path, first, second):
-    # Draw 4 % under the prediction at one pair and 2 % over it at another
+def current_gaps(first, second):
+    """DUT currents 4 % under the prediction at one pair and 2 % over it at another."""
     dut_a = dict(PREDICTED_A)
     dut_a[first] = PREDICTED_A[first] / 1.04
     dut_a[second] = PREDICTED_A[second] / (1 - 0.02)
-    pairs = pairs_from({}, dut_a=dut_a)
-    code, figures, stdout, stderr = run_post(root, predicted_sizing, write_log(tmp_path / "run.log",
-                                                                               predicted_sizing, pairs))
-    print(f"4 % gap at {first} fF, 2 % at {second} fF: post printed {figures}")
-    assert code == 0, f"post refused a whole log: {stderr}"
-    assert figures["current_gap_pct"] == pytest.approx(4.0, rel=1e-6), (
-        f"current_gap_pct is {figures['current_gap_pct']}, not the 4 % at {first} fF")
+    return pairs_from({}, dut_a=dut_a), 4.0
 
 
-@pytest.mark.parametrize("first, second", [(10, 200), (200, 10), (50, 100), (100, 50)])
-def test_cl_gap_takes_the_largest(root, predicted_sizing, tmp_path, first, second):
-    # Load the reference branch 8 % under C_eff at one pair and 3 % over at another
+def load_gaps(first, second):
+    """Reference loads 8 % under C_eff at one pair and 3 % over it at another."""
     ref_ff = {first: C_EFF_FF / 1.08, second: C_EFF_FF / (1 - 0.03)}
-    pairs = pairs_from({}, ref_ff=ref_ff, dut_a=PREDICTED_A)
+    return pairs_from({}, ref_ff=ref_ff, dut_a=PREDICTED_A), 8.0
+
+
+@pytest.mark.parametrize("figure, gaps, first, second", [
+    *[("current_gap_pct", current_gaps, *pair) for pair in [(20, 100), (100, 20), (10, 200), (200, 10)]],
+    *[("cl_gap_pct", load_gaps, *pair) for pair in [(10, 200), (200, 10), (50, 100), (100, 50)]],
+])
+def test_gap_takes_the_largest(root, predicted_sizing, tmp_path, figure, gaps, first, second):
+    pairs, largest = gaps(first, second)
     code, figures, stdout, stderr = run_post(root, predicted_sizing, write_log(tmp_path / "run.log",
                                                                                predicted_sizing, pairs))
-    print(f"8 % load gap at {first} fF, 3 % at {second} fF: post printed {figures}")
+    print(f"{figure}: {largest:g} % gap at {first} fF and a smaller one at {second} fF: post printed {figures}")
     assert code == 0, f"post refused a whole log: {stderr}"
-    assert figures["cl_gap_pct"] == pytest.approx(8.0, rel=1e-6), (
-        f"cl_gap_pct is {figures['cl_gap_pct']}, not the 8 % at {first} fF")
+    assert figures[figure] == pytest.approx(largest, rel=1e-6), (
+        f"{figure} is {figures[figure]}, not the {largest:g} % at {first} fF")
 
 
 # Figures either side of their limits

@@ -17,7 +17,7 @@ EDGES = {"gp_rise": 2.0 * NS, "gp_fall": 1.6 * NS, "gn_rise": 1.2 * NS, "gn_fall
 DELAYS = {"gp_rise": 3.0 * NS, "gp_fall": 2.0 * NS, "gn_rise": 4.0 * NS, "gn_fall": 1.0 * NS}
 F_HZ = 10e6
 T_NOV = 15 * NS
-# Windows at 10 MHz and a 15 ns gap, worked by hand:
+# Windows at 10 MHz and a 15 ns gap, from the conduction window formula:
 # rise = 50 - 15 + 3 - 2 - (2.5 + 2.0) / 2 = 33.75 ns; fall = 50 - 15 + 1 - 4 - (1.0 + 1.5) / 2 = 30.75 ns
 WINDOW_RISE = 33.75 * NS
 WINDOW_FALL = 30.75 * NS
@@ -44,7 +44,7 @@ def report(row):
 def test_settling_row_limit(side, share, met):
     windows = rules.conduction_windows(F_HZ, T_NOV, EDGES, DELAYS)
     print(f"conduction windows {windows['rise'] / NS:.6f} and {windows['fall'] / NS:.6f} ns, "
-          f"worked out {WINDOW_RISE / NS} and {WINDOW_FALL / NS} ns")
+          f"expected {WINDOW_RISE / NS} and {WINDOW_FALL / NS} ns")
     assert windows["rise"] == pytest.approx(WINDOW_RISE, rel=1e-12), f"rise window is {windows['rise']} s"
     assert windows["fall"] == pytest.approx(WINDOW_FALL, rel=1e-12), f"fall window is {windows['fall']} s"
 
@@ -302,7 +302,7 @@ def test_sigma_reading_by_hand():
     sensitivities = {"dut_n": 3e-15, "ref_p": 4e-15}
     sigmas = {"dut_n": 0.01, "ref_p": 0.01}
     sigma = rules.sigma_reading(sensitivities, sigmas, 2.5)
-    print(f"sigma of the reading {sigma * 1e15:.9f} fF, worked out 0.02 fF")
+    print(f"sigma of the reading {sigma * 1e15:.9f} fF, expected 0.02 fF")
     assert sigma == pytest.approx(0.02 * FF, rel=1e-12), f"sigma is {sigma} F, not 0.02 fF"
 
     # Flip a sensitivity's sign

@@ -205,7 +205,7 @@ def test_injection_against_offset_bench(tmp_path, sizing, cell_text, run_decks):
     assert close(predicted, reading - 10, 0.30)
 
 
-# Current per femtofarad by hand
+# Current per femtofarad against Vdd f
 
 def test_current_per_femtofarad_by_hand(sizing):
     process, temp, vdd = TYPICAL
