@@ -270,6 +270,9 @@ def size(range_text, out, kit_name="sky130", jobs=None, start_path="design/start
     values = characterise.run_points(decks, work / "timing", jobs, "timing", progress)
 
     # Judge every candidate
+    timings = {characterise.point_key(point): characterise.timing_figures(values[characterise.point_key(point)],
+                                                                          point, timed_combos, loads)
+               for point in points}
     for index, combo in enumerate(combos):
         if combo["failure"] is not None:
             continue
@@ -277,7 +280,7 @@ def size(range_text, out, kit_name="sky130", jobs=None, start_path="design/start
         figures = {}
         for point in points:
             key = characterise.point_key(point)
-            timing = characterise.timing_figures(values[key], point, timed_combos, loads)[slot]
+            timing = timings[key][slot]
             branch_data = survey[key][0][combo["branch"]]
             figures[key] = _point_figures(start, combo, branch_data, combo["survey"][key], timing, point, loads)
         combo["figures"] = figures
