@@ -56,3 +56,18 @@ def test_other_failure_is_not_retried(tmp_path, fake_ngspice):
         run(tmp_path, characterise.TIMING_OPTIONS)
     log = (tmp_path / "runs" / "tt_27_3.3" / "run.sp").read_text()
     assert "trtol=1" not in log, "a failure other than a stalled step was run again"
+
+
+# Garbled logs of the sizing runs
+
+@pytest.mark.parametrize("log, words", [
+    ("a = 1.5\n", "no value for b"),
+    ("a = 1.5\nb = abc\n", "'b' has no number"),
+    ("a = 1.5\nb = inf\n", "'b' is inf"),
+    ("a = 1.5\nb = 2\na = 1.5\n", "'a' is printed twice"),
+], ids=["missing", "text", "infinite", "twice"])
+def test_garbled_log_is_refused(log, words):
+    with pytest.raises(GaugeError) as error:
+        characterise.read_values(log, ["a", "b"], "test log")
+    print(f"refused: {error.value}")
+    assert words in str(error.value)

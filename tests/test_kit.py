@@ -73,3 +73,38 @@ def test_pdk_root_without_the_kit(tmp_path, monkeypatch):
         kit.kit_root("sky130")
     print(f"PDK_ROOT={tmp_path}: {error.value}")
     assert "not installed" in str(error.value) and str(tmp_path) in str(error.value), f"message: {error.value}"
+
+
+# Mismatch coefficients from garbled model files
+
+MODEL = "sky130_fd_pr__nfet_g5v0d10v5"
+USE = f"+ delvto = {{sw_mm_vth0_{MODEL}*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)}}\n"
+
+
+def fake_kit(tmp_path, monkeypatch, text):
+    folder = tmp_path / "sky130A" / "libs.tech" / "combined"
+    folder.mkdir(parents=True)
+    (folder / "models.spice").write_text(text)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+
+
+def test_mismatch_coefficient_is_read(tmp_path, monkeypatch):
+    fake_kit(tmp_path, monkeypatch, f".param mismatch_factor=2\n.param\n+ sw_mm_vth0_{MODEL} = 8.2e-3\n{USE}")
+    value = kit.mismatch_coefficients("sky130", [MODEL])[MODEL]
+    print(f"coefficient {value * 1e3:g} mV um")
+    assert value == pytest.approx(16.4e-3)
+
+
+@pytest.mark.parametrize("text, words", [
+    (f".param\n+ sw_mm_vth0_{MODEL} = 8.2e-3\n{USE}", "mismatch_factor is set to nothing"),
+    (f".param mismatch_factor=1\n{USE}", "defined 0 times"),
+    (f".param mismatch_factor=1\n+ sw_mm_vth0_{MODEL} = 8.2e-3\n+ sw_mm_vth0_{MODEL} = 9e-3\n{USE}",
+     "defined 2 times"),
+    (f".param mismatch_factor=1\n+ sw_mm_vth0_{MODEL} = 8.2e-3\n", "no model applies"),
+], ids=["no_factor", "no_coefficient", "twice", "unused"])
+def test_garbled_model_files_are_refused(tmp_path, monkeypatch, text, words):
+    fake_kit(tmp_path, monkeypatch, text)
+    with pytest.raises(GaugeError) as error:
+        kit.mismatch_coefficients("sky130", [MODEL])
+    print(f"refused: {error.value}")
+    assert words in str(error.value)

@@ -178,7 +178,13 @@ def load_gaps(first, second):
     return pairs_from({}, ref_ff=ref_ff, dut_a=PREDICTED_A), 8.0
 
 
+def calibration_errors(first, second):
+    """Readings 2.5 % high at one pair and 1 % low at another, both within 20 to 200 fF."""
+    return pairs_from({first: first * 1.025, second: second * 0.99}), 2.5
+
+
 @pytest.mark.parametrize("figure, gaps, first, second", [
+    *[("cal_err_pct", calibration_errors, *pair) for pair in [(20, 200), (200, 20), (50, 100), (100, 50)]],
     *[("current_gap_pct", current_gaps, *pair) for pair in [(20, 100), (100, 20), (10, 200), (200, 10)]],
     *[("cl_gap_pct", load_gaps, *pair) for pair in [(10, 200), (200, 10), (50, 100), (100, 50)]],
 ])
