@@ -13,16 +13,12 @@ def write_cell(folder, text):
 
 
 def phase_sources(sizing):
-    """PHP_L and PHN_L pulse sources at the sizing file's timing, {vddl} high."""
-    phase = netlist.phase_timing(sizing)
-    return "\n".join(
-        f"v{name} {name} 0 pulse(0 {{vddl}} {phase[delay]} {phase['edge']} {phase['edge']} "
-        f"{phase['width']} {phase['period']})"
-        for name, delay in (("php_l", "php_delay"), ("phn_l", "phn_delay")))
+    """The XSPICE phase model of the benches at the sizing file's timing."""
+    return netlist.render_phases(sizing["timing"])
 
 
 def pair_deck(title, header, sizing, periods, measures):
-    """One pair, every supply from {vdd} and VDDL from {vddl}, pulsed phases."""
+    """One pair, every supply from {vdd} and VDDL from {vddl}, phases from the phase model."""
     step_ns = sizing["bench"]["max_step_ns"]
     stop = periods / sizing["timing"]["f_hz"]
 

@@ -1,6 +1,9 @@
 """Rendered netlist and bench checks."""
 
+import pytest
+
 from obelisk_gauge import netlist
+from obelisk_gauge.errors import GaugeError
 
 
 def _instances(text, prefix):
@@ -46,3 +49,43 @@ def test_offset_pairs_have_own_reference_nodes(sizing):
                  if node in line.split()[1:3] and not line.lower().startswith("xpair_")]
         expected = 1 if node == "ref_lead" else 0
         assert len(users) == expected, f"{node} is loaded by {users}"
+
+
+def test_benches_drive_the_phases_from_the_model(sizing):
+    for name, text in (("offset", netlist.render_offset(sizing)), ("linearity", netlist.render_linearity(sizing))):
+        sources = [words for words in _instances(text, "v") if set(words[1:3]) & {"php_l", "phn_l"}]
+        bridges = [line for line in text.splitlines() if line.startswith("aphase_out ")]
+        print(f"{name}: {len(sources)} voltage sources on PHP_L or PHN_L, bridge {bridges}")
+        assert not sources, f"{name} drives the phases from {sources}"
+        assert bridges == ["aphase_out [phase_php phase_phn] [php_l phn_l] phase_dac"]
+
+
+def test_verilog_timing_by_hand():
+    # 9.5 MHz is 105263.16 ps; the gap of 16 ns is one 100 ps gate and 15900 ps of delay line
+    # PHP falls two gates after the clock rises, 1 ns (half the input edge) before 52631.58 - 8000 ps
+    timing = netlist.verilog_timing({"f_hz": 9.5e6, "t_nov_ns": 16.0, "t_input_edge_ns": 2.0})
+    print(timing)
+    assert timing == {
+        "PHASE_CLOCK_HIGH_PS": 52631, "PHASE_CLOCK_LOW_PS": 52632, "PHASE_CLOCK_FIRST_RISE_PS": 43432,
+        "PHASE_GATE_PS": 100, "PHASE_GAP_DELAY_PS": 15900, "SIZING_PERIOD_PS": 105263, "SIZING_GAP_PS": 16000,
+    }
+
+
+def test_phase_model_clock_by_hand():
+    # The clock rises at (0.5 - phase / 360) T, 8 ns + 1 ns + 0.2 ns before T/2
+    model = netlist.phase_model({"f_hz": 9.5e6, "t_nov_ns": 16.0, "t_input_edge_ns": 2.0})
+    print(model)
+    assert abs(float(model["init_phase_deg"]) - 360 * 9.2e-9 * 9.5e6) < 1e-6
+    assert float(model["gap_delay"]) == pytest.approx(15.9e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("t_nov_ns, refused", [(0.1, True), (0.11, False)])
+def test_phase_model_needs_a_gap_beyond_one_gate(t_nov_ns, refused):
+    timing = {"f_hz": 9.5e6, "t_nov_ns": t_nov_ns, "t_input_edge_ns": 0.05}
+    print(f"t_nov {t_nov_ns} ns against the 0.1 ns gate: {'refused' if refused else 'accepted'}")
+    for render in (netlist.phase_model, netlist.verilog_timing):
+        if refused:
+            with pytest.raises(GaugeError, match="no gap delay"):
+                render(timing)
+        else:
+            render(timing)
