@@ -9,7 +9,7 @@ SIZING := build/design/cbcm_pair.json
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TEMPLATES := $(wildcard obelisk_gauge/templates/*.j2) $(wildcard obelisk_gauge/*.py)
 
-.PHONY: all size netlist layout run test pytest pending clean
+.PHONY: all size netlist layout check-phases run test pytest pending clean
 
 all: size netlist layout
 
@@ -22,7 +22,7 @@ $(SIZING): $(START) $(TEMPLATES)
 # Render the schematic and the benches
 netlist: build/netlist/cbcm_pair.spice
 
-build/netlist/cbcm_pair.spice build/benches/offset.sp build/benches/linearity.sp &: $(SIZING) $(TEMPLATES)
+build/netlist/cbcm_pair.spice build/benches/offset.sp build/benches/linearity.sp build/verilog/phase_timing.vh &: $(SIZING) $(TEMPLATES)
 	$(PYTHON) -m obelisk_gauge netlist --sizing $(SIZING) --out build
 
 # Draw the layout in Magic
@@ -32,6 +32,10 @@ build/layout/cbcm_pair.mag: $(SIZING) layout/cbcm_pair.tcl
 	@test -f "$(MAGICRC)" || { echo "error: no Magic setup for sky130A under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 	SIZING=$(SIZING) LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/cbcm_pair.tcl </dev/null 2>&1 | tee build/layout.log | grep '^layout:'
 	@grep -q '^layout: drc errors: 0$$' build/layout.log || { echo "error: the layout script did not finish clean, see build/layout.log"; exit 1; }
+
+# Check the Verilog twin of the phase model in Icarus
+check-phases: build/netlist/cbcm_pair.spice
+	$(PYTHON) -m obelisk_gauge.icarus --timing build/verilog/phase_timing.vh --work build/verilog
 
 # Sign off every view that was just built
 run: all
@@ -44,7 +48,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: pytest run pending
+test: pytest check-phases run pending
 
 clean:
 	rm -rf build

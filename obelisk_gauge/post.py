@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import design, estimate, netlist, spice
-from .errors import GaugeError
+from .errors import GaugeError, exit_status
 
 MEASURE = re.compile(
     r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s+from=\s*(\S+)\s+to=\s*(\S+)\s*$")
@@ -136,13 +136,12 @@ def main(argv=None):
             print("error: give --log or set SIGNOFF_DIR", file=sys.stderr)
             return 2
         log_path = Path(run_dir) / "run.log"
-    try:
+
+    def judge():
         point = parse_point(args.point) if args.point else None
         BENCHES[args.bench](log_path, args.sizing, point)
-    except GaugeError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+
+    return exit_status(judge)
 
 
 if __name__ == "__main__":
