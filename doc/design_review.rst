@@ -48,17 +48,23 @@ Review of the plan
      - The sizing tool predicts I = ((C_L + C_wire + C)·Vdd + Q_e(C))·f, with Q_e measured
        at each point and each load by its confirmation run, which drives a REF and a DUT
        branch from the chosen drivers as the cell does.
-     - predicted_currents (worst 1.23 %) and predicted_cl (worst 7.98 %) at 27 points after
+     - predicted_currents (worst 1.21 %) and predicted_cl (worst 7.85 %) at 27 points after
        extraction. ``tests/test_size_figures.py`` compares the tool's Q_e at tt, 27 °C,
        3.3 V with a charge integral of the reference supply over one period of the cell
        (0.365 fC against 0.343 fC, within the 10 % bound).
    * - 4
      - Nothing on the die makes the non-overlap gap, and a 0.2 ns gap reads 29 fF at zero.
      - serious
-     - The tester supplies PHP_L and PHN_L with the gap. Until the phase model lands, the
-       benches drive them from pulse sources with the sizing file's gap and input edge.
-     - Partly. The offset rows at 27 points run with the sizing file's gap. The Icarus
-       check and the phase_overlap fault come with the phase model.
+     - The tester supplies PHP_L and PHN_L with the gap, and the README gives the timing
+       that it must apply. Every bench drives the pair from an XSPICE model of the
+       tester's pattern generator, rendered from the sizing file.
+     - ``make check-phases`` runs the Verilog twin in Icarus and holds the gap on both
+       edges and the period to the sizing file to 1 ps. ``tests/test_icarus.py`` holds a
+       gap 1 ps short and a period 1 ps long as failing cases. ``tests/test_phases.py``
+       measures the model's gap at the level shifter inputs in ngspice (16.0000 ns on both
+       edges at tt) and the gap at the branch gates at the slowest and fastest points
+       (at least 15.42 ns). The phase_overlap fault, 1 ns of overlap, reads 29.8 to
+       104.5 fF on zero_offset against its 2 fF limit.
    * - 5
      - A near-minimum last driver stage switches the gates in 0.14 to 0.33 ns and reads
        +0.44 fF at 20 fF.
@@ -70,7 +76,7 @@ Review of the plan
        -40 °C, 3.63 V and at ss, 125 °C, 2.97 V with the same figures read off a
        transient of the cell (all within 3 %), and its 10 fF error at tt with the offset
        bench. ``tests/test_circuit.py`` holds the edges to the sizing file's edge budget.
-       cal_error at 27 points after extraction (worst 0.78 %).
+       cal_error at 27 points after extraction (worst 0.79 %).
    * - 6
      - Sized at ss, -40 °C, the pair misses settling at ss, 125 °C, 2.97 V.
      - serious
@@ -275,3 +281,53 @@ you must be told.
      - The datasheet will say that neither pin may reach a pad, and that anything added to
        DUT must be copied on REF.
      - Comes with the datasheet.
+
+Findings while building the phase model
+---------------------------------------
+
+These came from runs of this change, not from a reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 1
+     - The sizing tool's injection figure moves by -0.15 to +0.13 % from point to point
+       when the confirmation run takes its phases from the XSPICE model instead of pulse
+       sources of the same timing. The chosen candidate meets the project's 1 % budget by
+       0.02 %, and with the model it reads 1.108 % at ss, -40 °C, 2.97 V.
+     - serious
+     - None in this change. The budget is the project's own screen, and the rows that
+       signoff measures with the model hold with wide margins (cal_error 0.79 % against
+       3 %, error_10f +0.118 fF against 1 fF). The sizing tool keeps pulse sources, so
+       its choice is the same as before. The margin is inside the solver's scatter, so a
+       candidate at the budget line is not told apart by the circuit.
+     - A trial ``make size`` with the model in the confirmation decks, against the
+       confirmation runs of the sizing that ``make size`` writes, for candidate 9 at all
+       27 points. No test holds it.
+   * - 2
+     - With the XSPICE model in the survey run, three of the 27 points stopped on a time
+       step too small at the 1 ns maximum step, and passed only with gmin=1e-13.
+     - minor
+     - The survey keeps pulse sources. The benches run at a 0.05 ns maximum step, and the
+       offset and linearity benches finished at all 27 points with the model.
+     - ``make run``.
+   * - 3
+     - d_osc of ngspice 45 ignores its rise_delay and fall_delay, so a clock placed by
+       them would be 0.1 ns early.
+     - minor
+     - The clock is placed by init_phase alone.
+     - ``tests/test_phases.py`` holds every input crossing of one period to the time the
+       sizing file gives, to 1 ps.
+   * - 4
+     - The reference branch current differs by 0.7 % at tt between the model and pulse
+       sources of the same timing, at the same maximum step. Halving the step moves each
+       by about 0.1 %, towards the other.
+     - minor
+     - The raw zero reading moves by 0.007 fF, and the calibrated figures subtract it.
+     - zero_offset at 27 points (worst 1.806 fF, as before).

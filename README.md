@@ -18,7 +18,7 @@ On a fresh machine with the tools below, two commands do everything:
 | Command | What it does |
 |---|---|
 | `make run` | sizes the pair, builds every view into `build/` and runs `signoff run signoff/gauge.toml`, which prints the specification table |
-| `make test` | runs the pytest suite, then `make run`, then prints `signoff/pending` |
+| `make test` | runs the pytest suite and the Icarus check of the phase logic, then `make run`, then prints `signoff/pending` |
 
 `.ci/run` makes the virtual environment `.venv` with the Python packages and then calls
 `make test`. Run it once on a new clone (`bash .ci/run`); after that `make` uses `.venv`.
@@ -43,6 +43,54 @@ builds. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that e
 | REF | analog | 0 to Vdd | reference branch node; leave it open or give it a copy of the DUT's lead without the DUT |
 
 The ports are in this order in the schematic, the extracted netlist and the layout.
+
+## Driving the phases
+
+Nothing on the die makes the non-overlap gap. The tester must apply PHP_L and PHN_L with the
+timing below, which `make size` chose and wrote to the sizing file
+`build/design/cbcm_pair.json`.
+
+| Figure | Value | Source |
+|---|---|---|
+| frequency f | 9.5 MHz | `timing.f_hz` of the sizing file |
+| gap from PHP_L falling to PHN_L rising, at 0.9 V | 16 ns | `timing.t_nov_ns` of the sizing file |
+| gap from PHN_L falling to PHP_L rising, at 0.9 V | 16 ns | `timing.t_nov_ns` of the sizing file |
+| input edge, 0 to 100 % | at most 2 ns (1.6 ns from 10 to 90 %) | `timing.t_input_edge_ns`, from `design/start.json` |
+| levels | 0 V and VDDL (1.8 V) | the benches' phase model |
+
+Hold the gap within 0.2 ns of 16 ns. A shorter gap eats the 0.21 ns left between the gate
+ramps at ss, 125 °C, 2.97 V, and a longer one eats the 0.23 ns of settling margin at the same
+point (rules 3 and 2 in the sizing file). A gap that closes is not a small error: with the
+phases overlapping by 1 ns, the DUT branch alone reads 29.8 to 104.5 fF at zero over the 27
+points, against a limit of 2 fF (the phase_overlap fault, under Results).
+
+The driver paths of the two phases differ in delay, so the gap reaches the 3.3 V branch
+gates less their skew. `tests/test_phases.py` measures it at mid-swing on the schematic pair,
+driven by the phase model, at the points of slowest and fastest drivers in the sizing file.
+
+| Point | PMOS off to NMOS on | NMOS off to PMOS on |
+|---|---|---|
+| ss, 125 °C, 2.97 V (slowest drivers) | 15.42 ns | 16.61 ns |
+| ff, -40 °C, 3.63 V (fastest drivers) | 15.62 ns | 16.14 ns |
+
+Every bench drives the pair from an XSPICE model of the tester's pattern generator, which
+`obelisk-gauge netlist` renders from the sizing file. A d_osc clock, buffered and inverted,
+sets a latch of two d_nor gates whose feedback passes through a delay line, so that one phase
+rises exactly t_nov after the other falls. Two dac_bridge outputs turn the phases into
+ramps of the input edge time between 0 and VDDL at the level shifter inputs. The sizing
+tool's own survey and confirmation runs keep plain pulse sources of the same timing on
+PHP_L and PHN_L. With the model in those runs, three of the 27 survey points stopped on a
+time step too small and passed only with gmin=1e-13. The confirmation's injection figure
+also moved by -0.15 to +0.13 % from point to point, which is more than the chosen
+candidate's 0.02 % margin, so the model would have rejected it at ss, -40 °C, 2.97 V
+(1.108 % against 0.978 % with pulse sources).
+
+The same logic is written in Verilog in `verilog/phase_gen.v`, with its delays in
+`build/verilog/phase_timing.vh`, which `obelisk-gauge netlist` also writes.
+`make check-phases` runs `verilog/phase_gen_tb.v` in Icarus Verilog. The testbench measures
+the gap on both edges and the period of both phases over six periods, and fails if any of
+them is 1 ps away from the sizing file or if the phases overlap. The check fails when
+iverilog or vvp is missing.
 
 ## Sizing the pair
 
@@ -117,15 +165,22 @@ benches not built yet are listed in `signoff/pending`.
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | zero_offset (DUT branch alone, no DUT) | at most 2 fF | 1.806 fF | ss, 27 °C, 2.97 V |
-| zero_offset_pair (calibrated, no DUT) | within ±2 fF | -0.004 fF | tt, 125 °C, 2.97 V |
+| zero_offset_pair (calibrated, no DUT) | within ±2 fF | -0.004 fF | ff, 125 °C, 2.97 V |
 | error_10f | within ±1 fF | +0.118 fF | tt, 125 °C, 2.97 V |
-| cal_error (20 to 200 fF) | at most 3 % | 0.78 % | ss, 125 °C, 2.97 V |
+| cal_error (20 to 200 fF) | at most 3 % | 0.79 % | ss, 125 °C, 2.97 V |
 | fit_residual (10 to 200 fF) | at most 1 fF | 0.024 fF | ss, 27 °C, 2.97 V |
-| predicted_currents (I_DUT, 10 to 200 fF) | at most 5 % | 1.23 % | ff, 125 °C, 3.63 V |
-| predicted_cl (C_eff) | at most 10 % | 7.98 % | ff, 125 °C, 3.63 V |
+| predicted_currents (I_DUT, 10 to 200 fF) | at most 5 % | 1.21 % | ff, 125 °C, 3.63 V |
+| predicted_cl (C_eff) | at most 10 % | 7.85 % | ff, 125 °C, 3.63 V |
 | error_5f (stretch) | within ±0.5 fF | +0.084 fF | tt, 125 °C, 2.97 V |
 | lead_cancel_10f (project row) | within ±0.2 fF | -0.038 fF | ff, 125 °C, 3.3 V |
 | pair_area (stretch) | at most 2500 µm² | 1811 µm² | |
+
+Two faults are planted in copies of the project, and `make run` checks that each is caught.
+
+| Fault | What the patch does | Caught by | Figure |
+|---|---|---|---|
+| ref_label_removed | draws the REF pad without its label | lvs | REF is no port of the layout |
+| phase_overlap | removes the latch of the phase model, so the phases overlap by 1 ns | zero_offset | 104.5 fF at ff, 125 °C, 3.63 V, limit 2 fF |
 
 The linearity bench loads five pairs with 10, 20, 50, 100 and 200 fF, and its post script
 compares each pair with the sizing file's predictions at the run's point
@@ -141,6 +196,7 @@ wiring allowance.
 | `obelisk_gauge/templates/` | jinja2 templates of the cell, the benches and the sizing tool's decks |
 | `design/` | `start.json`, the fixed parts and candidates that `obelisk-gauge size` chooses from |
 | `layout/` | the Magic Tcl layout script |
+| `verilog/` | the Verilog twin of the phase model and its Icarus testbench |
 | `signoff/` | `gauge.toml`, the locked `gauge.limits.toml` and `pending` |
 | `doc/` | the design review table |
 | `tests/` | the pytest suite; `tests/cases/` holds inputs the project writes |
