@@ -55,7 +55,7 @@ timing below, which `make size` chose and wrote to the sizing file
 | frequency f | 9.5 MHz | `timing.f_hz` of the sizing file |
 | gap from PHP_L falling to PHN_L rising, at 0.9 V | 16 ns | `timing.t_nov_ns` of the sizing file |
 | gap from PHN_L falling to PHP_L rising, at 0.9 V | 16 ns | `timing.t_nov_ns` of the sizing file |
-| input edge, 0 to 100 % | at most 2 ns (1.6 ns from 10 to 90 %) | `timing.t_input_edge_ns`, from `design/start.json` |
+| input edge, 0 to 100 % | at most 2 ns (1.6 ns from 10 to 90 %), the only edge simulated | `timing.t_input_edge_ns`, from `design/start.json` |
 | levels | 0 V and VDDL (1.8 V) | the benches' phase model |
 
 Hold the gap within 0.2 ns of 16 ns. A shorter gap eats the 0.21 ns left between the gate
