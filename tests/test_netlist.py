@@ -60,7 +60,7 @@ def test_benches_drive_the_phases_from_the_model(sizing):
         assert bridges == ["aphase_out [phase_php phase_phn] [php_l phn_l] phase_dac"]
 
 
-def test_verilog_timing_by_hand():
+def test_verilog_timing_from_the_formulas():
     # 9.5 MHz is 105263.16 ps; the gap of 16 ns is one 100 ps gate and 15900 ps of delay line
     # PHP falls two gates after the clock rises, 1 ns (half the input edge) before 52631.58 - 8000 ps
     timing = netlist.verilog_timing({"f_hz": 9.5e6, "t_nov_ns": 16.0, "t_input_edge_ns": 2.0})
@@ -71,7 +71,7 @@ def test_verilog_timing_by_hand():
     }
 
 
-def test_phase_model_clock_by_hand():
+def test_phase_model_clock_from_the_formulas():
     # The clock rises at (0.5 - phase / 360) T, 8 ns + 1 ns + 0.2 ns before T/2
     model = netlist.phase_model({"f_hz": 9.5e6, "t_nov_ns": 16.0, "t_input_edge_ns": 2.0})
     print(model)
