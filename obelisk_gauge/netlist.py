@@ -15,7 +15,6 @@ PHASE_PATHS = (
 OFFSET_CAPS_FF = (0, 5, 10)
 LINEARITY_CAPS_FF = (10, 20, 50, 100, 200)
 DEFAULT_SIZING = "build/design/cbcm_pair.json"
-DEFAULT_VERILOG_TIMING = "build/verilog/phase_timing.vh"
 # Delay of every gate of the phase model; the gap delay line makes up the rest of t_nov
 GATE_DELAY_S = 0.1e-9
 LEAD_FF = 1.7
@@ -68,14 +67,21 @@ def phase_timing(sizing):
     }
 
 
+def _check_gap(timing):
+    """Gap and gate delay in whole ps; refuse a gap that leaves the delay line nothing."""
+    gap_ps, gate_ps = round(timing["t_nov_ns"] * 1e3), round(GATE_DELAY_S * 1e12)
+    if gap_ps <= gate_ps:
+        raise GaugeError(f"t_nov of {timing['t_nov_ns']} ns leaves no gap delay after the "
+                         f"{gate_ps} ps gate of the phase model")
+    return gap_ps, gate_ps
+
+
 def phase_model(timing):
     """XSPICE pattern generator settings, crossing mid-swing at the phase_timing edges."""
     period = 1.0 / timing["f_hz"]
     gap = timing["t_nov_ns"] * 1e-9
     edge = timing["t_input_edge_ns"] * 1e-9
-    if round(gap * 1e12) <= round(GATE_DELAY_S * 1e12):
-        raise GaugeError(f"t_nov of {timing['t_nov_ns']} ns leaves no gap delay after the "
-                         f"{GATE_DELAY_S * 1e9:g} ns gate of the phase model")
+    _check_gap(timing)
 
     # Place the clock so that PHP_L falls through mid-swing at T/2 - t_nov/2
     # The clock buffer and the latch gate each add a gate delay. d_osc of ngspice 45 ignores
@@ -97,13 +103,9 @@ def render_phases(timing):
 
 def verilog_timing(timing):
     """Integer picosecond delays of the Verilog twin, and the figures its testbench expects."""
+    gap_ps, gate_ps = _check_gap(timing)
     period_ps = round(1e12 / timing["f_hz"])
-    gap_ps = round(timing["t_nov_ns"] * 1e3)
-    gate_ps = round(GATE_DELAY_S * 1e12)
     edge_ps = timing["t_input_edge_ns"] * 1e3
-    if gap_ps <= gate_ps:
-        raise GaugeError(f"t_nov of {timing['t_nov_ns']} ns leaves no gap delay after the "
-                         f"{gate_ps} ps gate of the phase model")
 
     # Match the XSPICE model: PHP falls (digital) 2 gates after the clock rises
     first_rise_ps = round(period_ps / 2 - gap_ps / 2 - edge_ps / 2 - 2 * gate_ps)
