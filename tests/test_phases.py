@@ -2,21 +2,14 @@
 
 import pytest
 
-from obelisk_gauge import netlist
-from pair_benches import pair_deck, write_cell
+from obelisk_gauge import rules
+from pair_benches import input_edges, pair_deck, write_cell
+
 
 def crossings(sizing, period_index):
-    """Mid-swing times of the input edges that phase_timing places, in one period."""
-    phase = {key: float(value) for key, value in netlist.phase_timing(sizing).items()}
-    base = period_index * phase["period"]
-    half_edge = phase["edge"] / 2
-    top = phase["edge"] + phase["width"]
-    return {
-        "php_l rise": base + phase["php_delay"] + half_edge,
-        "php_l fall": base + phase["php_delay"] + top + half_edge,
-        "phn_l rise": base + phase["phn_delay"] + half_edge,
-        "phn_l fall": base + phase["phn_delay"] + top + half_edge,
-    }
+    """Mid-swing times of the input edges of one period: 'php_l rise' and so on."""
+    half_edge = sizing["timing"]["t_input_edge_ns"] * 0.5e-9
+    return {f"{phase} {way}": start + half_edge for (phase, way), start in input_edges(sizing, period_index).items()}
 
 
 def when(name, node, level, way, expected, period):
@@ -101,13 +94,10 @@ def test_gap_at_the_branch_gates(tmp_path, sizing, cell_text, header, run_decks,
     values = run_decks({"gates": (deck, tmp_path / "run", names)})["gates"]
 
     # Gap less the skew of the two driver paths
-    t_nov_ns = sizing["timing"]["t_nov_ns"]
-    delays = point["gate_delays_ns"]
+    tool = rules.gate_gaps(sizing["timing"]["t_nov_ns"], point["gate_delays_ns"])
     gaps = {
-        "PMOS off to NMOS on": ((values["gn_rise"] - values["gp_rise"]) * 1e9,
-                                t_nov_ns + delays["gn_rise"] - delays["gp_rise"]),
-        "NMOS off to PMOS on": ((values["gp_fall"] - values["gn_fall"]) * 1e9,
-                                t_nov_ns + delays["gp_fall"] - delays["gn_fall"]),
+        "PMOS off to NMOS on": ((values["gn_rise"] - values["gp_rise"]) * 1e9, tool["p_off_n_on"]),
+        "NMOS off to PMOS on": ((values["gp_fall"] - values["gn_fall"]) * 1e9, tool["n_off_p_on"]),
     }
     for name, (cell_ns, tool_ns) in gaps.items():
         print(f"{end} point {key}: gap at the gates, {name}, {cell_ns:.3f} ns in the cell, "
