@@ -85,6 +85,11 @@ def _describe(combo):
             f"{d['branch_p']['l_um']}, edge stage L {d['edge_n']['l_um']} um")
 
 
+def _failed(row):
+    return (f"fails {row['name']} (rule {row['rule']}) at {row['point']}: {row['worst']} {row['unit']}, "
+            f"limit {row['limit']}")
+
+
 def wiring_allowance(start, devices):
     """Branch node wiring from the start file's layout model, in farads."""
     width = devices["branch_n"]["w_um"] + devices["branch_p"]["w_um"]
@@ -287,9 +292,7 @@ def size(range_text, out, kit_name="sky130", jobs=None, start_path="design/start
         combo["rows"] = _rows(combo, figures, c_min)
         combo["failure"] = rules.first_failure(combo["rows"])
         combo["c_eff_worst"] = max(data["c_eff"] for data in figures.values())
-        verdict = "meets every rule" if combo["failure"] is None else (
-            f"fails {combo['failure']['name']} (rule {combo['failure']['rule']}) at {combo['failure']['point']}: "
-            f"{combo['failure']['worst']} {combo['failure']['unit']}, limit {combo['failure']['limit']}")
+        verdict = "meets every rule" if combo["failure"] is None else _failed(combo["failure"])
         progress(f"size: candidate {index}: {verdict}")
 
     # Pick the highest f, then the least C_eff
@@ -297,10 +300,7 @@ def size(range_text, out, kit_name="sky130", jobs=None, start_path="design/start
     feasible = [i for i in order if combos[i]["failure"] is None]
     if not feasible:
         best = combos[order[0]]
-        failure = best["failure"]
-        raise GaugeError(f"no candidate meets every rule; the best ({_describe(best)}) fails {failure['name']} "
-                         f"(rule {failure['rule']}) at {failure['point']}: {failure['worst']} {failure['unit']} "
-                         f"against {failure['limit']}")
+        raise GaugeError(f"no candidate meets every rule; the best ({_describe(best)}) {_failed(best['failure'])}")
 
     # Confirm each in turn with its own drivers
     chosen = None
@@ -324,14 +324,11 @@ def size(range_text, out, kit_name="sky130", jobs=None, start_path="design/start
             progress(f"size: chose candidate {index} ({_describe(combo)}), f {combo['f_hz'] * 1e-6:g} MHz, "
                      f"gap {combo['t_nov'] * 1e9:g} ns")
             break
-        failure = combo["failure"]
-        progress(f"size: candidate {index} fails {failure['name']} (rule {failure['rule']}) at {failure['point']} "
-                 f"with its own drivers: {failure['worst']} {failure['unit']}, limit {failure['limit']}")
+        progress(f"size: candidate {index} with its own drivers {_failed(combo['failure'])}")
     if chosen is None:
-        failure = combos[feasible[0]]["failure"]
-        raise GaugeError(f"no candidate meets every rule with its own drivers; the best "
-                         f"({_describe(combos[feasible[0]])}) fails {failure['name']} (rule {failure['rule']}) at "
-                         f"{failure['point']}: {failure['worst']} {failure['unit']} against {failure['limit']}")
+        best = combos[feasible[0]]
+        raise GaugeError(f"no candidate meets every rule with its own drivers; the best ({_describe(best)}) "
+                         f"{_failed(best['failure'])}")
     result = _sizing_file(start, chosen, combos, kit_name, range_text, start_path, c_min_ff, c_max_ff,
                           grid, loads, points, coefficients)
     out.parent.mkdir(parents=True, exist_ok=True)
