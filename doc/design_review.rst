@@ -95,8 +95,13 @@ Review of the plan
    * - 8
      - The swapped_phase fault had nothing to act on.
      - serious
-     - C_q will be the charge into the DUT node in the intended charge phase over Vdd.
-     - Not built yet. It comes with the charge bench.
+     - The charge bench integrates the current of each DUT capacitor over the charge phase
+       of every measured period, in windows that ``netlist.charge_windows`` takes from the
+       sizing file's period and gate delays, and divides by the measured branch supply.
+     - ``tests/test_charge.py`` (window on each phase) reads 0.41 % with the window on the
+       charge phase and 199.97 % with it moved half a period, on the schematic at tt,
+       27 °C, 3.3 V. The swapped_phase fault fails charge_check in ``make run``
+       (SWAPPED_FIGURE).
    * - 9
      - Both layout faults aimed at the ±2 fF zero row, with 0.5 fF of margin.
      - minor
@@ -185,8 +190,8 @@ you must be told.
      - serious
      - The layout script makes each label a port with ``port make``, numbered in the
        schematic's order, with REF as 9.
-     - ``tests/test_layout.py`` checks the extracted port list in order. The LEF pin test
-       comes with the LEF view.
+     - signoff's lvs checks the extracted port order (item cbcm_pair/port_order). The LEF
+       pin test comes with the LEF view.
    * - 2
      - LVS might pass a layout whose REF has no label.
      - serious
@@ -196,19 +201,27 @@ you must be told.
    * - 3
      - REF tied to DUT reads 0 fF, like an open DUT.
      - serious
-     - Not built yet. The estimator will print I_ref/(Vdd·f) beside the reading and flag a
-       value outside the band of the sign-off run.
-     - Comes with the estimator (unbuilt:tool:estimate) and the datasheet.
+     - ``obelisk-gauge estimate`` writes the band of I_ref that the sizing file predicts at
+       the row's Vdd beside each reading and flags a current outside it (iref_low,
+       iref_high). The band is the predicted C_eff over every process, widened by the
+       10 % of the predicted_cl row.
+     - ``tests/test_ref_wiring.py`` on the schematic pair with 20 fF at tt, 27 °C, 3.3 V:
+       REF tied to DUT reads 0.000 fF with I_ref 366.9 nA against a band of 45.1 to
+       58.1 nA, and is flagged iref_high. ``tests/test_readings.py`` holds each flag just
+       past and just inside its limit. The datasheet note comes with the datasheet.
    * - 4
      - REF tied to VDDH reads high by the whole C_eff, about +1.6 fF.
      - serious
-     - Not built yet. The same flag as case 3.
-     - Comes with the estimator and the datasheet.
+     - The same band as case 3.
+     - ``tests/test_ref_wiring.py``: I_ref reads 0.017 nA, flagged iref_low, while the
+       reading is 21.75 fF for 20 fF.
    * - 5
      - REF tied to VSS, VDDL or VDD_DUT reads thousands of fF off.
      - minor
-     - Not built yet. The estimator will flag readings far outside the DUT range.
-     - Comes with the estimator.
+     - The I_ref band, and the flags below_zero and above_range.
+     - ``tests/test_ref_wiring.py``: REF on VSS reads -1388 fF, flagged iref_high and
+       below_zero. REF on VDD_DUT reads 1744 fF, flagged iref_low and above_range. REF on
+       VDDL was not run.
    * - 6
      - REF held at 3.3 V with VDD_REF down forward-biases the reference PMOS drain.
      - minor

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import design, kit, netlist, size
+from . import design, kit, netlist, readings, size
 from .errors import GaugeError
 
 
@@ -12,6 +12,14 @@ def _netlist(args):
     kit.kit_root(sizing["kit"])
     for path in netlist.write_all(args.sizing, args.out):
         print(f"wrote {path}")
+
+
+def _estimate(args):
+    results = readings.write_results(args.readings, design.load(args.sizing), args.out)
+    flagged = [(cells[readings.SITE], result["flags"]) for cells, result in results if result["flags"]]
+    print(f"wrote {args.out}: {len(results)} readings, {len(flagged)} flagged")
+    for site, flags in flagged:
+        print(f"  {site}: {' '.join(flags)}")
 
 
 def _size(args):
@@ -32,6 +40,12 @@ def main(argv=None):
     netlist_parser.add_argument("--sizing", default="build/design/cbcm_pair.json")
     netlist_parser.add_argument("--out", default="build")
     netlist_parser.set_defaults(run=_netlist)
+    estimate_parser = commands.add_parser("estimate", help="turn tester readings into capacitance")
+    estimate_parser.add_argument("readings", help=f"CSV with columns {readings.SITE}, "
+                                 f"{', '.join(readings.COLUMNS)} and optionally {readings.TEMP}")
+    estimate_parser.add_argument("--sizing", default="build/design/cbcm_pair.json")
+    estimate_parser.add_argument("--out", required=True, help="result CSV, written only when every row is read")
+    estimate_parser.set_defaults(run=_estimate)
     args = parser.parse_args(argv)
     try:
         args.run(args)

@@ -15,15 +15,128 @@ def _check(name, value, positive=True):
 
 def raw_capacitance(i_dut, vdd, f):
     """DUT branch alone, I_DUT/(Vdd f), in farads."""
-    i_dut = _check("I_DUT", i_dut)
+    i_dut = _check("I_DUT", i_dut, positive=False)
     return i_dut / (_check("Vdd", vdd) * _check("f", f))
 
 
 def calibrated_capacitance(i_ref, i_dut, vdd, f):
-    """Calibrated reading (I_DUT - I_ref)/(Vdd f), in farads."""
-    i_ref = _check("I_ref", i_ref)
-    i_dut = _check("I_DUT", i_dut)
+    """Calibrated reading (I_DUT - I_ref)/(Vdd f), in farads.
+
+    A dead branch reads zero or a little below, so the currents need only be finite.
+    """
+    i_ref = _check("I_ref", i_ref, positive=False)
+    i_dut = _check("I_DUT", i_dut, positive=False)
     return (i_dut - i_ref) / (_check("Vdd", vdd) * _check("f", f))
+
+
+# The predicted_cl row holds the predicted C_eff within 10 % of ngspice
+PREDICTION_TOLERANCE = 0.10
+FLAGS = {
+    "iref_low": "I_ref below the band that the sizing file predicts (REF tied to VDDH, a dead branch)",
+    "iref_high": "I_ref above the predicted band (REF tied to DUT, the channels swapped)",
+    "below_zero": "the calibrated reading is below zero",
+    "above_range": "the calibrated reading is above the sized range",
+    "vdd_outside": "Vdd outside the sizing file's supply points; the band is taken at the nearest",
+    "temp_outside": "temperature outside the sizing file's points; the band is taken at the nearest",
+    "f_above": "f above the sizing file's frequency, where settling was not shown",
+}
+
+
+def _interpolate(points, x):
+    """Straight-line interpolation in sorted (x, y) points, held at the ends."""
+    if x <= points[0][0]:
+        return points[0][1]
+    if x >= points[-1][0]:
+        return points[-1][1]
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if x0 <= x <= x1:
+            return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+    raise GaugeError(f"no interval holds {x!r}")
+
+
+def _prediction_grid(sizing):
+    """{process: {temp: [(vdd, C_eff fF)]}} from the sizing file's predictions."""
+    predictions = sizing.get("predictions")
+    if not isinstance(predictions, dict) or not predictions:
+        raise GaugeError("sizing file has no predictions; write it with obelisk-gauge size")
+    grid = {}
+    for key, entry in predictions.items():
+        try:
+            process, temp, vdd = entry["process"], entry["temp"], entry["vdd"]
+            c_eff = _check(f"predictions {key}: c_eff_fF", entry["c_eff_fF"])
+        except (KeyError, TypeError):
+            raise GaugeError(f"sizing file: predictions {key} lack process, temp, vdd or c_eff_fF") from None
+        grid.setdefault(process, {}).setdefault(_check(f"predictions {key}: temp", temp, positive=False), []).append(
+            (_check(f"predictions {key}: vdd", vdd), c_eff))
+    for temps in grid.values():
+        for points in temps.values():
+            points.sort()
+    return grid
+
+
+def ref_band(sizing, vdd, temp=None):
+    """Lowest and highest C_eff in fF that the sizing file allows at vdd, and at temp if given.
+
+    The predictions are interpolated in Vdd and temperature, held at the ends of their
+    points, and widened by the predicted_cl tolerance.
+    """
+    grid = _prediction_grid(sizing)
+    values = []
+    for temps in grid.values():
+        at_vdd = sorted((t, _interpolate(points, vdd)) for t, points in temps.items())
+        values += [_interpolate(at_vdd, temp)] if temp is not None else [c for _, c in at_vdd]
+    return min(values) / (1 + PREDICTION_TOLERANCE), max(values) / (1 - PREDICTION_TOLERANCE)
+
+
+def check_sizing(sizing):
+    """Refuse a sizing file that lacks what the estimator reads."""
+    try:
+        _check("range.c_max_fF", sizing["range"]["c_max_fF"])
+        _check("timing.f_hz", sizing["timing"]["f_hz"])
+        for key in ("vdd_points", "temps"):
+            values = sizing["supply"][key]
+            if not isinstance(values, list) or not values:
+                raise GaugeError(f"supply.{key} must be a list of numbers, not {values!r}")
+            for value in values:
+                _check(f"supply.{key}", value, positive=False)
+    except (KeyError, TypeError) as error:
+        raise GaugeError(f"sizing file lacks {error} for the estimator") from None
+    _prediction_grid(sizing)
+
+
+def estimate(reading, sizing):
+    """Calibrated and raw readings in fF, the I_ref band in A, and flags, for one tester reading.
+
+    reading holds vdd, f, i_ref and i_dut in V, Hz and A, and temp in degrees C or None.
+    """
+    check_sizing(sizing)
+    i_ref, i_dut = reading["i_ref"], reading["i_dut"]
+    vdd, f, temp = reading["vdd"], reading["f"], reading.get("temp")
+    c_ff = calibrated_capacitance(i_ref, i_dut, vdd, f) * 1e15
+    raw_ff = raw_capacitance(i_dut, vdd, f) * 1e15
+    if temp is not None:
+        temp = _check("temperature", temp, positive=False)
+
+    # Scale the C_eff band to currents
+    c_low, c_high = ref_band(sizing, vdd, temp)
+    i_low, i_high = c_low * 1e-15 * vdd * f, c_high * 1e-15 * vdd * f
+    supply = sizing["supply"]
+    flags = []
+    if i_ref < i_low:
+        flags.append("iref_low")
+    if i_ref > i_high:
+        flags.append("iref_high")
+    if c_ff < 0:
+        flags.append("below_zero")
+    if c_ff > sizing["range"]["c_max_fF"]:
+        flags.append("above_range")
+    if not min(supply["vdd_points"]) <= vdd <= max(supply["vdd_points"]):
+        flags.append("vdd_outside")
+    if temp is not None and not min(supply["temps"]) <= temp <= max(supply["temps"]):
+        flags.append("temp_outside")
+    if f > sizing["timing"]["f_hz"]:
+        flags.append("f_above")
+    return {"c_fF": c_ff, "raw_fF": raw_ff, "i_ref_low_A": i_low, "i_ref_high_A": i_high, "flags": flags}
 
 
 LEAD_PAIR = "lead"
@@ -110,3 +223,26 @@ def linearity_figures(pairs, vdd, f, prediction):
         "current_gap_pct": current_gap,
         "cl_gap_pct": cl_gap,
     }
+
+
+def charge_gap(estimates, charges, supplies):
+    """Largest |C - C_q|/|C_q| in %, with the pair and period where it falls.
+
+    estimates maps each pair to its calibrated reading in fF, charges to the charge in C
+    of each period's charge phase, and supplies to its branch supply in V.
+    """
+    worst = None
+    for pair, c_ff in estimates.items():
+        supply = _check(f"supply of the {pair} pair", supplies[pair])
+        if not charges[pair]:
+            raise GaugeError(f"no charge-phase charge for the {pair} pair")
+        for period, charge in enumerate(charges[pair]):
+            c_q = _check(f"charge of the {pair} pair in period {period}", charge, positive=False) / supply * 1e15
+            if c_q == 0:
+                raise GaugeError(f"the {pair} pair took no charge in period {period}")
+            gap = abs(_check(f"estimate of the {pair} pair", c_ff, positive=False) - c_q) / abs(c_q) * 100
+            if worst is None or gap > worst[0]:
+                worst = (gap, (pair, period))
+    if worst is None:
+        raise GaugeError("no pairs to compare")
+    return worst

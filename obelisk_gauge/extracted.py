@@ -22,15 +22,6 @@ def spice_number(word):
     return float(number) * (SUFFIXES[suffix[0]] if suffix else 1.0)
 
 
-def subckt_ports(text, cell):
-    """Port list of a .subckt in netlist text."""
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
-    raise GaugeError(f"no .subckt {cell} in the netlist")
-
-
 def node_capacitance(text, node):
     """Sum of the capacitors that touch a node, in farads, and their count."""
     total = 0.0

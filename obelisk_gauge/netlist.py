@@ -14,6 +14,7 @@ PHASE_PATHS = (
 )
 OFFSET_CAPS_FF = (0, 5, 10)
 LINEARITY_CAPS_FF = (10, 20, 50, 100, 200)
+CHARGE_CAPS_FF = (20, 200)
 DEFAULT_SIZING = "build/design/cbcm_pair.json"
 # Delay of every gate of the phase model; the gap delay line makes up the rest of t_nov
 GATE_DELAY_S = 0.1e-9
@@ -150,6 +151,46 @@ def _render_bench(template_name, sizing, source, standalone, **extra):
         start=_number(start), stop=_number(stop), **extra)
 
 
+def _delay_centre(sizing, first, second):
+    """Middle of the spread, over the sizing file's points, of the delay to a gate gap's middle."""
+    predictions = sizing.get("predictions")
+    if not isinstance(predictions, dict) or not predictions:
+        raise GaugeError("sizing file has no predictions; write it with obelisk-gauge size")
+    delays = []
+    for key, entry in predictions.items():
+        try:
+            delays.append((entry["gate_delays_ns"][first] + entry["gate_delays_ns"][second]) / 2 * 1e-9)
+        except (KeyError, TypeError):
+            raise GaugeError(f"sizing file: predictions {key} have no gate delays {first} and {second}") from None
+    return (min(delays) + max(delays)) / 2
+
+
+def charge_windows(sizing):
+    """Charge phase of each measured period, between the middles of the gate gaps around it.
+
+    PHP_L high turns the PMOS on. Its input gap middles fall at whole periods and half
+    periods; each bound adds the drivers' delay to the gate gap's middle, so the bound
+    sits where both branch devices are off at every point.
+    """
+    period = 1.0 / sizing["timing"]["f_hz"]
+    # Delays: NMOS off and PMOS on; PMOS off and NMOS on
+    opens = _delay_centre(sizing, "gn_fall", "gp_fall")
+    closes = _delay_centre(sizing, "gp_rise", "gn_rise")
+    start, stop = measure_window(sizing)
+    first = sizing["bench"]["skip_periods"]
+    windows = [((first + k) * period + opens, (first + k + 0.5) * period + closes)
+               for k in range(sizing["bench"]["measure_periods"])]
+    if windows[0][0] <= start or windows[-1][1] >= stop:
+        raise GaugeError("the charge windows do not fit inside the measured periods")
+    return windows
+
+
+def render_charge(sizing, source=DEFAULT_SIZING, standalone=None):
+    """Charge bench: the DUT charge of each measured period's charge phase."""
+    windows = [(_number(start), _number(stop)) for start, stop in charge_windows(sizing)]
+    return _render_bench("charge.sp.j2", sizing, source, standalone, caps=CHARGE_CAPS_FF, windows=windows)
+
+
 def render_offset(sizing, source=DEFAULT_SIZING, standalone=None):
     """Offset bench; standalone adds models, cells and corner for own runs."""
     return _render_bench("offset.sp.j2", sizing, source, standalone, caps=OFFSET_CAPS_FF, lead_ff=LEAD_FF)
@@ -169,6 +210,7 @@ def write_all(sizing_path, out_dir):
         ("netlist/cbcm_pair.spice", render_cell(sizing, str(sizing_path))),
         ("benches/offset.sp", render_offset(sizing, str(sizing_path))),
         ("benches/linearity.sp", render_linearity(sizing, str(sizing_path))),
+        ("benches/charge.sp", render_charge(sizing, str(sizing_path))),
         ("verilog/phase_timing.vh", render_verilog_timing(sizing, str(sizing_path))),
     ):
         path = out_dir / relative

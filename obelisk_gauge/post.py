@@ -17,8 +17,8 @@ POINT_VARIABLES = ("SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_VDD")
 VDD_MATCH = 1e-3
 
 
-def read_measures(log_path, names, window):
-    """Return {name: float} for each .meas printed once over the given window.
+def read_measures(log_path, windows):
+    """Return {name: float} for each .meas printed once, windows mapping each name to (start, stop).
 
     A line must carry its from= and to= fields, so a log cut inside a line is refused.
     ngspice clips a window that runs past the end of the run and still prints a value,
@@ -29,15 +29,15 @@ def read_measures(log_path, names, window):
         text = log_path.read_text(errors="replace")
     except FileNotFoundError:
         raise GaugeError(f"{log_path} does not exist; the deck did not run") from None
-    start, stop = window
-    # Allow for the six digits the deck writes
-    tolerance = 1e-5 * max(abs(start), abs(stop))
     found = {}
     for line in text.splitlines():
         words = line.split()
-        if not words or words[0] not in names:
+        if not words or words[0] not in windows:
             continue
         name = words[0]
+        start, stop = windows[name]
+        # Allow for the six digits the deck writes
+        tolerance = 1e-5 * max(abs(start), abs(stop))
         if name in found:
             raise GaugeError(f"{log_path}: '{name}' is printed twice")
         match = MEASURE.match(line)
@@ -48,7 +48,7 @@ def read_measures(log_path, names, window):
             raise GaugeError(f"{log_path}: '{name}' was measured from {low:g} to {high:g} s, "
                              f"not over the bench's window {start:g} to {stop:g} s")
         found[name] = value
-    missing = [name for name in names if name not in found]
+    missing = [name for name in windows if name not in found]
     if missing:
         raise GaugeError(f"{log_path}: no value for {', '.join(missing)} (a failed measure or a cut log)")
     return found
@@ -70,10 +70,11 @@ def offset(log_path, sizing_path, point=None):
 
 def bench_currents(log_path, sizing, pairs):
     """vdd_bench and {pair: (I_ref, I_DUT)} from a pair bench's log."""
-    names = ["vdd_bench"]
+    window = netlist.measure_window(sizing)
+    windows = {"vdd_bench": window}
     for pair in pairs:
-        names += [f"iref_{pair}", f"idut_{pair}"]
-    values = read_measures(log_path, names, netlist.measure_window(sizing))
+        windows.update({f"iref_{pair}": window, f"idut_{pair}": window})
+    values = read_measures(log_path, windows)
 
     # Supply sources read negative while they deliver current
     currents = {pair: (-values[f"iref_{pair}"], -values[f"idut_{pair}"]) for pair in pairs}
@@ -118,7 +119,39 @@ def linearity(log_path, sizing_path, point=None):
     return figures
 
 
-BENCHES = {"offset": offset, "linearity": linearity}
+def charge_figures(log_path, sizing):
+    """Charge bench figure: each pair's estimate against its charge-phase charge over Vdd."""
+    f_hz = sizing["timing"]["f_hz"]
+    window = netlist.measure_window(sizing)
+    charge_windows = netlist.charge_windows(sizing)
+    windows = {"vdd_bench": window}
+    for c_ff in netlist.CHARGE_CAPS_FF:
+        windows.update({f"iref_{c_ff}": window, f"idut_{c_ff}": window, f"vsup_{c_ff}": window})
+        windows.update({f"q_{c_ff}_{k}": charge for k, charge in enumerate(charge_windows)})
+    values = read_measures(log_path, windows)
+
+    # Estimate each pair as the tester would
+    estimates, charges, supplies = {}, {}, {}
+    for c_ff in netlist.CHARGE_CAPS_FF:
+        # Supply sources read negative while they deliver current
+        reading = {"vdd": values["vdd_bench"], "f": f_hz, "temp": None,
+                   "i_ref": -values[f"iref_{c_ff}"], "i_dut": -values[f"idut_{c_ff}"]}
+        estimates[c_ff] = estimate.estimate(reading, sizing)["c_fF"]
+        charges[c_ff] = [values[f"q_{c_ff}_{k}"] for k in range(len(charge_windows))]
+        supplies[c_ff] = values[f"vsup_{c_ff}"]
+    gap, _ = estimate.charge_gap(estimates, charges, supplies)
+    return {"charge_gap_pct": gap}
+
+
+def charge(log_path, sizing_path, point=None):
+    """Print the charge bench figure from the deck's log."""
+    figures = charge_figures(log_path, design.load(sizing_path))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return figures
+
+
+BENCHES = {"offset": offset, "linearity": linearity, "charge": charge}
 
 
 def main(argv=None):

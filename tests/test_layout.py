@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from obelisk_gauge import extracted, netlist
+from obelisk_gauge import extracted
 from obelisk_gauge.errors import GaugeError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,12 +25,6 @@ def extracted_pair():
     print("extracting cbcm_pair with signoff extract")
     subprocess.run(["signoff", "extract", "signoff/gauge.toml", "cbcm_pair"], cwd=ROOT, check=True)
     return (ROOT / "build" / "extracted" / "cbcm_pair.spice").read_text()
-
-
-def test_extracted_ports_in_schematic_order(extracted_pair):
-    ports = extracted.subckt_ports(extracted_pair, "cbcm_pair")
-    print("extracted ports:", " ".join(ports))
-    assert ports == list(netlist.PORTS)
 
 
 def test_branch_nodes_carry_equal_wiring(extracted_pair):
@@ -82,6 +76,4 @@ def test_garbled_or_missing_capacitance_fails():
         extracted.node_capacitance("C1 DUT VSS\n", "DUT")
     with pytest.raises(GaugeError):
         extracted.node_capacitance("C1 A VSS 1f\n", "DUT")
-    with pytest.raises(GaugeError):
-        extracted.subckt_ports(".subckt other A B\n.ends\n", "cbcm_pair")
-    print("garbled value, missing value, missing node and missing cell were refused")
+    print("garbled value, missing value and missing node were refused")

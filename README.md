@@ -92,6 +92,58 @@ the gap on both edges and the period of both phases over six periods, and fails 
 them is 1 ps away from the sizing file or if the phases overlap. The check fails when
 iverilog or vvp is missing.
 
+## Reading a tester file
+
+Turn the tester's currents into capacitance with
+
+    obelisk-gauge estimate READINGS.csv --sizing build/design/cbcm_pair.json --out RESULT.csv
+
+Each row of `READINGS.csv` is one structure at one supply. The columns are found by name,
+and any others (wafer, die, lot) are copied to the result unchanged.
+
+| Column | Unit | Required |
+|---|---|---|
+| `site` | name of the structure | yes |
+| `vdd_V` | V, the branch supply | yes |
+| `f_Hz` | Hz, the phase frequency | yes |
+| `i_ref_A` | A, mean current into VDD_REF | yes |
+| `i_dut_A` | A, mean current into VDD_DUT | yes |
+| `temp_C` | °C, where the tester logs it | no, and a cell may be empty |
+
+The result repeats every input column and adds these:
+
+| Column | Meaning |
+|---|---|
+| `c_fF` | calibrated reading (I_DUT - I_ref)/(Vdd f) |
+| `raw_fF` | DUT branch alone, I_DUT/(Vdd f) |
+| `i_ref_low_A`, `i_ref_high_A` | the band of I_ref that the sizing file allows at this Vdd and temperature |
+| `flags` | the flags below, separated by spaces, or empty |
+
+| Flag | Raised when | What it usually means |
+|---|---|---|
+| `iref_low` | I_ref is below its band | REF tied to VDDH or VDD_DUT, a dead reference branch |
+| `iref_high` | I_ref is above its band | REF tied to DUT or VSS, the two current channels swapped |
+| `below_zero` | c_fF < 0 | REF loaded more than DUT, or the channels swapped |
+| `above_range` | c_fF is above the sized range (200 fF) | a DUT out of range, or DUT tied to a supply |
+| `vdd_outside` | Vdd is outside 2.97 to 3.63 V | the band is taken at the nearest supply point |
+| `temp_outside` | the temperature is outside -40 to 125 °C | the band is taken at the nearest temperature |
+| `f_above` | f is above the sizing file's 9.5 MHz | the node may not settle, so the reading is low |
+
+The band is the sizing file's predicted C_eff at every process, interpolated to the row's Vdd
+(and temperature, where one is given), times Vdd·f. It is widened to C_eff/1.1 and C_eff/0.9,
+because the predicted_cl row allows the prediction 10 % of error. A flagged row keeps its
+reading; judge it before you use it. `tests/test_ref_wiring.py` ties REF to DUT, VDDH, VSS
+and VDD_DUT on the schematic pair with 20 fF, at tt, 27 °C, 3.3 V, and checks the flags
+of each. REF tied to DUT goes unflagged when the DUT is small. I_ref then rises by half the
+DUT only, and at tt, 27 °C, 3.3 V it leaves the band above about 0.44 fF. The test keeps a
+0.3 fF case as a known miss.
+
+A missing file, an empty file, a missing column, a value that is not a number, a Vdd or f
+that is not positive, and a row of the wrong length each stop the command with a message
+that names the line and site. The result file is written only after every row has been read,
+so a refused input leaves an earlier result as it was. The command refuses to write its
+result over the readings.
+
 ## Sizing the pair
 
     obelisk-gauge size --range 10f:200f [--out build/design/cbcm_pair.json] [--kit sky130] [--jobs N]
