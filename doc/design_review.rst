@@ -344,3 +344,53 @@ These came from runs of this change, not from a reviewer.
      - minor
      - The raw zero reading moves by 0.007 fF, and the calibrated figures subtract it.
      - zero_offset at 27 points (worst 1.806 fF, as before).
+
+Findings while building the charge check
+----------------------------------------
+
+These came from runs and tests of this change, not from a reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 1
+     - REF tied to DUT with a small DUT goes unflagged. Both branches then share the node,
+       so I_ref rises by half the DUT only. At tt, 27 °C, 3.3 V it leaves the band above
+       about 0.44 fF.
+     - minor
+     - None. The reading is then 0 fF where the DUT is under 0.44 fF, inside the ±2 fF of
+       zero_offset_pair. The datasheet will say so.
+     - ``tests/test_ref_wiring.py`` keeps a 0.3 fF case as a strict expected failure.
+   * - 2
+     - One charge deck serves all 27 points, so its window bounds are centred over the
+       points' gate delays. At ss, 125 °C, 2.97 V the closing bound falls 1.69 ns before
+       the end of the PMOS turn-off ramp (the sizing file's 10 to 90 % edge times 1.25).
+       The node has settled by then, so only the edge's coupling charge is cut.
+     - minor
+     - None. ``netlist.charge_windows`` refuses a bound that falls outside the mid-swing
+       gate gap at any point, and the closest is 1.30 ns from the NMOS ramp at ff,
+       125 °C, 2.97 V.
+     - charge_check at 27 points (CHARGE_HOT at ss, 125 °C, 2.97 V).
+   * - 3
+     - The estimator took ``1_7e-7`` as a number, named the wrong line after a quoted line
+       break, read a spreadsheet's byte order mark into the first column name, and crashed
+       on a directory.
+     - minor
+     - Fixed. Digit groups are refused, each row is named by the line it starts on, the
+       file is read as UTF-8 with an optional byte order mark, and an unreadable path
+       stops with a message.
+     - ``tests/test_readings.py`` (digit_groups, quoted_break, directory, and the byte
+       order mark test).
+   * - 4
+     - With REF tied to VDDH, ngspice stopped on a time step too small in the phase
+       model's output at the first phase edge after the measured periods.
+     - minor
+     - The REF wiring decks end 0.05 periods after the window. The signoff benches
+       finished at all 27 points.
+     - ``tests/test_ref_wiring.py``.

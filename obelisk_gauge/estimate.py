@@ -142,6 +142,14 @@ def estimate(reading, sizing):
 LEAD_PAIR = "lead"
 
 
+def check_bench_currents(pairs):
+    """Refuse a bench pair whose supply currents are not positive; a live branch always draws."""
+    for pair, (i_ref, i_dut) in pairs.items():
+        _check(f"I_ref of the {pair} pair", i_ref)
+        _check(f"I_DUT of the {pair} pair", i_dut)
+    return pairs
+
+
 def offset_figures(pairs, vdd, f):
     """Figures of the offset bench, in fF.
 
@@ -151,6 +159,7 @@ def offset_figures(pairs, vdd, f):
     for c_ff in (0, 5, 10):
         if c_ff not in pairs:
             raise GaugeError(f"offset bench: no currents for the {c_ff} fF pair")
+    check_bench_currents(pairs)
 
     def reading(c_ff):
         i_ref, i_dut = pairs[c_ff]
@@ -207,6 +216,7 @@ def linearity_figures(pairs, vdd, f, prediction):
     """Figures of the linearity bench: pairs maps C in fF to (I_ref, I_DUT)."""
     if len(pairs) < 3:
         raise GaugeError(f"linearity bench: {len(pairs)} pairs, not enough for a fit")
+    check_bench_currents(pairs)
     readings = {c: calibrated_capacitance(i_ref, i_dut, vdd, f) * 1e15 for c, (i_ref, i_dut) in pairs.items()}
     low, high = CAL_RANGE_FF
     in_range = [c for c in readings if low <= c <= high]

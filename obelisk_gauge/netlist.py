@@ -151,34 +151,46 @@ def _render_bench(template_name, sizing, source, standalone, **extra):
         start=_number(start), stop=_number(stop), **extra)
 
 
-def _delay_centre(sizing, first, second):
-    """Middle of the spread, over the sizing file's points, of the delay to a gate gap's middle."""
+def _gate_delays(sizing):
+    """{point: gate delays in seconds} of the sizing file's predictions."""
     predictions = sizing.get("predictions")
     if not isinstance(predictions, dict) or not predictions:
         raise GaugeError("sizing file has no predictions; write it with obelisk-gauge size")
-    delays = []
+    delays = {}
     for key, entry in predictions.items():
         try:
-            delays.append((entry["gate_delays_ns"][first] + entry["gate_delays_ns"][second]) / 2 * 1e-9)
+            delays[key] = {edge: entry["gate_delays_ns"][edge] * 1e-9
+                           for edge in ("gp_fall", "gp_rise", "gn_rise", "gn_fall")}
         except (KeyError, TypeError):
-            raise GaugeError(f"sizing file: predictions {key} have no gate delays {first} and {second}") from None
-    return (min(delays) + max(delays)) / 2
+            raise GaugeError(f"sizing file: predictions {key} lack a gate delay") from None
+    return delays
 
 
 def charge_windows(sizing):
-    """Charge phase of each measured period, between the middles of the gate gaps around it.
+    """Charge phase of each measured period, bounded inside the gate gaps around it.
 
-    PHP_L high turns the PMOS on. Its input gap middles fall at whole periods and half
-    periods; each bound adds the drivers' delay to the gate gap's middle, so the bound
-    sits where both branch devices are off at every point.
+    PHP_L high turns the PMOS on. The input gaps have their middles at whole and half
+    periods, and each bound adds the drivers' delay to the middle of the gate gap, centred
+    over the sizing file's points. A bound must fall between the two mid-swing gate edges
+    of the gap at every point.
     """
     period = 1.0 / sizing["timing"]["f_hz"]
-    # Delays: NMOS off and PMOS on; PMOS off and NMOS on
-    opens = _delay_centre(sizing, "gn_fall", "gp_fall")
-    closes = _delay_centre(sizing, "gp_rise", "gn_rise")
+    half_gap = sizing["timing"]["t_nov_ns"] * 0.5e-9
+    delays = _gate_delays(sizing)
+
+    # Centre each bound over the points
+    bounds = {}
+    for bound, (off, on) in (("opens", ("gn_fall", "gp_fall")), ("closes", ("gp_rise", "gn_rise"))):
+        middles = [(delay[off] + delay[on]) / 2 for delay in delays.values()]
+        bounds[bound] = (min(middles) + max(middles)) / 2
+        for key, delay in delays.items():
+            if not -half_gap + delay[off] < bounds[bound] < half_gap + delay[on]:
+                raise GaugeError(f"the charge window's bound {bounds[bound] * 1e9:.3f} ns after the input gap's "
+                                 f"middle falls outside the gate gap at {key}")
+
     start, stop = measure_window(sizing)
     first = sizing["bench"]["skip_periods"]
-    windows = [((first + k) * period + opens, (first + k + 0.5) * period + closes)
+    windows = [((first + k) * period + bounds["opens"], (first + k + 0.5) * period + bounds["closes"])
                for k in range(sizing["bench"]["measure_periods"])]
     if windows[0][0] <= start or windows[-1][1] >= stop:
         raise GaugeError("the charge windows do not fit inside the measured periods")

@@ -130,12 +130,14 @@ def charge_figures(log_path, sizing):
         windows.update({f"q_{c_ff}_{k}": charge for k, charge in enumerate(charge_windows)})
     values = read_measures(log_path, windows)
 
+    # Supply sources read negative while they deliver current
+    currents = estimate.check_bench_currents(
+        {c_ff: (-values[f"iref_{c_ff}"], -values[f"idut_{c_ff}"]) for c_ff in netlist.CHARGE_CAPS_FF})
+
     # Estimate each pair as the tester would
     estimates, charges, supplies = {}, {}, {}
-    for c_ff in netlist.CHARGE_CAPS_FF:
-        # Supply sources read negative while they deliver current
-        reading = {"vdd": values["vdd_bench"], "f": f_hz, "temp": None,
-                   "i_ref": -values[f"iref_{c_ff}"], "i_dut": -values[f"idut_{c_ff}"]}
+    for c_ff, (i_ref, i_dut) in currents.items():
+        reading = {"vdd": values["vdd_bench"], "f": f_hz, "temp": None, "i_ref": i_ref, "i_dut": i_dut}
         estimates[c_ff] = estimate.estimate(reading, sizing)["c_fF"]
         charges[c_ff] = [values[f"q_{c_ff}_{k}"] for k in range(len(charge_windows))]
         supplies[c_ff] = values[f"vsup_{c_ff}"]

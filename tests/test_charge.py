@@ -63,9 +63,23 @@ def test_windows_by_hand(charge_sizing):
 
 def test_windows_need_gate_delays(charge_sizing):
     del charge_sizing["predictions"]["ss/125/2.97"]["gate_delays_ns"]["gp_rise"]
-    with pytest.raises(GaugeError, match="gate delays") as refused:
+    with pytest.raises(GaugeError, match="gate delay") as refused:
         netlist.charge_windows(charge_sizing)
     print(f"refused: {refused.value}")
+
+
+def test_window_bound_outside_a_gate_gap_is_refused(charge_sizing):
+    # Closing middles 4 and 20 ns centre at 12 ns, past tt's NMOS turn-on at 7.5 + 3 = 10.5 ns
+    charge_sizing["predictions"]["ss/125/2.97"]["gate_delays_ns"].update(gp_rise=20.0, gn_rise=20.0)
+    with pytest.raises(GaugeError, match="outside the gate gap at tt/27/3.3") as refused:
+        netlist.charge_windows(charge_sizing)
+    print(f"refused: {refused.value}")
+
+    # Just inside: middles 4 and 16.9 ns centre at 10.45 ns
+    charge_sizing["predictions"]["ss/125/2.97"]["gate_delays_ns"].update(gp_rise=16.9, gn_rise=16.9)
+    windows = netlist.charge_windows(charge_sizing)
+    print(f"closing bound {(windows[0][1] - 500e-9) * 1e9:.3f} ns after the middle of the gap")
+    assert windows[0][1] == pytest.approx(510.45e-9, abs=1e-15)
 
 
 # Gap figure
