@@ -101,7 +101,8 @@ Review of the plan
      - ``tests/test_charge.py`` (window on each phase) reads 0.41 % with the window on the
        charge phase and 199.97 % with it moved half a period, on the schematic at tt,
        27 °C, 3.3 V. The swapped_phase fault fails charge_check in ``make run``
-       (SWAPPED_FIGURE).
+       (200.63 % at its worst point, ss, 125 °C, 2.97 V, and
+       199.97 % at its best).
    * - 9
      - Both layout faults aimed at the ±2 fF zero row, with 0.5 fF of margin.
      - minor
@@ -376,7 +377,8 @@ These came from runs and tests of this change, not from a reviewer.
      - None. ``netlist.charge_windows`` refuses a bound that falls outside the mid-swing
        gate gap at any point, and the closest is 1.30 ns from the NMOS ramp at ff,
        125 °C, 2.97 V.
-     - charge_check at 27 points (CHARGE_HOT at ss, 125 °C, 2.97 V).
+     - charge_check at 27 points. Its worst figure, 0.645 % against 3 %, is at ss, 125 °C,
+       2.97 V.
    * - 3
      - The estimator took ``1_7e-7`` as a number, named the wrong line after a quoted line
        break, read a spreadsheet's byte order mark into the first column name, and crashed

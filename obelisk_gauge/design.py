@@ -87,12 +87,17 @@ def load(path):
     return data
 
 
+def predictions(sizing):
+    """{point: entry} of the sizing tool's predictions."""
+    entries = sizing.get("predictions")
+    if not isinstance(entries, dict) or not entries:
+        raise GaugeError("sizing file has no predictions; write it with obelisk-gauge size")
+    return entries
+
+
 def prediction_at(sizing, process, temp, vdd):
     """The sizing tool's predictions at one point."""
-    predictions = sizing.get("predictions")
-    if not isinstance(predictions, dict) or not predictions:
-        raise GaugeError("sizing file has no predictions; write it with obelisk-gauge size")
-    for entry in predictions.values():
+    for entry in predictions(sizing).values():
         if (entry.get("process") == process and abs(entry.get("temp", math.nan) - temp) < 1e-6
                 and abs(entry.get("vdd", math.nan) - vdd) < 1e-6):
             for key in ("c_l_fF", "c_wire_fF", "c_eff_fF", "vdd"):

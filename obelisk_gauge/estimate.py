@@ -2,6 +2,7 @@
 
 import math
 
+from . import design
 from .errors import GaugeError
 
 
@@ -56,11 +57,8 @@ def _interpolate(points, x):
 
 def _prediction_grid(sizing):
     """{process: {temp: [(vdd, C_eff fF)]}} from the sizing file's predictions."""
-    predictions = sizing.get("predictions")
-    if not isinstance(predictions, dict) or not predictions:
-        raise GaugeError("sizing file has no predictions; write it with obelisk-gauge size")
     grid = {}
-    for key, entry in predictions.items():
+    for key, entry in design.predictions(sizing).items():
         try:
             process, temp, vdd = entry["process"], entry["temp"], entry["vdd"]
             c_eff = _check(f"predictions {key}: c_eff_fF", entry["c_eff_fF"])

@@ -153,11 +153,8 @@ def _render_bench(template_name, sizing, source, standalone, **extra):
 
 def _gate_delays(sizing):
     """{point: gate delays in seconds} of the sizing file's predictions."""
-    predictions = sizing.get("predictions")
-    if not isinstance(predictions, dict) or not predictions:
-        raise GaugeError("sizing file has no predictions; write it with obelisk-gauge size")
     delays = {}
-    for key, entry in predictions.items():
+    for key, entry in design.predictions(sizing).items():
         try:
             delays[key] = {edge: entry["gate_delays_ns"][edge] * 1e-9
                            for edge in ("gp_fall", "gp_rise", "gn_rise", "gn_fall")}

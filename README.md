@@ -223,16 +223,31 @@ benches not built yet are listed in `signoff/pending`.
 | fit_residual (10 to 200 fF) | at most 1 fF | 0.024 fF | ss, 27 °C, 2.97 V |
 | predicted_currents (I_DUT, 10 to 200 fF) | at most 5 % | 1.21 % | ff, 125 °C, 3.63 V |
 | predicted_cl (C_eff) | at most 10 % | 7.85 % | ff, 125 °C, 3.63 V |
+| charge_check (20 and 200 fF) | at most 3 % | 0.645 % | ss, 125 °C, 2.97 V |
 | error_5f (stretch) | within ±0.5 fF | +0.084 fF | tt, 125 °C, 2.97 V |
 | lead_cancel_10f (project row) | within ±0.2 fF | -0.038 fF | ff, 125 °C, 3.3 V |
 | pair_area (stretch) | at most 2500 µm² | 1811 µm² | |
 
-Two faults are planted in copies of the project, and `make run` checks that each is caught.
+Five faults are planted in copies of the project, and `make run` checks that each is caught.
 
 | Fault | What the patch does | Caught by | Figure |
 |---|---|---|---|
 | ref_label_removed | draws the REF pad without its label | lvs | REF is no port of the layout |
 | phase_overlap | removes the latch of the phase model, so the phases overlap by 1 ns | zero_offset | 104.5 fF at ff, 125 °C, 3.63 V, limit 2 fF |
+| missing_vdd | drops Vdd from the estimator's arithmetic | charge_check | 264.3 % at ss, 125 °C, 3.63 V (196.9 % at its least), limit 3 % |
+| swapped_phase | exchanges PHP_L and PHN_L at the phase model's outputs | charge_check | 200.6 % at ss, 125 °C, 2.97 V (200.0 % at its least) |
+| traded_branches | reads I_ref as I_DUT and I_DUT as I_ref in the estimator | charge_check | 200.6 % at ss, 125 °C, 2.97 V (200.0 % at its least) |
+
+The charge bench checks every estimate against the charge that reaches the DUT node. It
+loads two pairs with 20 and 200 fF, each DUT capacitor returned to ground through a 0 V
+source. Over each of the four measured periods the deck integrates that source's current
+in the charge phase, which `netlist.charge_windows` times from the sizing file and never
+from the simulated signals. A window runs from the middle of the gate gap before the PMOS
+turns on to the middle of the one after it turns off. C_q is that charge over the measured
+branch supply, and charge_gap_pct is the largest |C - C_q|/|C_q| over both pairs and the
+four periods, with C from the estimator's arithmetic. On the schematic at tt, 27 °C, 3.3 V,
+the 20 fF node swings from -0.016 to 3.318 V over the window, and C_q (20.205 fF) lies
+within 0.02 % of 20 fF times that swing over Vdd (`tests/test_charge.py`).
 
 The linearity bench loads five pairs with 10, 20, 50, 100 and 200 fF, and its post script
 compares each pair with the sizing file's predictions at the run's point
