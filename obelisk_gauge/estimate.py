@@ -72,13 +72,12 @@ def _prediction_grid(sizing):
     return grid
 
 
-def ref_band(sizing, vdd, temp=None):
-    """Lowest and highest C_eff in fF that the sizing file allows at vdd, and at temp if given.
+def ref_band(grid, vdd, temp=None):
+    """Lowest and highest C_eff in fF that the prediction grid allows at vdd, and at temp if given.
 
     The predictions are interpolated in Vdd and temperature, held at the ends of their
     points, and widened by the predicted_cl tolerance.
     """
-    grid = _prediction_grid(sizing)
     values = []
     for temps in grid.values():
         at_vdd = sorted((t, _interpolate(points, vdd)) for t, points in temps.items())
@@ -87,7 +86,7 @@ def ref_band(sizing, vdd, temp=None):
 
 
 def check_sizing(sizing):
-    """Refuse a sizing file that lacks what the estimator reads."""
+    """Refuse a sizing file that lacks what the estimator reads; return its prediction grid."""
     try:
         _check("range.c_max_fF", sizing["range"]["c_max_fF"])
         _check("timing.f_hz", sizing["timing"]["f_hz"])
@@ -99,7 +98,7 @@ def check_sizing(sizing):
                 _check(f"supply.{key}", value, positive=False)
     except (KeyError, TypeError) as error:
         raise GaugeError(f"sizing file lacks {error} for the estimator") from None
-    _prediction_grid(sizing)
+    return _prediction_grid(sizing)
 
 
 def estimate(reading, sizing):
@@ -107,7 +106,7 @@ def estimate(reading, sizing):
 
     reading holds vdd, f, i_ref and i_dut in V, Hz and A, and temp in degrees C or None.
     """
-    check_sizing(sizing)
+    grid = check_sizing(sizing)
     i_ref, i_dut = reading["i_ref"], reading["i_dut"]
     vdd, f, temp = reading["vdd"], reading["f"], reading.get("temp")
     c_ff = calibrated_capacitance(i_ref, i_dut, vdd, f) * 1e15
@@ -116,7 +115,7 @@ def estimate(reading, sizing):
         temp = _check("temperature", temp, positive=False)
 
     # Scale the C_eff band to currents
-    c_low, c_high = ref_band(sizing, vdd, temp)
+    c_low, c_high = ref_band(grid, vdd, temp)
     i_low, i_high = c_low * 1e-15 * vdd * f, c_high * 1e-15 * vdd * f
     supply = sizing["supply"]
     flags = []

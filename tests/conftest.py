@@ -1,9 +1,7 @@
 """Shared fixtures of the test suite."""
 
-import os
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -16,12 +14,8 @@ SIZING = ROOT / "build" / "design" / "cbcm_pair.json"
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from obelisk_gauge import characterise, design, netlist, spice  # noqa: E402
-
-
-def read_figures(log, names):
-    """Return {name: float} for each of names, printed once in the log."""
-    return characterise.read_values(log, names, "test run")
+import pair_benches  # noqa: E402
+from obelisk_gauge import design, netlist, spice  # noqa: E402
 
 
 @pytest.fixture(scope="session")
@@ -53,7 +47,7 @@ def cell_text(sizing):
     return netlist.render_cell(sizing)
 
 
-@pytest.fixture
+@pytest.fixture(scope="session")
 def header():
     """Return a function that writes a deck's models, corner and cells."""
 
@@ -71,24 +65,5 @@ def header():
 
 @pytest.fixture
 def run_decks():
-    """Return a function that runs decks side by side, one thread each.
-
-    It takes {label: (deck text, folder, names)} and returns
-    {label: {name: value}}, each deck in its own folder.
-    """
-
-    def run(jobs):
-        workers = max(1, min(len(jobs), os.cpu_count() or 1))
-        print(f"running {len(jobs)} ngspice deck(s) on {workers} core(s): {', '.join(jobs)}")
-
-        def one(label):
-            text, folder, names = jobs[label]
-            log = spice.run_deck(text, folder)
-            print(f"  {label}: done in {folder}")
-            return read_figures(log, names)
-
-        with ThreadPoolExecutor(max_workers=workers) as pool:
-            futures = {label: pool.submit(one, label) for label in jobs}
-            return {label: future.result() for label, future in futures.items()}
-
-    return run
+    """Return the runner of decks side by side, pair_benches.run_decks."""
+    return pair_benches.run_decks

@@ -1,8 +1,10 @@
 """Pair decks shared by the circuit tests."""
 
+import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 
-from obelisk_gauge import netlist
+from obelisk_gauge import characterise, netlist, spice
 
 
 def write_cell(folder, text):
@@ -78,3 +80,22 @@ def write_currents_log(path, vdd, pairs, window):
     lines += [f"{name:<20}=  {value:.12e} from=  {start:.6e} to=  {stop:.6e}" for name, value in rows]
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def run_decks(jobs):
+    """Run decks side by side, one thread each, each in its own folder.
+
+    jobs maps a label to (deck text, folder, names); returns {label: {name: value}}.
+    """
+    workers = max(1, min(len(jobs), os.cpu_count() or 1))
+    print(f"running {len(jobs)} ngspice deck(s) on {workers} core(s): {', '.join(jobs)}")
+
+    def one(label):
+        text, folder, names = jobs[label]
+        log = spice.run_deck(text, folder)
+        print(f"  {label}: done in {folder}")
+        return characterise.read_values(log, names, "test run")
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {label: pool.submit(one, label) for label in jobs}
+        return {label: future.result() for label, future in futures.items()}

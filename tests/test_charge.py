@@ -3,13 +3,12 @@
 import csv
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 from obelisk_gauge import design, estimate, netlist, post, spice
 from obelisk_gauge.errors import GaugeError
-from pair_benches import write_cell
+from pair_benches import run_decks, write_cell
 
 TYPICAL = ("tt", 27, 3.3)
 VDD = 3.3
@@ -175,23 +174,24 @@ def charge_deck_with_probes(sizing, corner):
 
 @pytest.fixture(scope="module")
 def typical_runs(tmp_path_factory, sizing_path):
-    """Charge and offset benches on the schematic at tt, 27 C, 3.3 V, side by side."""
+    """Charge and offset benches on the schematic at tt, 27 C, 3.3 V: the sizing, the probes and the logs."""
     sizing = design.load(sizing_path)
     folder = tmp_path_factory.mktemp("typical")
     cell = write_cell(folder / "cell", netlist.render_cell(sizing))
     corner = spice.standalone(*TYPICAL, netlist=cell)
-    decks = {"charge": charge_deck_with_probes(sizing, corner), "offset": netlist.render_offset(sizing, standalone=corner)}
-    print(f"running the charge and offset benches at {TYPICAL}")
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {name: pool.submit(spice.run_deck, text, folder / name) for name, text in decks.items()}
-        logs = {name: future.result() for name, future in futures.items()}
-    return sizing, {name: folder / name / "run.log" for name in logs}
+    probes = ["v_open", "v_close"] + [f"other_{c_ff}_{k}" for c_ff in netlist.CHARGE_CAPS_FF
+                                      for k in range(sizing["bench"]["measure_periods"])]
+    values = run_decks({
+        "charge": (charge_deck_with_probes(sizing, corner), folder / "charge", probes),
+        "offset": (netlist.render_offset(sizing, standalone=corner), folder / "offset", ["vdd_bench"]),
+    })
+    return sizing, values["charge"], {name: folder / name / "run.log" for name in ("charge", "offset")}
 
 
 def test_charge_against_node_swing_by_hand(typical_runs):
-    sizing, logs = typical_runs
+    sizing, probes, logs = typical_runs
     windows = netlist.charge_windows(sizing)
-    v_open, v_close = (spice_value(logs["charge"], name) for name in ("v_open", "v_close"))
+    v_open, v_close = probes["v_open"], probes["v_close"]
     charge = post.read_measures(logs["charge"], {"q_20_0": windows[0]})["q_20_0"]
     vdd = TYPICAL[2]
 
@@ -203,26 +203,18 @@ def test_charge_against_node_swing_by_hand(typical_runs):
     assert c_q == pytest.approx(hand, rel=0.01)
 
 
-def spice_value(log_path, name):
-    for line in log_path.read_text().splitlines():
-        words = line.split()
-        if len(words) >= 3 and words[0] == name and words[1] == "=":
-            return float(words[2])
-    raise AssertionError(f"{log_path} has no value for {name}")
-
-
 def test_gap_with_the_window_on_each_phase(typical_runs):
-    sizing, logs = typical_runs
+    sizing, probes, logs = typical_runs
     figure = post.charge_figures(logs["charge"], sizing)["charge_gap_pct"]
 
     # Recompute with the discharge half's charges
-    estimates, charges, supplies = {}, {}, {}
-    for c_ff in netlist.CHARGE_CAPS_FF:
-        values = post.bench_currents(logs["charge"], sizing, [c_ff])[1][c_ff]
-        estimates[c_ff] = estimate.calibrated_capacitance(*values, TYPICAL[2], sizing["timing"]["f_hz"]) * 1e15
-        charges[c_ff] = [spice_value(logs["charge"], f"other_{c_ff}_{k}") for k in range(4)]
-        supplies[c_ff] = TYPICAL[2]
-    other, where = estimate.charge_gap(estimates, charges, supplies)
+    vdd, pairs = post.bench_currents(logs["charge"], sizing, netlist.CHARGE_CAPS_FF)
+    f_hz = sizing["timing"]["f_hz"]
+    estimates = {c_ff: estimate.estimate({"vdd": vdd, "f": f_hz, "i_ref": i_ref, "i_dut": i_dut}, sizing)["c_fF"]
+                 for c_ff, (i_ref, i_dut) in pairs.items()}
+    charges = {c_ff: [probes[f"other_{c_ff}_{k}"] for k in range(sizing["bench"]["measure_periods"])]
+               for c_ff in pairs}
+    other, where = estimate.charge_gap(estimates, charges, {c_ff: vdd for c_ff in pairs})
     print(f"charge_gap_pct {figure:.4f} % with the window on the charge phase, {other:.3f} % on the "
           f"discharge phase (worst at {where})")
     assert figure < LIMIT_PCT
@@ -230,7 +222,7 @@ def test_gap_with_the_window_on_each_phase(typical_runs):
 
 
 def test_estimator_matches_the_offset_post(root, tmp_path, typical_runs, sizing_path):
-    sizing, logs = typical_runs
+    sizing, _, logs = typical_runs
     vdd, pairs = post.bench_currents(logs["offset"], sizing, post.OFFSET_PAIRS)
     figures = post.offset_figures(logs["offset"], sizing)
     from_post = {0: figures["zero_cal"], 5: figures["err_5f"] + 5, 10: figures["err_10f"] + 10}

@@ -1,12 +1,9 @@
 """Estimator flags on a miswired REF pin."""
 
-import os
-from concurrent.futures import ThreadPoolExecutor
-
 import pytest
 
-from obelisk_gauge import characterise, design, estimate, netlist, spice
-from pair_benches import pair_deck, write_cell
+from obelisk_gauge import design, estimate, netlist
+from pair_benches import pair_deck, run_decks, write_cell
 
 POINT = ("tt", 27, 3.3)
 # Each case: the net that REF is tied to through a 0 V source (or None), the DUT in fF, the flags
@@ -23,15 +20,13 @@ MISSES = {"REF tied to DUT, small DUT": "I_ref rises by half the DUT, which stay
 
 
 @pytest.fixture(scope="module")
-def readings(tmp_path_factory, sizing_path):
+def readings(tmp_path_factory, sizing_path, header):
     """Tester readings of the pair at tt, 27 C, 3.3 V for each REF wiring."""
     sizing = design.load(sizing_path)
     folder = tmp_path_factory.mktemp("ref_wiring")
     cell = write_cell(folder / "cell", netlist.render_cell(sizing))
     process, temp, vdd = POINT
-    corner = spice.standalone(process, temp, vdd, sizing["supply"]["vddl"], netlist=cell)
-    header = "\n".join((f".lib {corner['lib']} {process}", f".include {corner['netlist']}",
-                        f".param vdd={vdd} vddl={corner['vddl']}", f".temp {temp}"))
+    models = header(process, temp, vdd, sizing["supply"]["vddl"], cell)
     start, stop = netlist.measure_window(sizing)
     periods = sizing["bench"]["skip_periods"] + sizing["bench"]["measure_periods"]
     wiring_ff = sizing["wiring"]["branch_node_fF"]
@@ -47,14 +42,9 @@ def readings(tmp_path_factory, sizing_path):
         # End the run before the next phase edge
         # With REF tied to VDDH, ngspice stopped on a time step too small in the phase model's
         # output at that edge, 8 ns after the window.
-        deck = pair_deck(f"{name} at {process}, {temp} C, {vdd} V", header, sizing, periods + 0.05, measures)
-        jobs[name] = (deck, folder / name.replace(" ", "_").replace(",", ""))
-
-    # Run the decks side by side
-    print(f"running {len(jobs)} REF wirings at {POINT}")
-    with ThreadPoolExecutor(max_workers=min(len(jobs), os.cpu_count() or 1)) as pool:
-        logs = {name: pool.submit(spice.run_deck, *job) for name, job in jobs.items()}
-        values = {name: characterise.read_values(log.result(), ["iref", "idut"], name) for name, log in logs.items()}
+        deck = pair_deck(f"{name} at {process}, {temp} C, {vdd} V", models, sizing, periods + 0.05, measures)
+        jobs[name] = (deck, folder / name.replace(" ", "_").replace(",", ""), ["iref", "idut"])
+    values = run_decks(jobs)
     f_hz = sizing["timing"]["f_hz"]
     return sizing, {name: {"vdd": vdd, "f": f_hz, "temp": temp, "i_ref": -value["iref"], "i_dut": -value["idut"]}
                     for name, value in values.items()}
