@@ -22,7 +22,7 @@ $(SIZING): $(START) $(TEMPLATES)
 # Render the schematic and the benches
 netlist: build/netlist/cbcm_pair.spice
 
-build/netlist/cbcm_pair.spice build/benches/offset.sp build/benches/linearity.sp build/benches/charge.sp build/verilog/phase_timing.vh &: $(SIZING) $(TEMPLATES)
+build/netlist/cbcm_pair.spice build/benches/offset.sp build/benches/linearity.sp build/benches/charge.sp build/benches/mismatch.sp build/verilog/phase_timing.vh &: $(SIZING) $(TEMPLATES)
 	$(PYTHON) -m obelisk_gauge netlist --sizing $(SIZING) --out build
 
 # Draw the layout in Magic

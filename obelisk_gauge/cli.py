@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import design, kit, netlist, readings, size
+from . import design, kit, netlist, readings, size, spread
 from .errors import GaugeError
 
 
@@ -26,6 +26,10 @@ def _size(args):
     size.size(args.range, args.out, kit_name=args.kit, jobs=args.jobs, start_path=args.start)
 
 
+def _spread(args):
+    spread.report(args.values, args.sizing)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="obelisk-gauge", description="CBCM capacitance monitor tool")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -46,6 +50,10 @@ def main(argv=None):
     estimate_parser.add_argument("--sizing", default="build/design/cbcm_pair.json")
     estimate_parser.add_argument("--out", required=True, help="result CSV, written only when every row is read")
     estimate_parser.set_defaults(run=_estimate)
+    spread_parser = commands.add_parser("spread", help="compare the mismatch spread of a signoff run with the sizing")
+    spread_parser.add_argument("--values", default=spread.DEFAULT_VALUES, help="signoff's spec/values.csv")
+    spread_parser.add_argument("--sizing", default="build/design/cbcm_pair.json")
+    spread_parser.set_defaults(run=_spread)
     args = parser.parse_args(argv)
     try:
         args.run(args)

@@ -15,6 +15,7 @@ PHASE_PATHS = (
 OFFSET_CAPS_FF = (0, 5, 10)
 LINEARITY_CAPS_FF = (10, 20, 50, 100, 200)
 CHARGE_CAPS_FF = (20, 200)
+MISMATCH_CAP_FF = 50
 DEFAULT_SIZING = "build/design/cbcm_pair.json"
 # Delay of every gate of the phase model; the gap delay line makes up the rest of t_nov
 GATE_DELAY_S = 0.1e-9
@@ -210,6 +211,11 @@ def render_linearity(sizing, source=DEFAULT_SIZING, standalone=None):
     return _render_bench("linearity.sp.j2", sizing, source, standalone, caps=LINEARITY_CAPS_FF)
 
 
+def render_mismatch(sizing, source=DEFAULT_SIZING, standalone=None):
+    """Mismatch bench, one pair at 50 fF with the offset bench's timing."""
+    return _render_bench("mismatch.sp.j2", sizing, source, standalone, c=MISMATCH_CAP_FF)
+
+
 def write_all(sizing_path, out_dir):
     """Write the cell netlist, the signoff benches and the Verilog phase timing under out_dir."""
     sizing = design.load(sizing_path)
@@ -220,6 +226,7 @@ def write_all(sizing_path, out_dir):
         ("benches/offset.sp", render_offset(sizing, str(sizing_path))),
         ("benches/linearity.sp", render_linearity(sizing, str(sizing_path))),
         ("benches/charge.sp", render_charge(sizing, str(sizing_path))),
+        ("benches/mismatch.sp", render_mismatch(sizing, str(sizing_path))),
         ("verilog/phase_timing.vh", render_verilog_timing(sizing, str(sizing_path))),
     ):
         path = out_dir / relative

@@ -153,7 +153,24 @@ def charge(log_path, sizing_path, point=None):
     return figures
 
 
-BENCHES = {"offset": offset, "linearity": linearity, "charge": charge}
+def mismatch_figures(log_path, sizing):
+    """Mismatch bench figure: the calibrated reading of the 50 fF pair minus 50 fF."""
+    c_ff = netlist.MISMATCH_CAP_FF
+    vdd, pairs = bench_currents(log_path, sizing, (c_ff,))
+    i_ref, i_dut = estimate.check_bench_currents(pairs)[c_ff]
+    reading = estimate.calibrated_capacitance(i_ref, i_dut, vdd, sizing["timing"]["f_hz"]) * 1e15
+    return {"err_50f": reading - c_ff}
+
+
+def mismatch(log_path, sizing_path, point=None):
+    """Print the mismatch bench figure from the deck's log."""
+    figures = mismatch_figures(log_path, design.load(sizing_path))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return figures
+
+
+BENCHES = {"offset": offset, "linearity": linearity, "charge": charge, "mismatch": mismatch}
 
 
 def main(argv=None):

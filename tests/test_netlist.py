@@ -51,8 +51,20 @@ def test_offset_pairs_have_own_reference_nodes(sizing):
         assert len(users) == expected, f"{node} is loaded by {users}"
 
 
+def test_mismatch_bench_has_one_pair_at_50_ff(sizing):
+    text = netlist.render_mismatch(sizing)
+    pairs = _instances(text, "xpair_")
+    capacitors = _instances(text, "c")
+    print(f"pairs {[words[0] for words in pairs]}, capacitors {capacitors}")
+    assert len(pairs) == 1
+    assert capacitors == [["cdut_50", "dut_50", "q_50", "50f"]]
+    assert text.count(".meas tran ") == 3
+
+
 def test_benches_drive_the_phases_from_the_model(sizing):
-    for name, text in (("offset", netlist.render_offset(sizing)), ("linearity", netlist.render_linearity(sizing))):
+    benches = (("offset", netlist.render_offset(sizing)), ("linearity", netlist.render_linearity(sizing)),
+               ("mismatch", netlist.render_mismatch(sizing)))
+    for name, text in benches:
         sources = [words for words in _instances(text, "v") if set(words[1:3]) & {"php_l", "phn_l"}]
         bridges = [line for line in text.splitlines() if line.startswith("aphase_out ")]
         print(f"{name}: {len(sources)} voltage sources on PHP_L or PHN_L, bridge {bridges}")
