@@ -9,7 +9,7 @@ SIZING := build/design/cbcm_pair.json
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TEMPLATES := $(wildcard obelisk_gauge/templates/*.j2) $(wildcard obelisk_gauge/*.py)
 
-.PHONY: all size netlist layout check-phases run test pytest pending clean
+.PHONY: all size netlist layout check-phases check-guard-ring run test pytest pending clean
 
 all: size netlist layout
 
@@ -32,6 +32,10 @@ build/layout/cbcm_pair.mag: $(SIZING) layout/cbcm_pair.tcl
 	@test -f "$(MAGICRC)" || { echo "error: no Magic setup for sky130A under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 	SIZING=$(SIZING) LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/cbcm_pair.tcl </dev/null 2>&1 | tee build/layout.log | grep '^layout:'
 	@grep -q '^layout: drc errors: 0$$' build/layout.log || { echo "error: the layout script did not finish clean, see build/layout.log"; exit 1; }
+
+# Check the branch guard rings in KLayout
+check-guard-ring: build/layout/cbcm_pair.mag
+	klayout -b -r layout/check_guard_ring.py -rd gds=build/layout/cbcm_pair.gds -rd top=cbcm_pair
 
 # Check the Verilog twin of the phase model in Icarus
 check-phases: build/netlist/cbcm_pair.spice
