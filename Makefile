@@ -41,9 +41,10 @@ check-guard-ring: build/layout/cbcm_pair.mag
 check-phases: build/netlist/cbcm_pair.spice
 	$(PYTHON) -m obelisk_gauge.icarus --timing build/verilog/phase_timing.vh --work build/verilog
 
-# Sign off every view that was just built
+# Sign off every view that was just built, then set the mismatch spread against the sizing
 run: all
 	signoff run signoff/gauge.toml
+	$(PYTHON) -m obelisk_gauge spread
 
 pytest:
 	$(PYTHON) -m pytest
@@ -52,7 +53,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: pytest check-phases run pending
+test: pytest check-phases check-guard-ring run pending
 
 clean:
 	rm -rf build
