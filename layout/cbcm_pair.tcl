@@ -16,6 +16,12 @@ close $handle
 snap internal
 puts "layout: sizing from $sizing_file, cells into [pwd]"
 
+# Stop the build with a message
+proc fail {message} {
+    puts "layout: error: $message"
+    error $message
+}
+
 # Paint one rectangle in the top cell
 proc paint_rect {layer x1 y1 x2 y2} {
     set xa [expr {min($x1, $x2)}]
