@@ -106,8 +106,14 @@ Review of the plan
    * - 9
      - Both layout faults aimed at the ±2 fF zero row, with 0.5 fF of margin.
      - minor
-     - The layout faults will aim at error_10f, and the metal run is 40 µm.
-     - Not built yet. It comes with the layout faults.
+     - The layout faults aim at error_10f. nmos_widened draws and netlists the DUT branch
+       NMOS ten times wider, so LVS still matches. dut_metal_run adds 40 µm of
+       minimum-width metal1 to the DUT node in the layout only.
+     - Both faults fail error_10f at all 27 points in ``make run``. nmos_widened reads
+       +4.82 fF at ss, 125 °C, 2.97 V and +3.22 fF at its least (ff, 27 °C, 3.63 V).
+       dut_metal_run reads +3.56 fF and +3.43 fF (tt, 27 °C, 3.3 V). The shortest run that
+       error_10f catches is 10 µm (1.005 fF at ss, 125 °C, 2.97 V), from
+       ``layout/metal_run_study.sh`` on commit 0cc9dff (``doc/metal_run.md``).
    * - 10
      - The devices leave about 0.65 fF of the 2 fF zero-DUT limit for wiring.
      - minor
@@ -122,7 +128,9 @@ Review of the plan
        sums every net of the cell (121.8 fF), so the test reads the node from the
        extracted netlist. The tool's wiring allowance was fitted to the first layout,
        whose branch widths the tool chose again, so this test does not check its width
-       term.
+       term. The metal-run study prices unmatched wiring on DUT at 0.086 fF per µm of
+       minimum metal1, and zero_raw already reads 2.158 fF with 5 µm of it at ss, 125 °C,
+       2.97 V (``doc/metal_run.md``).
    * - 11
      - The level shifter's 1.8 V PMOS was drawn in a VDDH well.
      - minor
@@ -396,3 +404,67 @@ These came from runs and tests of this change, not from a reviewer.
      - The REF wiring decks end 0.05 periods after the window. The signoff benches
        finished at all 27 points.
      - ``tests/test_ref_wiring.py``.
+
+Findings while building the mismatch bench and the layout faults
+----------------------------------------------------------------
+
+These came from runs and tests of this change, not from a reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 1
+     - zero_offset catches an unmatched metal run on DUT before error_10f does. At ss,
+       125 °C, 2.97 V zero_raw reads 2.158 fF with 5 µm, while error_10f first fails at
+       10 µm, by 0.005 fF and at that point only.
+     - minor
+     - None in the design. The layout faults aim at error_10f as finding 9 asks, and both
+       are caught with over 2 fF of margin. The datasheet will quote 10 µm and tell you to
+       copy every DUT lead on REF.
+     - ``doc/metal_run.md``. The zero_offset threshold was read from the study's logs at
+       0, 5 and 10 µm and not bisected.
+   * - 2
+     - nmos_widened reads +3.2 to +4.8 fF, not the planned +2.7 fF. The wider device
+       brings 0.79 fF of extracted wiring onto DUT, and its ring reaches 1.3 µm past the
+       block edge, because the patch moves the DUT branch outward to keep the metal2
+       columns apart.
+     - minor
+     - None. It is a planted fault, and it is caught.
+     - The nmos_widened fault in ``make run``.
+   * - 3
+     - With the ring around the DUT branch NMOS removed, the layout passes signoff's DRC
+       and LVS, because the NMOS bulk is the substrate on VSS.
+     - serious
+     - The project's own check, ``make check-guard-ring``, runs in ``make test`` and is the
+       command of the guard_ring_removed fault.
+     - The guard_ring_removed fault (``guard-ring: FAIL MND: no p-tap ring``), and
+       ``tests/test_guard_ring.py`` on synthetic layouts and on the built one.
+   * - 4
+     - The layout script called ``fail``, which it never defined, so its own checks ended
+       with "invalid command name" instead of their message. The build still stopped.
+     - minor
+     - Fixed. ``fail`` prints ``layout: error:`` and the message, and stops the script.
+     - No test holds it.
+   * - 5
+     - The sizing tool's σ(Ĉ) at 50 fF is conservative. At tt, 27 °C, 3.3 V the 40
+       samples give 0.00398 fF against 0.00548 fF predicted, a ratio of 0.725.
+     - minor
+     - None. The ratio lies within the 0.5 to 2 that ``obelisk-gauge spread`` holds, and
+       the 3σ figure is 0.082 fF against 1.5 fF.
+     - ``obelisk-gauge spread`` after signoff in ``make run``, and
+       ``tests/test_mismatch.py``.
+   * - 6
+     - The guard-ring check gives a gap's place as the middle of the ring when a whole side
+       is missing, and it takes ring tap from 2 µm around the device, so a ring of the
+       same type within that distance could shorten the reported gap.
+     - minor
+     - None. With one side deleted from the built GDS the check gave the right length
+       (2.57 µm) and verdict. The neighbouring ring was not tried, and no ring of the
+       same type lies that close in the present layout.
+     - ``tests/test_guard_ring.py`` holds the gap length, not its place.

@@ -17,8 +17,8 @@ On a fresh machine with the tools below, two commands do everything:
 
 | Command | What it does |
 |---|---|
-| `make run` | sizes the pair, builds every view into `build/` and runs `signoff run signoff/gauge.toml`, which prints the specification table |
-| `make test` | runs the pytest suite and the Icarus check of the phase logic, then `make run`, then prints `signoff/pending` |
+| `make run` | sizes the pair, builds every view into `build/`, runs `signoff run signoff/gauge.toml`, which prints the specification table, and then sets the mismatch spread against the sizing (`obelisk-gauge spread`) |
+| `make test` | runs the pytest suite, the Icarus check of the phase logic and the guard-ring check, then `make run`, then prints `signoff/pending` |
 
 `.ci/run` makes the virtual environment `.venv` with the Python packages and then calls
 `make test`. Run it once on a new clone (`bash .ci/run`); after that `make` uses `.venv`.
@@ -224,11 +224,15 @@ benches not built yet are listed in `signoff/pending`.
 | predicted_currents (I_DUT, 10 to 200 fF) | at most 5 % | 1.21 % | ff, 125 °C, 3.63 V |
 | predicted_cl (C_eff) | at most 10 % | 7.85 % | ff, 125 °C, 3.63 V |
 | charge_check (20 and 200 fF) | at most 3 % | 0.645 % | ss, 125 °C, 2.97 V |
+| mismatch_50f (mean + 3σ at 50 fF, 40 samples) | at most 1.5 fF | 0.082 fF | tt, 27 °C, 3.3 V |
+| mismatch_50f_each (every sample at 50 fF) | within ±1.5 fF | +0.079 fF | tt, 27 °C, 3.3 V, sample 36 |
 | error_5f (stretch) | within ±0.5 fF | +0.084 fF | tt, 125 °C, 2.97 V |
 | lead_cancel_10f (project row) | within ±0.2 fF | -0.038 fF | ff, 125 °C, 3.3 V |
 | pair_area (stretch) | at most 2500 µm² | 1811 µm² | |
 
-Five faults are planted in copies of the project, and `make run` checks that each is caught.
+Eight faults are planted in copies of the project, and `make run` checks that each is caught.
+The figure is the caught row's value at its worst point and, in parentheses, at its least,
+so the margin to the limit can be read at both.
 
 | Fault | What the patch does | Caught by | Figure |
 |---|---|---|---|
@@ -237,6 +241,17 @@ Five faults are planted in copies of the project, and `make run` checks that eac
 | missing_vdd | drops Vdd from the estimator's arithmetic | charge_check | 264.3 % at ss, 125 °C, 3.63 V (196.9 % at its least), limit 3 % |
 | swapped_phase | exchanges PHP_L and PHN_L at the phase model's outputs | charge_check | 200.6 % at ss, 125 °C, 2.97 V (200.0 % at its least) |
 | traded_branches | reads I_ref as I_DUT and I_DUT as I_ref in the estimator | charge_check | 200.6 % at ss, 125 °C, 2.97 V (200.0 % at its least) |
+| nmos_widened | draws and netlists the DUT branch NMOS ten times wider (4.2 µm), so LVS still matches | error_10f | +4.82 fF at ss, 125 °C, 2.97 V (+3.22 fF at ff, 27 °C, 3.63 V), limit ±1 fF |
+| dut_metal_run | adds 40 µm of minimum-width metal1 (0.14 µm) to the DUT node, in the layout only | error_10f | +3.56 fF at ss, 125 °C, 2.97 V (+3.43 fF at tt, 27 °C, 3.3 V), limit ±1 fF |
+| guard_ring_removed | draws the DUT branch NMOS without its p-tap guard ring | `make check-guard-ring` | `guard-ring: FAIL MND: no p-tap ring` |
+
+The widened NMOS reads more than its device capacitance alone, because the wider device
+also brings 0.79 fF of extracted wiring onto the DUT node. A shorter metal run is caught
+too. `layout/metal_run_study.sh` builds the dut_metal_run fault at other lengths and runs
+the offset bench on the extracted pair at ss, 125 °C, 2.97 V, the point where the 40 µm run
+reads highest. The shortest run that error_10f catches there is 10 µm (1.005 fF), and the
+reading grows by about 0.086 fF per µm. `doc/metal_run.md` gives the table and the run
+that made it. Any lead that you draw on DUT therefore needs its copy on REF.
 
 The charge bench checks every estimate against the charge that reaches the DUT node. It
 loads two pairs with 20 and 200 fF, each DUT capacitor returned to ground through a 0 V
@@ -255,6 +270,40 @@ compares each pair with the sizing file's predictions at the run's point
 extracted branch node's coupling to the gate routes, which the tool counts as a grounded
 wiring allowance.
 
+### Mismatch
+
+The mismatch bench loads one pair with 50 fF and is driven and measured as the offset
+bench. signoff runs it on the extracted pair at tt, 27 °C, 3.3 V with 40 fixed seeds, each
+run one sample of the kit's threshold mismatch, and its post script prints err_50f, the
+calibrated reading minus 50 fF. One run takes about 2 CPU seconds.
+
+After signoff, `make run` calls `obelisk-gauge spread`, which reads the 40 samples from
+`build/signoff/gauge/spec/values.csv` and sets their spread against σ(Ĉ) at 50 fF, which
+the sizing tool predicts from the kit's mismatch coefficients. It stops with an error when
+the simulated spread is not within 0.5 to 2 times the prediction.
+
+| Figure | Value |
+|---|---|
+| mean of err_50f | +0.0700 fF |
+| σ of err_50f (40 samples) | 0.00398 fF |
+| mean + 3σ (mismatch_50f) | 0.0820 fF |
+| worst sample | sample 36, +0.0786 fF |
+| predicted σ at tt, 27 °C, 3.3 V | 0.00548 fF |
+| simulated over predicted σ | 0.725 |
+
+The mean error at 50 fF, not the spread, sets the margin of both mismatch rows.
+
+### Guard rings
+
+signoff judges no guard rings, so the project checks them itself. `make check-guard-ring`
+reads `build/layout/cbcm_pair.gds` in KLayout, extracts its connectivity and finds the four
+branch transistors by their drains on DUT and REF. It fails unless each sits inside a
+closed ring of tap of its own type (p-tap around MND and MNR, n-tap in the well around MPD
+and MPR), with li1 closed over the ring, contacts on every side, and the ring on the
+device's own supply (VSS, VDD_DUT or VDD_REF). It prints one line for each device and then
+its verdict. A missing or unreadable GDS, a missing top cell, or any count of branch
+devices other than four stops it with `guard-ring: FAIL: check could not run`.
+
 ## Files
 
 | Folder | Contains |
@@ -262,8 +311,8 @@ wiring allowance.
 | `obelisk_gauge/` | the package: sizing tool, sizing file reader, netlist writer, estimator, bench post scripts, command line |
 | `obelisk_gauge/templates/` | jinja2 templates of the cell, the benches and the sizing tool's decks |
 | `design/` | `start.json`, the fixed parts and candidates that `obelisk-gauge size` chooses from |
-| `layout/` | the Magic Tcl layout script |
+| `layout/` | the Magic Tcl layout script, the KLayout guard-ring check and the metal-run study |
 | `verilog/` | the Verilog twin of the phase model and its Icarus testbench |
 | `signoff/` | `gauge.toml`, the locked `gauge.limits.toml` and `pending` |
-| `doc/` | the design review table |
-| `tests/` | the pytest suite; `tests/cases/` holds inputs the project writes |
+| `doc/` | the design review table and the metal-run study |
+| `tests/` | the pytest suite; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults |

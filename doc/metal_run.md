@@ -25,11 +25,12 @@ apart. Each length takes about 10 s on one core. The table is kept in
 
 ## Results
 
-The study was run on 2026-12-24 on commit 06295e4, with the command
+The study was run on 2026-12-24 on commit 0cc9dff, with the command
 
-    taskset -c 2-5 layout/metal_run_study.sh
+    taskset -c 4-7 layout/metal_run_study.sh
 
-and took 92 s. At 0 µm the layout is the unpatched one.
+and took 97 s. The same figures came from an earlier run on commit 06295e4, whose patch
+differed only in its line numbers. At 0 µm the layout is the unpatched one.
 
 | Run length (µm) | err_10f (fF) | error_10f |
 |---|---|---|
