@@ -2,6 +2,8 @@
 
 import os
 import re
+import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from obelisk_gauge import characterise, netlist, spice
@@ -99,3 +101,23 @@ def run_decks(jobs):
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {label: pool.submit(one, label) for label in jobs}
         return {label: future.result() for label, future in futures.items()}
+
+
+def run_post(root, bench, sizing_path, log_path):
+    """Run a bench's post script on a log; return (exit code, figures, stderr)."""
+    result = subprocess.run(
+        [sys.executable, "-m", "obelisk_gauge.post", bench, "--log", str(log_path), "--sizing", str(sizing_path)],
+        cwd=root, capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name.strip()] = float(value)
+    return result.returncode, figures, result.stderr.strip()
+
+
+def assert_refused(outcome, log_name, words):
+    """Hold a post script's outcome to a refusal whose message holds words."""
+    code, figures, stderr = outcome
+    print(f"{log_name}: exit {code}, message {stderr!r}, figures {figures}")
+    assert code != 0, f"post accepted {log_name} and printed {figures}"
+    assert stderr.startswith("error:") and words in stderr, f"post's message for {log_name} is {stderr!r}"

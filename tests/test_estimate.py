@@ -1,13 +1,12 @@
 """Estimator arithmetic and the offset post script."""
 
-import subprocess
-import sys
 import tomllib
 
 import pytest
 
 from obelisk_gauge import design, estimate
 from obelisk_gauge.errors import GaugeError
+import pair_benches
 from pair_benches import write_currents_log
 
 LEAD = estimate.LEAD_PAIR
@@ -56,14 +55,7 @@ def run_post(root, hand_sizing, log_path):
     """Run the offset post script; return (exit code, figures, stderr)."""
     f_hz = design.load(hand_sizing)["timing"]["f_hz"]
     assert f_hz == F_HZ, f"the synthetic currents assume {F_HZ} Hz, the sizing file has {f_hz} Hz"
-    result = subprocess.run(
-        [sys.executable, "-m", "obelisk_gauge.post", "offset", "--log", str(log_path), "--sizing", str(hand_sizing)],
-        cwd=root, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name.strip()] = float(value)
-    return result.returncode, figures, result.stderr.strip()
+    return pair_benches.run_post(root, "offset", hand_sizing, log_path)
 
 
 # Each case: row, figure, the branch loads that set it, the figure's value, past the limit
@@ -167,18 +159,11 @@ BROKEN_LOGS = [
 
 @pytest.mark.parametrize("log_name, words", BROKEN_LOGS, ids=[case[0][:-4] for case in BROKEN_LOGS])
 def test_broken_log_is_refused(root, hand_sizing, cases, log_name, words):
-    code, figures, stderr = run_post(root, hand_sizing, cases / log_name)
-    print(f"{log_name}: exit {code}, message {stderr!r}, figures {figures}")
-    assert code != 0, f"post accepted {log_name} and printed {figures}"
-    assert stderr.startswith("error:") and words in stderr, f"post's message for {log_name} is {stderr!r}"
+    pair_benches.assert_refused(run_post(root, hand_sizing, cases / log_name), log_name, words)
 
 
 def test_missing_log_is_refused(root, hand_sizing, tmp_path):
-    log_path = tmp_path / "run.log"
-    code, figures, stderr = run_post(root, hand_sizing, log_path)
-    print(f"missing log: exit {code}, message {stderr!r}")
-    assert code != 0, f"post accepted a missing log and printed {figures}"
-    assert "does not exist" in stderr, f"post's message for a missing log is {stderr!r}"
+    pair_benches.assert_refused(run_post(root, hand_sizing, tmp_path / "run.log"), "a missing log", "does not exist")
 
 
 def test_estimator_refuses_a_missing_pair():

@@ -5,6 +5,7 @@ import sys
 
 import pytest
 
+import pair_benches
 from obelisk_gauge import design, spread
 from obelisk_gauge.errors import GaugeError
 from pair_benches import write_currents_log
@@ -32,14 +33,7 @@ def spread_sizing(cases):
 
 def run_post(root, sizing_path, log_path):
     """Run the mismatch post script; return (exit code, figures, stderr)."""
-    result = subprocess.run(
-        [sys.executable, "-m", "obelisk_gauge.post", "mismatch", "--log", str(log_path), "--sizing", str(sizing_path)],
-        cwd=root, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name.strip()] = float(value)
-    return result.returncode, figures, result.stderr.strip()
+    return pair_benches.run_post(root, "mismatch", sizing_path, log_path)
 
 
 def test_post_hand_calculation(root, hand_sizing, cases):
@@ -79,17 +73,11 @@ BROKEN_LOGS = [
 
 @pytest.mark.parametrize("log_name, words", BROKEN_LOGS, ids=[case[0][:-4] for case in BROKEN_LOGS])
 def test_broken_log_is_refused(root, hand_sizing, cases, log_name, words):
-    code, figures, stderr = run_post(root, hand_sizing, cases / log_name)
-    print(f"{log_name}: exit {code}, message {stderr!r}, figures {figures}")
-    assert code != 0, f"post accepted {log_name} and printed {figures}"
-    assert stderr.startswith("error:") and words in stderr, f"post's message for {log_name} is {stderr!r}"
+    pair_benches.assert_refused(run_post(root, hand_sizing, cases / log_name), log_name, words)
 
 
 def test_missing_log_is_refused(root, hand_sizing, tmp_path):
-    code, figures, stderr = run_post(root, hand_sizing, tmp_path / "run.log")
-    print(f"missing log: exit {code}, message {stderr!r}")
-    assert code != 0, f"post accepted a missing log and printed {figures}"
-    assert "does not exist" in stderr
+    pair_benches.assert_refused(run_post(root, hand_sizing, tmp_path / "run.log"), "a missing log", "does not exist")
 
 
 def test_spread_hand_calculation(cases, spread_sizing):
