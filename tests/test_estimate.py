@@ -4,9 +4,9 @@ import tomllib
 
 import pytest
 
+import pair_benches
 from obelisk_gauge import design, estimate
 from obelisk_gauge.errors import GaugeError
-import pair_benches
 from pair_benches import write_currents_log
 
 LEAD = estimate.LEAD_PAIR
