@@ -22,6 +22,9 @@ On a fresh machine with the tools below, two commands do everything:
 
 `.ci/run` makes the virtual environment `.venv` with the Python packages and then calls
 `make test`. Run it once on a new clone (`bash .ci/run`); after that `make` uses `.venv`.
+On a clean clone of commit 0cc9dff restricted to two cores (`taskset -c 0,1 bash .ci/run`)
+it took 1531 s, of which pytest took 736 s (most of it the sizing run), signoff's spec
+check 302 s and its fault copies 468 s.
 
 The project needs ngspice, Magic, netgen, KLayout, Icarus Verilog and the sign-off command
 `signoff` on the PATH, and the sky130A kit under `$PDK_ROOT`. `signoff` judges what the project
@@ -211,8 +214,10 @@ term has not been checked against a layout of other widths.
 
 ## Results
 
-These figures are from `make run` on the extracted layout at the 27 points. Rows that need
-benches not built yet are listed in `signoff/pending`.
+These figures are from `make run` on the extracted layout at the 27 points. The mismatch rows
+and the figures of the last three faults are from `.ci/run` on a clean clone of commit
+0cc9dff on 2026-12-24, whose `signoff run` ended in `SIGNOFF PASS`. Parts not built yet are
+listed in `signoff/pending`.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
