@@ -105,6 +105,25 @@ def test_worst_device_follows_the_larger_gap(pair, check, gaps, expected):
     assert worst(output) == (expected, pytest.approx(max(gaps.values())))
 
 
+def test_open_li_over_a_closed_ring_fails(pair, check):
+    code, output = check(pair(li_gaps="MND:0.17"))
+    assert code == 1
+    assert "guard-ring: FAIL MND: li1 over the ring open (largest gap 0.170 um at" in output
+    assert "no closed p-tap ring" not in output
+
+
+def test_side_without_contacts_fails(pair, check):
+    code, output = check(pair(bare="MNR:top"))
+    assert code == 1
+    assert "guard-ring: FAIL MNR: no ring contacts on the top side" in output
+
+
+def test_ring_on_another_net_fails(pair, check):
+    code, output = check(pair(source="MPD:VDD_REF"))
+    assert code == 1
+    assert "guard-ring: FAIL MPD: ring on VDD_REF, not VDD_DUT" in output
+
+
 def test_missing_gds_fails(check, tmp_path):
     code, output = check(tmp_path / "absent.gds")
     assert code == 2

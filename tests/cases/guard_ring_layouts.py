@@ -4,9 +4,12 @@
 # its own guard ring, for tests/test_guard_ring.py. Run it in KLayout:
 #   klayout -b -r guard_ring_layouts.py -rd out=pair.gds [-rd gaps=MND:0.29,MPR:0.58]
 #       [-rd wrong=MPD] [-rd missing=MNR] [-rd drop=MPR] [-rd extra=1]
+#       [-rd li_gaps=MND:0.17] [-rd bare=MNR:top] [-rd source=MPD:VSS]
 # gaps cuts an opening of that many um into the ring's right side, wrong gives
 # the ring the other tap implant, missing leaves the ring out, drop leaves the
-# device out and extra adds that many more DUT branches on the axis.
+# device out and extra adds that many more DUT branches on the axis. li_gaps
+# cuts the li1 over the ring alone, bare leaves one side of the ring without
+# contacts, and source names the device's source, and so its ring, otherwise.
 
 import klayout.db as db
 
@@ -42,7 +45,7 @@ def frame(half_x, half_y, width):
             box(-outer_x, -half_y, -half_x, half_y), box(half_x, -half_y, outer_x, half_y)]
 
 
-def device(nmos, width, ring_kind, gap, source_net):
+def device(nmos, width, ring_kind, gap, source_net, li_gap=0.0, bare=None):
     """Return the regions per layer and the labels of one device and its ring, centred on the channel."""
     shapes = {name: [] for name in LAYERS}
     labels = []
@@ -74,8 +77,11 @@ def device(nmos, width, ring_kind, gap, source_net):
         along_x = [PITCH * (k - 1.5) for k in range(4)]
         count_y = int((2 * inner_y - 0.4) / PITCH) + 1
         along_y = [PITCH * (k - (count_y - 1) / 2) for k in range(count_y)]
-        shapes["licon"] += [square(x, y) for x in along_x for y in (-middle_y, middle_y)]
-        shapes["licon"] += [square(x, y) for y in along_y for x in (-middle_x, middle_x)]
+        sides = {"bottom": [square(x, -middle_y) for x in along_x], "top": [square(x, middle_y) for x in along_x],
+                 "left": [square(-middle_x, y) for y in along_y], "right": [square(middle_x, y) for y in along_y]}
+        for side, contacts in sides.items():
+            if side != bare:
+                shapes["licon"] += contacts
 
         # Tie the source to the ring
         shapes["li1"].append(box(-inner_x - 0.1, -0.085, -sd_x, 0.085))
@@ -93,10 +99,12 @@ def device(nmos, width, ring_kind, gap, source_net):
         regions["tap"] -= cut
         regions["li1"] -= cut
         regions["licon"] = regions["licon"].not_interacting(cut)
+    if li_gap > 0:
+        regions["li1"] -= db.Region(box(inner_x - 0.01, -li_gap / 2, inner_x + RING + 0.01, li_gap / 2).to_itype(0.001))
     return regions, labels
 
 
-def build(gaps, wrong, missing, dropped, extra):
+def build(gaps, wrong, missing, dropped, extra, li_gaps, bare, sources):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("cbcm_pair")
@@ -113,7 +121,8 @@ def build(gaps, wrong, missing, dropped, extra):
                 continue
             right = "p" if kind == "N" else "n"
             ring = None if name in missing else ({"p": "n", "n": "p"}[right] if name in wrong else right)
-            regions, labels = device(kind == "N", width, ring, gaps.get(name, 0.0), source)
+            regions, labels = device(kind == "N", width, ring, gaps.get(name, 0.0), sources.get(name, source),
+                                     li_gaps.get(name, 0.0), bare.get(name))
             place = trans * db.DTrans(0, y)
             for layer, region in regions.items():
                 top.shapes(index[layer]).insert(region.transformed(place.to_itype(layout.dbu)))
@@ -128,7 +137,13 @@ def build(gaps, wrong, missing, dropped, extra):
     return layout
 
 
-gap_list = {item.split(":")[0]: float(item.split(":")[1]) for item in parse(globals().get("gaps", ""))}
+def pairs(name):
+    """Device-to-value pairs of an option such as gaps=MND:0.29,MPR:0.58."""
+    return dict(item.split(":", 1) for item in parse(globals().get(name, "")))
+
+
+gap_list = {device_name: float(gap) for device_name, gap in pairs("gaps").items()}
+li_gap_list = {device_name: float(gap) for device_name, gap in pairs("li_gaps").items()}
 options = [parse(globals().get(name, "")) for name in ("wrong", "missing", "drop")]
-build(gap_list, *options, int(globals().get("extra", 0))).write(out)
+build(gap_list, *options, int(globals().get("extra", 0)), li_gap_list, pairs("bare"), pairs("source")).write(out)
 print(f"guard-ring layouts: wrote {out}")
