@@ -60,14 +60,6 @@ def offset_figures(log_path, sizing):
     return estimate.offset_figures(pairs, vdd, sizing["timing"]["f_hz"])
 
 
-def offset(log_path, sizing_path, point=None):
-    """Print the offset bench figures from the deck's log."""
-    figures = offset_figures(log_path, design.load(sizing_path))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return figures
-
-
 def bench_currents(log_path, sizing, pairs):
     """vdd_bench and {pair: (I_ref, I_DUT)} from a pair bench's log."""
     window = netlist.measure_window(sizing)
@@ -111,14 +103,6 @@ def parse_point(text):
     return words[0].strip(), temp, vdd
 
 
-def linearity(log_path, sizing_path, point=None):
-    """Print the linearity bench figures from the deck's log."""
-    figures = linearity_figures(log_path, design.load(sizing_path), point or run_point())
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return figures
-
-
 def charge_figures(log_path, sizing):
     """Charge bench figure: each pair's estimate against its charge-phase charge over Vdd."""
     f_hz = sizing["timing"]["f_hz"]
@@ -145,14 +129,6 @@ def charge_figures(log_path, sizing):
     return {"charge_gap_pct": gap}
 
 
-def charge(log_path, sizing_path, point=None):
-    """Print the charge bench figure from the deck's log."""
-    figures = charge_figures(log_path, design.load(sizing_path))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return figures
-
-
 def mismatch_figures(log_path, sizing):
     """Mismatch bench figure: the calibrated reading of the 50 fF pair minus 50 fF."""
     c_ff = netlist.MISMATCH_CAP_FF
@@ -162,15 +138,22 @@ def mismatch_figures(log_path, sizing):
     return {"err_50f": reading - c_ff}
 
 
-def mismatch(log_path, sizing_path, point=None):
-    """Print the mismatch bench figure from the deck's log."""
-    figures = mismatch_figures(log_path, design.load(sizing_path))
+BENCHES = {"offset": offset_figures, "linearity": linearity_figures, "charge": charge_figures,
+           "mismatch": mismatch_figures}
+# Benches whose figures depend on the run's point
+AT_POINT = {"linearity"}
+
+
+def report(bench, log_path, sizing_path, point=None):
+    """Print a bench's figures from the deck's log."""
+    sizing = design.load(sizing_path)
+    if bench in AT_POINT:
+        figures = BENCHES[bench](log_path, sizing, point or run_point())
+    else:
+        figures = BENCHES[bench](log_path, sizing)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return figures
-
-
-BENCHES = {"offset": offset, "linearity": linearity, "charge": charge, "mismatch": mismatch}
 
 
 def main(argv=None):
@@ -191,7 +174,7 @@ def main(argv=None):
 
     def judge():
         point = parse_point(args.point) if args.point else None
-        BENCHES[args.bench](log_path, args.sizing, point)
+        report(args.bench, log_path, args.sizing, point)
 
     return exit_status(judge)
 
