@@ -246,7 +246,7 @@ proc pin {name layer x y index} {
     label $name c $layer
     findlabel $name
     port make $index
-    port class inout
+    port class [expr {$name in {PHP_L PHN_L} ? "input" : "inout"}]
     port use [expr {$name in {DUT REF} ? "analog" : ($name in {PHP_L PHN_L} ? "signal" : ($name eq "VSS" ? "ground" : "power"))}]
     select clear
 }
