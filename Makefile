@@ -9,9 +9,9 @@ SIZING := build/design/cbcm_pair.json
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TEMPLATES := $(wildcard obelisk_gauge/templates/*.j2) $(wildcard obelisk_gauge/*.py)
 
-.PHONY: all size netlist layout check-phases check-guard-ring run test pytest pending clean
+.PHONY: all size netlist layout lef check-phases check-guard-ring run test pytest pending clean
 
-all: size netlist layout
+all: size netlist layout lef
 
 # Size the pair from the kit's data
 size: $(SIZING)
@@ -32,6 +32,19 @@ build/layout/cbcm_pair.mag: $(SIZING) layout/cbcm_pair.tcl
 	@test -f "$(MAGICRC)" || { echo "error: no Magic setup for sky130A under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 	SIZING=$(SIZING) LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/cbcm_pair.tcl </dev/null 2>&1 | tee build/layout.log | grep '^layout:'
 	@grep -q '^layout: drc errors: 0$$' build/layout.log || { echo "error: the layout script did not finish clean, see build/layout.log"; exit 1; }
+
+# Write the LEF abstract from the built layout
+# Magic exits 0 after a Tcl error, so any error in the log fails the target as well.
+lef: build/lef/cbcm_pair.lef
+
+build/lef/cbcm_pair.lef: build/layout/cbcm_pair.mag layout/write_lef.tcl
+	@test -f "$(MAGICRC)" || { echo "error: no Magic setup for sky130A under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+	@mkdir -p build/lef
+	LAYOUT_DIR=build/layout LEF_OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/write_lef.tcl </dev/null >build/lef.log 2>&1; \
+	status=$$?; grep '^lef:' build/lef.log; \
+	if [ $$status -ne 0 ] || grep -qi 'error' build/lef.log || [ ! -s $@ ]; then \
+		rm -f $@; grep -i 'error' build/lef.log; echo "error: the LEF script failed (exit $$status), see build/lef.log"; exit 1; \
+	fi
 
 # Check the branch guard rings in KLayout
 check-guard-ring: build/layout/cbcm_pair.mag
