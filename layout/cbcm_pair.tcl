@@ -242,7 +242,9 @@ proc grow_spare_pad {inst side} {
 
 # Label a port on metal over a small box
 proc pin {name layer x y index} {
-    box [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
+    # Label the whole metal3 pad of a branch node, so that its LEF pin is no narrower than the pad
+    set half [expr {$name in {DUT REF} ? $::via2_pad / 2 : 20}]
+    box [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     label $name c $layer
     findlabel $name
     port make $index
