@@ -1,8 +1,10 @@
 """ngspice runs of the tool's own decks."""
 
 import math
+import os
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 from . import kit
@@ -37,6 +39,11 @@ def standalone(process, temp, vdd, vddl=1.8, netlist="build/netlist/cbcm_pair.sp
 
 def run_deck(text, folder, name="run"):
     """Run one deck in its own folder on one thread; return the log text."""
+    return run_deck_timed(text, folder, name)[0]
+
+
+def run_deck_timed(text, folder, name="run"):
+    """run_deck that also returns the CPU seconds, user and system, of the ngspice process."""
     if shutil.which("ngspice") is None:
         raise GaugeError("ngspice is not on PATH")
     folder = Path(folder)
@@ -44,12 +51,20 @@ def run_deck(text, folder, name="run"):
     (folder / ".spiceinit").write_text(SPICEINIT)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
+
+    # Reap the child with wait4 to read its own resource usage
+    # Outputs go to files, because a pipe that fills would stall the child before wait4 returns.
+    with tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        log = out.read().decode(errors="replace") + err.read().decode(errors="replace")
     (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise GaugeError(f"ngspice exited with {result.returncode} on {deck}")
+    if process.returncode != 0:
+        raise GaugeError(f"ngspice exited with {process.returncode} on {deck}")
     for mark in FAILURE_MARKS:
         if mark in log:
             raise GaugeError(f"ngspice failed on {deck}: '{mark}' in {folder / (name + '.log')}")
-    return log
+    return log, usage.ru_utime + usage.ru_stime

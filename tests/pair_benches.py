@@ -89,14 +89,19 @@ def run_decks(jobs):
 
     jobs maps a label to (deck text, folder, names); returns {label: {name: value}}.
     """
-    workers = max(1, min(len(jobs), os.cpu_count() or 1))
+    return {label: values for label, (values, _) in run_decks_timed(jobs).items()}
+
+
+def run_decks_timed(jobs):
+    """run_decks that also returns each run's CPU seconds: {label: ({name: value}, seconds)}."""
+    workers = max(1, min(len(jobs), len(os.sched_getaffinity(0))))
     print(f"running {len(jobs)} ngspice deck(s) on {workers} core(s): {', '.join(jobs)}")
 
     def one(label):
         text, folder, names = jobs[label]
-        log = spice.run_deck(text, folder)
-        print(f"  {label}: done in {folder}")
-        return characterise.read_values(log, names, "test run")
+        log, seconds = spice.run_deck_timed(text, folder)
+        print(f"  {label}: done in {folder}, {seconds:.2f} CPU s")
+        return characterise.read_values(log, names, "test run"), seconds
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {label: pool.submit(one, label) for label in jobs}
