@@ -9,9 +9,9 @@ SIZING := build/design/cbcm_pair.json
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TEMPLATES := $(wildcard obelisk_gauge/templates/*.j2) $(wildcard obelisk_gauge/*.py)
 
-.PHONY: all size netlist layout check-phases check-guard-ring run test pytest pending clean
+.PHONY: all size netlist layout views check-phases check-guard-ring run test pytest pending clean
 
-all: size netlist layout
+all: size netlist layout views
 
 # Size the pair from the kit's data
 size: $(SIZING)
@@ -32,6 +32,15 @@ build/layout/cbcm_pair.mag: $(SIZING) layout/cbcm_pair.tcl
 	@test -f "$(MAGICRC)" || { echo "error: no Magic setup for sky130A under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 	SIZING=$(SIZING) LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/cbcm_pair.tcl </dev/null 2>&1 | tee build/layout.log | grep '^layout:'
 	@grep -q '^layout: drc errors: 0$$' build/layout.log || { echo "error: the layout script did not finish clean, see build/layout.log"; exit 1; }
+
+# Compile the Verilog-A model for ngspice
+views: build/views/cbcm_pair.osdi
+
+build/views/cbcm_pair.osdi: views/cbcm_pair.va
+	@command -v openvaf >/dev/null || { echo "error: openvaf is not on PATH"; exit 1; }
+	@mkdir -p $(@D)
+	rm -f $@
+	openvaf $< -o $@
 
 # Check the branch guard rings in KLayout
 check-guard-ring: build/layout/cbcm_pair.mag
