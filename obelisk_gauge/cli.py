@@ -3,14 +3,21 @@
 import argparse
 import sys
 
-from . import design, kit, netlist, readings, size, spread
+from . import design, kit, model, netlist, readings, size, spread
 from .errors import GaugeError
 
 
 def _netlist(args):
     sizing = design.load(args.sizing)
     kit.kit_root(sizing["kit"])
+
+    # Measure every model point before anything is written
+    cards = model.cards(args.sizing, args.model_point, args.out, args.extracted) if args.model_point else {}
     for path in netlist.write_all(args.sizing, args.out):
+        print(f"wrote {path}")
+    for path, text in cards.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
         print(f"wrote {path}")
 
 
@@ -43,6 +50,11 @@ def main(argv=None):
     netlist_parser = commands.add_parser("netlist", help="write the cell netlist and benches")
     netlist_parser.add_argument("--sizing", default="build/design/cbcm_pair.json")
     netlist_parser.add_argument("--out", default="build")
+    netlist_parser.add_argument("--model-point", action="append", default=[], metavar="PROCESS/TEMP/VDD",
+                                help="also write a Verilog-A model card for this point, such as ss/125/2.97 "
+                                     "(repeat for more points)")
+    netlist_parser.add_argument("--extracted", default=model.DEFAULT_EXTRACTED,
+                                help="extracted netlist whose bare pair sets each branch's C_eff")
     netlist_parser.set_defaults(run=_netlist)
     estimate_parser = commands.add_parser("estimate", help="turn tester readings into capacitance")
     estimate_parser.add_argument("readings", help=f"CSV with columns {readings.SITE}, "

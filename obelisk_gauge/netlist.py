@@ -216,6 +216,11 @@ def render_mismatch(sizing, source=DEFAULT_SIZING, standalone=None):
     return _render_bench("mismatch.sp.j2", sizing, source, standalone, c=MISMATCH_CAP_FF)
 
 
+def render_bare(sizing, source=DEFAULT_SIZING, standalone=None):
+    """One pair without a DUT at the offset bench's timing, for the model's effective loads."""
+    return _render_bench("bare_pair.sp.j2", sizing, source, standalone)
+
+
 def write_all(sizing_path, out_dir):
     """Write the cell netlist, the signoff benches and the Verilog phase timing under out_dir."""
     sizing = design.load(sizing_path)
