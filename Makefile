@@ -9,9 +9,9 @@ SIZING := build/design/cbcm_pair.json
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TEMPLATES := $(wildcard obelisk_gauge/templates/*.j2) $(wildcard obelisk_gauge/*.py)
 
-.PHONY: all size netlist layout lef check-phases check-guard-ring run test pytest pending clean
+.PHONY: all size netlist layout lef views check-phases check-guard-ring run test pytest pending clean
 
-all: size netlist layout lef
+all: size netlist layout lef views
 
 # Size the pair from the kit's data
 size: $(SIZING)
@@ -45,6 +45,15 @@ build/lef/cbcm_pair.lef: build/layout/cbcm_pair.mag layout/write_lef.tcl
 	if [ $$status -ne 0 ] || grep -qi 'error' build/lef.log || [ ! -s $@ ]; then \
 		rm -f $@; grep -i 'error' build/lef.log; echo "error: the LEF script failed (exit $$status), see build/lef.log"; exit 1; \
 	fi
+
+# Compile the Verilog-A model for ngspice
+views: build/views/cbcm_pair.osdi
+
+build/views/cbcm_pair.osdi: views/cbcm_pair.va
+	@command -v openvaf >/dev/null || { echo "error: openvaf is not on PATH"; exit 1; }
+	@mkdir -p $(@D)
+	rm -f $@
+	openvaf $< -o $@
 
 # Check the branch guard rings in KLayout
 check-guard-ring: build/layout/cbcm_pair.mag
