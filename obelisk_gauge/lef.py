@@ -152,3 +152,22 @@ def compare_size(macro, box):
                       f"({x1:g}, {y1:g}) at 0 0")
     if faults:
         raise GaugeError("; ".join(faults))
+
+
+# Least drawn width of each routing layer in the sky130 rules, um
+MIN_WIDTH_UM = {"li1": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.30, "met4": 0.30, "met5": 1.60}
+
+
+def check_pin_widths(macro):
+    """Refuse a PIN whose every shape on a layer is narrower than the layer's least width."""
+    faults = []
+    for pin in macro.pins.values():
+        widest = {}
+        for layer, (x1, y1, x2, y2) in pin.rects:
+            if layer not in MIN_WIDTH_UM:
+                raise GaugeError(f"PIN {pin.name}: no least width is known for layer {layer}")
+            widest[layer] = max(widest.get(layer, 0.0), min(x2 - x1, y2 - y1))
+        faults += [f"PIN {pin.name} on {layer} is {width:.3f} um wide, under the least width {MIN_WIDTH_UM[layer]} um"
+                   for layer, width in widest.items() if width < MIN_WIDTH_UM[layer] - GRID_UM / 2]
+    if faults:
+        raise GaugeError("; ".join(faults))

@@ -154,3 +154,32 @@ def test_missing_lef_fails(tmp_path, ports):
     with pytest.raises(GaugeError, match="does not exist") as caught:
         lef.read_abstract(tmp_path / "none.lef", "cbcm_pair", ports)
     print(f"missing: {caught.value}")
+
+
+def test_pins_are_as_wide_as_their_layer_allows(built, ports):
+    macro = lef.read_abstract(built, "cbcm_pair", ports)
+    for name in ("DUT", "REF"):
+        widths = [min(x2 - x1, y2 - y1) for _, (x1, y1, x2, y2) in macro.pins[name].rects]
+        print(f"PIN {name}: {' '.join(f'{width:.3f}' for width in widths)} um wide")
+    lef.check_pin_widths(macro)
+
+
+@pytest.mark.parametrize("width, refused", [(0.30, False), (0.29, True)])
+def test_pin_width_at_and_past_the_least(width, refused):
+    macro = lef.Macro("cell", size=(10.0, 10.0))
+    macro.pins["DUT"] = lef.Pin("DUT", "INOUT", "ANALOG", [("met3", (1.0, 1.0, 1.0 + width, 2.0))])
+    macro.pins["VSS"] = lef.Pin("VSS", "INOUT", "GROUND", [("met1", (0.0, 0.0, 10.0, 0.14))])
+    print(f"met3 pin {width} um wide")
+    if refused:
+        with pytest.raises(GaugeError, match="PIN DUT on met3 is 0.290 um wide") as caught:
+            lef.check_pin_widths(macro)
+        print(f"refused: {caught.value}")
+    else:
+        lef.check_pin_widths(macro)
+
+
+def test_pin_on_an_unknown_layer_fails():
+    macro = lef.Macro("cell", size=(10.0, 10.0))
+    macro.pins["DUT"] = lef.Pin("DUT", "INOUT", "ANALOG", [("poly", (0.0, 0.0, 1.0, 1.0))])
+    with pytest.raises(GaugeError, match="no least width is known for layer poly"):
+        lef.check_pin_widths(macro)
