@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import design, kit, netlist, readings, size, spread
+from . import datasheet, design, kit, netlist, readings, size, spread
 from .errors import GaugeError
 
 
@@ -30,6 +30,11 @@ def _spread(args):
     spread.report(args.values, args.sizing)
 
 
+def _datasheet(args):
+    datasheet.generate(run=args.run_dir, config_path=args.config, sizing_path=args.sizing, readme_path=args.readme,
+                       out_dir=args.out, stamp_path=args.stamp, output_path=args.output)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="obelisk-gauge", description="CBCM capacitance monitor tool")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -54,6 +59,16 @@ def main(argv=None):
     spread_parser.add_argument("--values", default=spread.DEFAULT_VALUES, help="signoff's spec/values.csv")
     spread_parser.add_argument("--sizing", default="build/design/cbcm_pair.json")
     spread_parser.set_defaults(run=_spread)
+    sheet_parser = commands.add_parser("datasheet", help="write the pair's datasheet from the last signoff run")
+    sheet_parser.add_argument("--run", dest="run_dir", default=datasheet.DEFAULT_RUN, help="signoff's run folder")
+    sheet_parser.add_argument("--stamp", help="the run's stamp (default: RUN.run)")
+    sheet_parser.add_argument("--output", help="signoff's printed output (default: RUN.out)")
+    sheet_parser.add_argument("--config", default=datasheet.DEFAULT_CONFIG, help="signoff configuration")
+    sheet_parser.add_argument("--sizing", default="build/design/cbcm_pair.json")
+    sheet_parser.add_argument("--readme", default=datasheet.DEFAULT_README, help="README with the Block ports table")
+    sheet_parser.add_argument("--out", default=datasheet.DEFAULT_OUT,
+                              help="folder of datasheet.md and its plots folder datasheet/")
+    sheet_parser.set_defaults(run=_datasheet)
     args = parser.parse_args(argv)
     try:
         args.run(args)
