@@ -1,5 +1,9 @@
 # obelisk-gauge build
 
+# Keep the exit status of a command whose output is teed
+SHELL := bash
+.SHELLFLAGS := -o pipefail -c
+
 VENV ?= .venv
 PYTHON := $(if $(wildcard $(VENV)/bin/python),$(abspath $(VENV)/bin/python),python3)
 export PATH := $(if $(wildcard $(VENV)/bin/python),$(abspath $(VENV)/bin):,)$(PATH)
@@ -8,8 +12,11 @@ RANGE ?= 10f:200f
 SIZING := build/design/cbcm_pair.json
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TEMPLATES := $(wildcard obelisk_gauge/templates/*.j2) $(wildcard obelisk_gauge/*.py)
+RUN_STAMP := build/signoff/gauge.run
+RUN_OUTPUT := build/signoff/gauge.out
+DATASHEET_OUT ?= doc
 
-.PHONY: all size netlist layout check-phases check-guard-ring run test pytest pending clean
+.PHONY: all size netlist layout check-phases check-guard-ring run datasheet test pytest pending clean
 
 all: size netlist layout
 
@@ -42,9 +49,18 @@ check-phases: build/netlist/cbcm_pair.spice
 	$(PYTHON) -m obelisk_gauge.icarus --timing build/verilog/phase_timing.vh --work build/verilog
 
 # Sign off every view that was just built, then set the mismatch spread against the sizing
+# The stamp sits outside build/signoff/gauge/, which signoff empties, and names the run behind the datasheet.
 run: all
-	signoff run signoff/gauge.toml
+	mkdir -p $(dir $(RUN_STAMP))
+	commit=$$(git rev-parse HEAD) && changes=$$(git status --porcelain --untracked-files=no | wc -l) && sizing=$$(sha256sum $(SIZING) | cut -d' ' -f1) && \
+	printf 'commit = %s\nchanges = %s\ndate = %s\nsizing_sha256 = %s\n' \
+		"$$commit" "$$([ "$$changes" = 0 ] && echo no || echo yes)" "$$(date -u +%Y-%m-%dT%H:%M:%SZ)" "$$sizing" > $(RUN_STAMP)
+	signoff run signoff/gauge.toml | tee $(RUN_OUTPUT)
 	$(PYTHON) -m obelisk_gauge spread
+
+# Write the datasheet and its plots from the run
+datasheet: run
+	$(PYTHON) -m obelisk_gauge datasheet --sizing $(SIZING) --out $(DATASHEET_OUT)
 
 pytest:
 	$(PYTHON) -m pytest
@@ -53,7 +69,9 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: pytest check-phases check-guard-ring run pending
+# Exercise the datasheet on every run, away from the committed one in doc/
+test: DATASHEET_OUT = build/datasheet
+test: pytest check-phases check-guard-ring run datasheet pending
 
 clean:
 	rm -rf build
