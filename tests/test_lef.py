@@ -44,7 +44,7 @@ def ports(root):
 
 
 @pytest.fixture(scope="module")
-def built(root):
+def built(root, sizing_path):
     print("make lef (the layout first, if it is out of date)")
     subprocess.run(["make", "-s", "-o", "build/design/cbcm_pair.json", "lef"], cwd=root, check=True, timeout=300)
     path = root / "build" / "lef" / "cbcm_pair.lef"
