@@ -143,6 +143,21 @@ Review of the plan
      - The template writes areas in µm² and perimeters in µm.
      - ``tests/test_circuit.py`` compares C_eff at tt with a second figure and shows that a
        netlist with the areas scaled by 1e-12 fails.
+   * - 16
+     - The Verilog-A model put one C_eff on both branches. The DUT branch reads 1.807 fF at
+       zero where the predicted C_eff is at most 1.70 fF, so its I_DUT at 0 fF would be at
+       least 6 % low against a 2 % test.
+     - minor
+     - The model carries c_eff_ref and c_eff_dut, each taken from a run of the extracted
+       pair without a DUT (``obelisk-gauge netlist --model-point``). In the present
+       extraction the two differ by less than 0.004 fF, because REF runs to a landing of
+       the same shape as the DUT pad, and both read 1.81 fF at ss, 27 °C, 2.97 V. The gap
+       to the prediction is in both branches, so a single C_eff taken from the prediction
+       would still have failed.
+     - ``tests/test_verilog_a.py`` at tt, 27 °C, 3.3 V, at ss, 125 °C, 2.97 V and at ff,
+       -40 °C, 3.63 V with 0, 10, 50 and 200 fF, within 2 % or 0.05 fF·Vdd·f. Largest
+       gap against its tolerance: I_DUT 1.29 % low at ss, 125 °C, 2.97 V with 10 fF, on
+       commit f4ff307.
 
 Second reading of the plan
 --------------------------
@@ -468,3 +483,57 @@ These came from runs and tests of this change, not from a reviewer.
        (2.57 µm) and verdict. The neighbouring ring was not tried, and no ring of the
        same type lies that close in the present layout.
      - ``tests/test_guard_ring.py`` holds the gap length, not its place.
+
+Findings while building the views
+---------------------------------
+
+These came from runs and tests of this change, not from a reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 1
+     - ngspice reads ``.model name cbcm_pair(c_eff_ref=...)``, with no space before the
+       parenthesis, without its first parameter and uses the default. At ff, -40 °C,
+       3.63 V the model's I_ref was 8 % off.
+     - serious
+     - The card writer puts a space before the parenthesis, and the README warns you who
+       write cards by hand.
+     - ``tests/test_verilog_a.py`` at ff, -40 °C, 3.63 V, where the tt default and the
+       card's figure differ.
+   * - 2
+     - A symbol with no ``spice_sym_def`` makes xschem write an empty ``.subckt cbcm_pair``
+       into every netlist, which silently stands in for the cell.
+     - serious
+     - The symbol includes ``build/netlist/cbcm_pair.spice``.
+     - ``tests/test_symbol.py`` holds the include line of the netlisted example.
+   * - 3
+     - xschem 3.4.7 netlists pins in file order when any one pin lacks ``sim_pinnumber``,
+       and a symbol with two pin names exchanged in place still gives nets in the right
+       positions.
+     - minor
+     - The pin boxes are written in port order and every pin carries its number. The test
+       also compares the pin names that xschem reports in netlist order.
+     - ``tests/test_symbol.py``: copies with a pin missing, with two pins exchanged and
+       with two names exchanged each fail.
+   * - 4
+     - Magic's ``lef write`` made the DUT and REF pins only the 0.28 µm via tile under the
+       label, under the 0.30 µm least width of metal3.
+     - minor
+     - The layout script labels the whole 0.5 µm metal3 pad of each branch node.
+     - ``tests/test_lef.py`` holds every pin to its layer's least width, and a 0.29 µm
+       metal3 pin fails.
+   * - 5
+     - The model leaves out the edge charge that grows with C_DUT (``q_e_fC`` in the sizing
+       file), so I_DUT reads low by an amount that grows with the DUT.
+     - minor
+     - None. The gap is 0.13 to 1.29 % of I_DUT over the three points, within the 2 %
+       test. The model also leaves out the drivers' gate delays, so only currents averaged
+       over whole periods match.
+     - ``tests/test_verilog_a.py``.

@@ -18,7 +18,7 @@ On a fresh machine with the tools below, two commands do everything:
 | Command | What it does |
 |---|---|
 | `make run` | sizes the pair, builds every view into `build/`, runs `signoff run signoff/gauge.toml`, which prints the specification table, and then sets the mismatch spread against the sizing (`obelisk-gauge spread`) |
-| `make test` | runs the pytest suite, the Icarus check of the phase logic and the guard-ring check, then `make run`, then prints `signoff/pending` |
+| `make test` | runs the pytest suite, the Icarus check of the phase logic and the guard-ring check, then `make run`, writes a datasheet from that run into `build/datasheet/`, then prints `signoff/pending` |
 
 `.ci/run` makes the virtual environment `.venv` with the Python packages and then calls
 `make test`. Run it once on a new clone (`bash .ci/run`); after that `make` uses `.venv`.
@@ -26,8 +26,8 @@ On a clean clone of commit 0cc9dff restricted to two cores (`taskset -c 0,1 bash
 it took 1531 s, of which pytest took 736 s (most of it the sizing run), signoff's spec
 check 302 s and its fault copies 468 s.
 
-The project needs ngspice, Magic, netgen, KLayout, Icarus Verilog and the sign-off command
-`signoff` on the PATH, and the sky130A kit under `$PDK_ROOT`. `signoff` judges what the project
+The project needs ngspice, Magic, netgen, KLayout, Icarus Verilog, xschem, OpenVAF and the
+sign-off command `signoff` on the PATH, and the sky130A kit under `$PDK_ROOT`. `signoff` judges what the project
 builds. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in
 `SIGNOFF OPEN` has failed only on the items listed in `signoff/pending`.
 
@@ -309,6 +309,117 @@ device's own supply (VSS, VDD_DUT or VDD_REF). It prints one line for each devic
 its verdict. A missing or unreadable GDS, a missing top cell, or any count of branch
 devices other than four stops it with `guard-ring: FAIL: check could not run`.
 
+## Views
+
+The pair ships with the views below. All of them follow the port order of the Block ports
+table.
+
+| View | File | Made by | Checked by |
+|---|---|---|---|
+| schematic | `build/netlist/cbcm_pair.spice` | `make netlist` | LVS |
+| layout | `build/layout/cbcm_pair.gds` | `make layout` | DRC, LVS, extraction, guard-ring check |
+| LEF abstract | `views/cbcm_pair.lef` | `make lef` | signoff's lef and rebuilt checks, `tests/test_lef.py` |
+| xschem symbol | `views/cbcm_pair.sym` | committed | `tests/test_symbol.py` |
+| Verilog-A model | `views/cbcm_pair.va` | committed, compiled by `make views` | `tests/test_verilog_a.py` |
+| datasheet | `doc/datasheet.md` | `make datasheet` | generated from a signoff run, never edited |
+
+### Symbol
+
+`views/cbcm_pair.sym` is an xschem symbol with the supplies at the top, VSS at the bottom,
+the phases on the left and DUT and REF on the right. Every pin carries a `sim_pinnumber` in
+port order, so it netlists as `x1 VDD_REF VDD_DUT VDDH VDDL VSS PHP_L PHN_L DUT REF cbcm_pair`.
+The symbol includes `build/netlist/cbcm_pair.spice`, so run `make netlist` before you simulate
+a schematic that uses it. Without that include, xschem writes an empty `.subckt cbcm_pair`
+into the netlist, which would silently stand in for the cell.
+
+`views/cbcm_pair_example.sch` places the symbol with a 20 fF kit MIM capacitor
+(sky130_fd_pr__cap_mim_m3_1, W 3.01 µm, L 3.015 µm) from DUT to VSS, and leaves REF open.
+xschem finds the symbol relative to the folder it starts in, so open the example from `views/`:
+
+    cd views && xschem --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc cbcm_pair_example.sch
+
+`tests/test_symbol.py` netlists the example in batch and holds the instance's nets and the
+symbol's pin names to the ports of the rendered cell. Copies of the symbol with a pin missing,
+with two pins exchanged and with a garbled file each fail it.
+
+### LEF abstract
+
+`make lef` writes `build/lef/cbcm_pair.lef` from the built layout with Magic's
+`lef write -hide`. Each pin is the labelled metal of its own net, and all other metal from
+li1 to metal3 is one obstruction, so a router crosses the block only on metal4 and metal5 and
+never lands on the wiring of a branch node. The script stops when a port is missing, out of
+order, or of the wrong direction or use. The file holds no date or path, so it is the same on
+every run.
+
+| Pin | Direction | Use | Layer |
+|---|---|---|---|
+| VDD_REF, VDD_DUT | inout | power | metal1 strap to the top edge |
+| VDDH | inout | power | metal1 rail |
+| VDDL | inout | power | metal3 rail |
+| VSS | inout | ground | metal1 rail, full width |
+| PHP_L, PHN_L | input | signal | metal2 column to the bottom edge |
+| DUT, REF | inout | analog | the 0.5 µm metal3 pad over the branch node |
+
+The abstract is 81.28 by 22.28 µm, exactly the layout's bounding box, with its origin at
+(40.64, 7.22) µm because the layout is drawn about x = 0. After a layout change, run
+`make lef`, copy `build/lef/cbcm_pair.lef` to `views/cbcm_pair.lef` and commit it. signoff's
+rebuilt check fails while the two differ, and its lef check holds the committed file to the
+layout.
+
+### Verilog-A model
+
+`views/cbcm_pair.va` models the pair for top-level simulation. Each branch node is switched
+to its own supply through r_on_p while PHP_L is above v_switch, and to VSS through r_on_n
+while PHN_L is above it, and carries its own C_eff to VSS. The supply currents are then
+(C_eff + C_DUT)·Vdd·f where the node settles, and fall short where it does not. VDDH and VDDL
+draw no current in the model, and the drivers' gate delays are left out. `make views`
+compiles it with OpenVAF into `build/views/cbcm_pair.osdi`. Load that file with `pre_osdi`
+in a `.control` block (or `osdi` in `.spiceinit`), and give the instance a name that starts
+with N.
+
+| Parameter | Default (tt, 27 °C, 3.3 V) | Meaning |
+|---|---|---|
+| c_eff_ref, c_eff_dut | 1.7107 fF, 1.7081 fF | effective load of each branch |
+| r_on_p, r_on_n | 8795 Ω, 5259 Ω | on-resistance of the branch PMOS and NMOS |
+| v_switch | 0.9 V | switching threshold of PHP_L and PHN_L against VSS |
+| v_width, g_off | 0.2 V, 1 pS | half-width of the switch's turn-on, off conductance |
+
+For the figures of another point, extract the pair and write a model card:
+
+    signoff extract signoff/gauge.toml cbcm_pair
+    obelisk-gauge netlist --model-point ss/125/2.97
+
+This writes `build/views/cbcm_pair_ss_125_2.97.spice` with a `.model` card and an example
+instance. The on-resistances are the sizing file's predictions at that point, and each C_eff
+is the branch's supply current over Vdd·f in one run of the extracted pair without a DUT
+(about 4 CPU seconds). Note that ngspice silently drops the first parameter of a `.model`
+line written as `cbcm_pair(c_eff_ref=...)` with no space before the parenthesis, so keep the
+space if you write cards by hand.
+
+`tests/test_verilog_a.py` drives the model and the extracted pair from the same phase model
+at tt, 27 °C, 3.3 V, at ss, 125 °C, 2.97 V and at ff, -40 °C, 3.63 V, with 0, 10, 50 and
+200 fF, and holds I_ref and I_DUT within 2 % or 0.05 fF·Vdd·f, whichever is larger. The
+model reads low by the edge charge that grows with the DUT, which it leaves out. Its largest
+gap against its tolerance is at ss, 125 °C, 2.97 V with 10 fF, where I_DUT is 1.29 %
+(0.15 fF) low, 64 % of its tolerance. The three model runs took 0.32 CPU seconds against
+30.9 for the extracted pair (1 : 97). These figures are from
+`pytest -s tests/test_verilog_a.py` on commit f4ff307.
+
+### Datasheet
+
+`make datasheet` runs `make run` and then `obelisk-gauge datasheet`, which writes
+`doc/datasheet.md` and its plots in `doc/datasheet/`. To remake it from the last run without
+signing off again, use `make -o run datasheet`. Before signoff, `make run` writes
+`build/signoff/gauge.run` with the commit, whether tracked files had changes, the UTC date
+and the sha256 of the sizing file, and it keeps signoff's output in
+`build/signoff/gauge.out`. The datasheet names that commit, date and signoff's verdict line.
+It reads signoff's `spec/values.csv`, `spec/table.md` and `report.json`, the linearity run
+logs and the sizing file, and never runs signoff itself. Each worst value that it picks is
+checked against `spec/table.md`. The command stops and writes nothing when an input is
+missing or garbled, a row is absent, a value is not a number, a pick disagrees with the
+table, or the sizing file is not the run's. `make test` writes the same files into
+`build/datasheet/`, so every CI run exercises the generator.
+
 ## Files
 
 | Folder | Contains |
@@ -316,8 +427,9 @@ devices other than four stops it with `guard-ring: FAIL: check could not run`.
 | `obelisk_gauge/` | the package: sizing tool, sizing file reader, netlist writer, estimator, bench post scripts, command line |
 | `obelisk_gauge/templates/` | jinja2 templates of the cell, the benches and the sizing tool's decks |
 | `design/` | `start.json`, the fixed parts and candidates that `obelisk-gauge size` chooses from |
-| `layout/` | the Magic Tcl layout script, the KLayout guard-ring check and the metal-run study |
+| `layout/` | the Magic Tcl layout and LEF scripts, the KLayout guard-ring check and the metal-run study |
 | `verilog/` | the Verilog twin of the phase model and its Icarus testbench |
 | `signoff/` | `gauge.toml`, the locked `gauge.limits.toml` and `pending` |
-| `doc/` | the design review table and the metal-run study |
+| `views/` | the xschem symbol and its example, the committed LEF abstract and the Verilog-A model |
+| `doc/` | the design review table, the metal-run study and the generated datasheet with its plots in `doc/datasheet/` |
 | `tests/` | the pytest suite; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults |
