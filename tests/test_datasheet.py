@@ -63,6 +63,10 @@ def copy_run(cases, folder):
     """A copy of the run case that a test may break: run folder, stamp, output and sizing file."""
     source = cases / RUN_CASE
     shutil.copytree(source / "gauge", folder / "gauge")
+
+    # Name the logs as signoff does; the case keeps them as .out, since logs are never committed
+    for log in (folder / "gauge").rglob("run.out"):
+        log.rename(log.with_suffix(".log"))
     for name in ("gauge.run", "gauge.out", "cbcm_pair.json"):
         shutil.copy(source / name, folder / name)
     return folder
