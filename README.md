@@ -403,7 +403,8 @@ model reads low by the edge charge that grows with the DUT, which it leaves out.
 gap against its tolerance is at ss, 125 °C, 2.97 V with 10 fF, where I_DUT is 1.29 %
 (0.15 fF) low, 64 % of its tolerance. The three model runs took 0.32 CPU seconds against
 30.9 for the extracted pair (1 : 97). These figures are from
-`pytest -s tests/test_verilog_a.py` on commit f4ff307.
+`pytest -s tests/test_verilog_a.py` on commit f4ff307. The whole test, with its three model
+cards and the extraction, costs about 45 CPU seconds.
 
 ### Datasheet
 
@@ -418,7 +419,9 @@ logs and the sizing file, and never runs signoff itself. Each worst value that i
 checked against `spec/table.md`. The command stops and writes nothing when an input is
 missing or garbled, a row is absent, a value is not a number, a pick disagrees with the
 table, or the sizing file is not the run's. `make test` writes the same files into
-`build/datasheet/`, so every CI run exercises the generator.
+`build/datasheet/`, so every CI run exercises the generator. The committed datasheet was
+made from the `.ci/run` of a clean clone of commit f4ff307, whose signoff run ended in
+`SIGNOFF PASS`.
 
 ## Files
 
