@@ -95,12 +95,20 @@ class Value:
 
 # Configuration and limits
 
+def read_text(path, missing=""):
+    """A file's text; a missing or unreadable file stops with its path and the hint in missing."""
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise GaugeError(f"{path} does not exist" + (f"; {missing}" if missing else "")) from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise GaugeError(f"cannot read {path}: {error}") from None
+
+
 def _read_toml(path, kind):
     path = Path(path)
     try:
-        return tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise GaugeError(f"{kind} {path} does not exist") from None
+        return tomllib.loads(read_text(path))
     except tomllib.TOMLDecodeError as error:
         raise GaugeError(f"{kind} {path} is not valid TOML: {error}") from None
 
@@ -178,10 +186,7 @@ def expected_points(spec, corners):
 def read_values(values_path):
     """{row: [Value]} of signoff's spec/values.csv, in file order."""
     values_path = Path(values_path)
-    try:
-        text = values_path.read_text()
-    except FileNotFoundError:
-        raise GaugeError(f"{values_path} does not exist; the run wrote no values") from None
+    text = read_text(values_path, "the run wrote no values")
     reader = csv.DictReader(text.splitlines())
     if not reader.fieldnames or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
         raise GaugeError(f"{values_path}: no row, where, value and unit columns")
@@ -220,10 +225,7 @@ def split_table_line(line):
 def read_table(table_path):
     """{row text: {column: cell}} of signoff's spec/table.md."""
     table_path = Path(table_path)
-    try:
-        lines = table_path.read_text().splitlines()
-    except FileNotFoundError:
-        raise GaugeError(f"{table_path} does not exist; the run wrote no table") from None
+    lines = read_text(table_path, "the run wrote no table").splitlines()
     if len(lines) < 2 or split_table_line(lines[0]) != TABLE_HEADER:
         raise GaugeError(f"{table_path}: the first line is not the header {' | '.join(TABLE_HEADER)}")
     rows = {}
@@ -237,10 +239,9 @@ def read_table(table_path):
 
 def read_report(report_path):
     report_path = Path(report_path)
+    text = read_text(report_path, "the run wrote no report")
     try:
-        report = json.loads(report_path.read_text())
-    except FileNotFoundError:
-        raise GaugeError(f"{report_path} does not exist; the run wrote no report") from None
+        report = json.loads(text)
     except json.JSONDecodeError as error:
         raise GaugeError(f"{report_path} is not valid JSON: {error}") from None
     if not isinstance(report, dict) or not isinstance(report.get("verdict"), str):
@@ -253,10 +254,7 @@ def read_report(report_path):
 def read_stamp(stamp_path):
     """The run's stamp: commit, changes, date and sizing_sha256, and a note where one is given."""
     stamp_path = Path(stamp_path)
-    try:
-        text = stamp_path.read_text()
-    except FileNotFoundError:
-        raise GaugeError(f"{stamp_path} does not exist; make run writes it before signoff") from None
+    text = read_text(stamp_path, "make run writes it before signoff")
     stamp = {}
     for number, line in enumerate(text.splitlines(), start=1):
         if not line.strip() or line.startswith("#"):
@@ -287,10 +285,8 @@ def read_stamp(stamp_path):
 def read_verdict(output_path, report):
     """The last line that signoff printed, which must carry the report's verdict."""
     output_path = Path(output_path)
-    try:
-        lines = [line.strip() for line in output_path.read_text().splitlines() if line.strip()]
-    except FileNotFoundError:
-        raise GaugeError(f"{output_path} does not exist; make run keeps signoff's output there") from None
+    text = read_text(output_path, "make run keeps signoff's output there")
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
     if not lines or not lines[-1].startswith("SIGNOFF "):
         raise GaugeError(f"{output_path} does not end in signoff's verdict line")
     verdict = lines[-1].split()[1]
@@ -539,10 +535,7 @@ def mismatch_figures(rows, sizing, values_path):
 
 def patch_summary(patch_path):
     """First sentence of a fault patch's description."""
-    try:
-        text = Path(patch_path).read_text()
-    except FileNotFoundError:
-        raise GaugeError(f"fault patch {patch_path} does not exist") from None
+    text = read_text(patch_path, "it is the patch of a [[fault]]")
     head = text.split("\n\n")[0]
     if head.startswith(("---", "diff ")):
         raise GaugeError(f"fault patch {patch_path} has no description above its diff")
@@ -597,10 +590,7 @@ def spec_reading(text, corners, name, row):
 def read_pins(readme_path, ports):
     """The Block ports table of the README, held to the cell's ports in their order."""
     readme_path = Path(readme_path)
-    try:
-        lines = readme_path.read_text().splitlines()
-    except FileNotFoundError:
-        raise GaugeError(f"{readme_path} does not exist") from None
+    lines = read_text(readme_path).splitlines()
     try:
         start = lines.index("## Block ports")
     except ValueError:
