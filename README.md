@@ -22,9 +22,9 @@ On a fresh machine with the tools below, two commands do everything:
 
 `.ci/run` makes the virtual environment `.venv` with the Python packages and then calls
 `make test`. Run it once on a new clone (`bash .ci/run`); after that `make` uses `.venv`.
-On a clean clone of commit 0cc9dff restricted to two cores (`taskset -c 0,1 bash .ci/run`)
-it took 1531 s, of which pytest took 736 s (most of it the sizing run), signoff's spec
-check 302 s and its fault copies 468 s.
+On a clean clone of commit 0e4632c restricted to two cores (`taskset -c 0,1 bash .ci/run`)
+it took 1460 s, of which pytest took 680 s (most of it the sizing run), signoff's spec
+check 294 s and its fault copies 466 s. On eight cores a clean clone of f4ff307 took 604 s.
 
 The project needs ngspice, Magic, netgen, KLayout, Icarus Verilog, xschem, OpenVAF and the
 sign-off command `signoff` on the PATH, and the sky130A kit under `$PDK_ROOT`. `signoff` judges what the project
