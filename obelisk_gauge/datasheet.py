@@ -24,7 +24,7 @@ COMMAND = "make datasheet"
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 STAMP_KEYS = ("commit", "changes", "date", "sizing_sha256")
 POINT = re.compile(r"^(\S+) temp=(\S+) vdd=(\S+)$")
-SAMPLE = re.compile(r"^(\S+) sample (\d+)$")
+SAMPLE = spread.SAMPLE
 STATISTIC = re.compile(r"^(\S+), (\S+) of (\d+) samples$")
 CAUGHT = re.compile(r"^caught by (\S+?):(\S+): (.*)$")
 # Leave out make's -o options, which only keep the sizing run out of a fault copy
@@ -515,7 +515,8 @@ def mismatch_figures(rows, sizing, values_path):
     each = next((row for row in rows if row["spec"].samples and row["spec"].statistic == "worst"), None)
     if each is None:
         return None
-    samples = spread.read_samples(values_path, each["spec"].name)
+    # Take the samples from the rows already read, which check_samples numbered 1 to N
+    samples = {int(SAMPLE.match(value.where).group(2)): value.value for value in each["values"]}
     figures = spread.spread(samples, sizing)
     figures["row"] = each["spec"]
     figures["corner"] = SAMPLE.match(each["values"][0].where).group(1)
