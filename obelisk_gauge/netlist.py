@@ -206,9 +206,21 @@ def render_offset(sizing, source=DEFAULT_SIZING, standalone=None):
     return _render_bench("offset.sp.j2", sizing, source, standalone, caps=OFFSET_CAPS_FF, lead_ff=LEAD_FF)
 
 
-def render_linearity(sizing, source=DEFAULT_SIZING, standalone=None):
-    """Linearity bench, the offset bench's timing with the five range pairs."""
-    return _render_bench("linearity.sp.j2", sizing, source, standalone, caps=LINEARITY_CAPS_FF)
+def bench_caps(caps):
+    """DUT capacitances of a bench as whole fF, which also name its pairs and measures."""
+    whole = []
+    for c in caps:
+        if isinstance(c, bool) or not isinstance(c, (int, float)) or not c > 0 or c != round(c):
+            raise GaugeError(f"bench capacitance {c!r} is not a whole number of fF above zero")
+        whole.append(int(round(c)))
+    if len(set(whole)) != len(whole):
+        raise GaugeError(f"bench capacitances {whole} repeat a value")
+    return tuple(whole)
+
+
+def render_linearity(sizing, source=DEFAULT_SIZING, standalone=None, caps=LINEARITY_CAPS_FF):
+    """Linearity bench, the offset bench's timing with one pair for each of caps in fF."""
+    return _render_bench("linearity.sp.j2", sizing, source, standalone, caps=bench_caps(caps))
 
 
 def render_mismatch(sizing, source=DEFAULT_SIZING, standalone=None):
