@@ -15,8 +15,9 @@ TEMPLATES := $(wildcard obelisk_gauge/templates/*.j2) $(wildcard obelisk_gauge/*
 RUN_STAMP := build/signoff/gauge.run
 RUN_OUTPUT := build/signoff/gauge.out
 DATASHEET_OUT ?= doc
+RANGES ?= 10f:200f 20f:500f 50f:1p 100f:2p
 
-.PHONY: all size netlist layout lef views check-phases check-guard-ring run datasheet test pytest pending clean
+.PHONY: all size netlist layout lef views check-phases check-guard-ring run datasheet ranges test pytest pending clean
 
 all: size netlist layout lef views
 
@@ -83,6 +84,10 @@ run: all
 # Write the datasheet and its plots from the run
 datasheet: run
 	$(PYTHON) -m obelisk_gauge datasheet --sizing $(SIZING) --out $(DATASHEET_OUT)
+
+# Size and bench the pair for each DUT range of RANGES, apart from the sizing of the views
+ranges:
+	$(PYTHON) -m obelisk_gauge ranges $(foreach range,$(RANGES),--range $(range)) --report doc/ranges.md
 
 pytest:
 	$(PYTHON) -m pytest

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import datasheet, design, kit, model, netlist, readings, size, spread
+from . import datasheet, design, kit, model, netlist, ranges, readings, size, spread
 from .errors import GaugeError
 
 
@@ -35,6 +35,10 @@ def _size(args):
 
 def _spread(args):
     spread.report(args.values, args.sizing)
+
+
+def _ranges(args):
+    ranges.study(args.ranges or ranges.DEFAULT_RANGES, args.out, args.report, jobs=args.jobs, start=args.start)
 
 
 def _datasheet(args):
@@ -81,6 +85,16 @@ def main(argv=None):
     sheet_parser.add_argument("--out", default=datasheet.DEFAULT_OUT,
                               help="folder of datasheet.md and its plots folder datasheet/")
     sheet_parser.set_defaults(run=_datasheet)
+    ranges_parser = commands.add_parser("ranges", help="size and bench the pair for several DUT ranges")
+    ranges_parser.add_argument("--range", dest="ranges", action="append", metavar="MIN:MAX",
+                               help=f"a DUT range to size, repeated for more "
+                                    f"(default: {' '.join(ranges.DEFAULT_RANGES)})")
+    ranges_parser.add_argument("--out", default=ranges.DEFAULT_OUT, help="folder of the range sizings and benches")
+    ranges_parser.add_argument("--report", default=ranges.DEFAULT_REPORT, help="report to write")
+    ranges_parser.add_argument("--jobs", type=int, default=None,
+                               help="ngspice runs at once in each sizing (default: every core)")
+    ranges_parser.add_argument("--start", default="design/start.json", help="fixed parts and candidates")
+    ranges_parser.set_defaults(run=_ranges)
     args = parser.parse_args(argv)
     try:
         args.run(args)
