@@ -422,8 +422,9 @@ def render_report(results, source=f"{DEFAULT_OUT}/{RESULTS_NAME}"):
              "specification's 20 to 200 fF for a 10 to 200 fF range.", "",
              "Note that the schematic has none of the wiring on the branch nodes, while the sizing's predictions "
              "include its wiring allowance. current_gap_pct therefore reads high on the schematic, by about the "
-             "allowance over the smallest pair's load (C_min + C_eff). Read it as a trend over the ranges, not "
-             "against the limit that sign-off holds the extracted layout to.", "",
+             "allowance over the smallest pair's load (C_min + C_eff). Both figures are of the schematic, so "
+             "read them as a trend over the ranges, not against the limits that sign-off holds the extracted "
+             "layout to.", "",
              "The views, the layout, sign-off and the datasheet use the 10f:200f sizing in "
              "build/design/cbcm_pair.json, and nothing in this report changes them.", "",
              "You can make this report again with `make ranges`, which is not part of `make all` or `make test` "
