@@ -143,6 +143,15 @@ Review of the plan
      - The template writes areas in µm² and perimeters in µm.
      - ``tests/test_circuit.py`` compares C_eff at tt with a second figure and shows that a
        netlist with the areas scaled by 1e-12 fails.
+   * - 15
+     - The ring bench was priced as a short deck. Six rings with a mux, shifters, a buffer
+       and a divider make about 1,000 transistors, near a minute a run, and two-core CI
+       would pass 60 minutes.
+     - serious
+     - Each bench and the sizing carry the CPU seconds measured on one run, and the whole of
+       ``.ci/run`` is timed on two cores before a change lands. The ring monitor is not
+       built yet, so its bench has no measured figure.
+     - The budget table in the README and the two-core run of ``.ci/run`` named there.
    * - 16
      - The Verilog-A model put one C_eff on both branches. The DUT branch reads 1.807 fF at
        zero where the predicted C_eff is at most 1.70 fF, so its I_DUT at 0 fF would be at

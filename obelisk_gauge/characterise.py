@@ -8,13 +8,16 @@ from pathlib import Path
 
 import jinja2
 
-from . import netlist, spice
+from . import kit, netlist, spice
 from .errors import GaugeError
 
 PROCESSES = ("tt", "ss", "ff")
-# Survey timing: long enough for every candidate's edges and settling
-PROBE_F_HZ = 2.5e6
+# Survey timing: the gap clears every edge stage's ramps, and each phase holds twice the
+# settling equation's time on top of it, never less than at 2.5 MHz
+PROBE_F_MAX_HZ = 2.5e6
 PROBE_T_NOV_NS = 60.0
+PROBE_SETTLE_SHARE = 2.0
+GRID_UM = 0.005
 STEP_S = 0.1e-9
 # Shift gates far enough that the charge change on 50 fF clears the solver's tolerance
 SHIFT_V = 0.25
@@ -49,6 +52,7 @@ _environment = jinja2.Environment(
     undefined=jinja2.StrictUndefined,
     keep_trailing_newline=True,
 )
+_environment.globals["models"] = kit.corner_models
 
 
 def points(supply):
@@ -78,8 +82,12 @@ def load_grid(c_min_ff, c_max_ff):
     return sorted(loads)
 
 
-def read_values(log, names, where):
-    """Return {name: float} of each name printed once as 'name = number'."""
+def read_values(log, names, where, explain=None, fill=None):
+    """Return {name: float} of each name printed once as 'name = number'.
+
+    explain, if given, turns the list of names without a value into the error message. fill, if
+    given, is called with that list instead, and those names read NaN.
+    """
     found = {}
     for line in log.splitlines():
         match = VALUE.match(line)
@@ -90,6 +98,12 @@ def read_values(log, names, where):
             raise GaugeError(f"{where}: '{name}' is printed twice")
         found[name] = spice.measured_number(word, name, where, line)
     missing = [name for name in names if name not in found]
+    if missing and fill is not None:
+        fill(missing)
+        found.update({name: math.nan for name in missing})
+        return found
+    if missing and explain is not None:
+        raise GaugeError(explain(missing))
     if missing:
         raise GaugeError(f"{where}: no value for {', '.join(missing[:6])}"
                          + (f" and {len(missing) - 6} more" if len(missing) > 6 else ""))
@@ -108,16 +122,63 @@ def _n(value):
     return f"{value:.6g}"
 
 
-def probe_timing(t_input_edge_ns):
-    return netlist.phase_timing({"timing": {"f_hz": PROBE_F_HZ, "t_nov_ns": PROBE_T_NOV_NS,
+def probe_frequency(settle, t_input_edge_ns):
+    """Survey frequency whose phases hold the gap, the input edge and PROBE_SETTLE_SHARE times settle."""
+    half = (PROBE_T_NOV_NS + t_input_edge_ns) * 1e-9 + PROBE_SETTLE_SHARE * settle
+    return min(PROBE_F_MAX_HZ, 0.5 / half)
+
+
+def probe_timing(t_input_edge_ns, f_hz=PROBE_F_MAX_HZ):
+    return netlist.phase_timing({"timing": {"f_hz": f_hz, "t_nov_ns": PROBE_T_NOV_NS,
                                             "t_input_edge_ns": t_input_edge_ns}})
+
+
+# Devices: load and on-resistance over the width ladder
+
+def width_ladder(branch):
+    """Branch device widths of the ladder, each on the layout grid: [{"n": device, "p": device}]."""
+    ladder = []
+    for k in range(int(branch["w_count"])):
+        w = round(branch["w_min_um"] * branch["w_ratio"] ** k / GRID_UM) * GRID_UM
+        w = round(w, 3)
+        ladder.append({side: {"model": branch[f"{side}_model"], "w_um": w, "l_um": branch["l_um"]}
+                       for side in ("n", "p")})
+    return ladder
+
+
+def devices_deck(start, point, ladder, lib):
+    """Deck and measure names of one devices run at one point."""
+    extension = start["layout"]["sd_extension_um"]
+    measures, names, widths = [], [], []
+    for index, rung in enumerate(ladder):
+        views = _views({"n": rung["n"], "p": rung["p"]}, extension)
+        widths.append({"index": index, "n": views["n"], "p": views["p"]})
+        for side in ("n", "p"):
+            for name, body in ((f"q_{side}{index}", f"integ i(vq{side}{index}) from=1n to=101n"),
+                               (f"i_r{side}{index}", f"find i(vr{side}{index}) at=50n")):
+                measures.append(f".meas tran {name} {body}")
+                names.append(name)
+    text = _environment.get_template("devices.sp.j2").render(
+        point=point, lib=lib, widths=widths, options=SURVEY_OPTIONS, tstep=_n(0.25e-9), tstop=_n(102e-9),
+        max_step=_n(1e-9), measures=measures)
+    return text, names
+
+
+def devices_figures(values, point, ladder):
+    """{"vdd", "n": [(w_um, C_L, R_on)], "p": [...]} of one point, in SI units."""
+    vdd = point["vdd"]
+    result = {"vdd": vdd}
+    for side in ("n", "p"):
+        result[side] = [(rung[side]["w_um"], -values[f"q_{side}{index}"] / vdd,
+                         0.05 / abs(values[f"i_r{side}{index}"])) for index, rung in enumerate(ladder)]
+    return result
 
 
 # Survey: branch statics, settling from a step, driver edges
 
-def survey_deck(start, point, branches, combos, c_max_ff, lib):
+def survey_deck(start, point, branches, combos, c_max_ff, lib, probe_f_hz=PROBE_F_MAX_HZ):
     """Deck and measure names of one survey run at one point."""
-    period = 1.0 / PROBE_F_HZ
+    period = 1.0 / probe_f_hz
     extension = start["layout"]["sd_extension_um"]
     measures, names = [], []
 
@@ -151,7 +212,8 @@ def survey_deck(start, point, branches, combos, c_max_ff, lib):
                                          f"targ v({gate}) val={{vdd/2}} {way}=1 td={_n(period)}")
 
     text = _environment.get_template("survey.sp.j2").render(
-        point=point, lib=lib, vddl=start["supply"]["vddl"], probe=probe_timing(start["timing"]["t_input_edge_ns"]),
+        point=point, lib=lib, vddl=start["supply"]["vddl"],
+        probe=probe_timing(start["timing"]["t_input_edge_ns"], probe_f_hz),
         step=_n(STEP_S), branches=rendered_branches, combos=rendered_combos, c_max_ff=_n(c_max_ff),
         options=SURVEY_OPTIONS, tstep=_n(0.25e-9), tstop=_n(2 * period), max_step=_n(1e-9),
         measures=measures)
@@ -351,8 +413,13 @@ def confirm_figures(values, point, loads_ff):
 
 # Running many points
 
-def run_points(decks, folder, jobs, stage, progress=print):
-    """Run {key: (text, names)} in folders under folder, jobs at a time; return {key: values}."""
+def run_points(decks, folder, jobs, stage, progress=print, explain=None, missing=None):
+    """Run {key: (text, names)} in folders under folder, jobs at a time; return {key: values}.
+
+    explain(missing names, key, run folder), if given, words the error of a measure without a value.
+    With a dict as missing, a run's names without a value read NaN and missing[key] gets
+    (names, run folder) instead of an error.
+    """
     folder = Path(folder)
     total = len(decks)
     done = []
@@ -377,7 +444,13 @@ def run_points(decks, folder, jobs, stage, progress=print):
                 options = [f".options {FALLBACK_OPTIONS[attempt]}"]
                 progress(f"size: {stage} at {key} stopped on a time step too small; "
                          f"running again with {FALLBACK_OPTIONS[attempt]}")
-        values = read_values(log, names, f"{stage} run at {key} ({run_folder})")
+        where = f"{stage} run at {key} ({run_folder})"
+        def note(names_without):
+            missing[key] = (names_without, run_folder)
+
+        values = read_values(log, names, where,
+                             None if explain is None else lambda names_without: explain(names_without, key, run_folder),
+                             None if missing is None else note)
         done.append(key)
         progress(f"size: {stage} {len(done)}/{total} done ({key})")
         return values

@@ -1,5 +1,6 @@
 """Process kit lookup."""
 
+import functools
 import os
 import re
 from pathlib import Path
@@ -65,3 +66,39 @@ def mismatch_coefficients(kit, models):
             raise GaugeError(f"kit '{kit}': no model applies {name} as a threshold shift over sqrt(l*w*mult)")
         result[model] = float(values[0]) * factor
     return result
+
+
+@functools.lru_cache(maxsize=None)
+def corner_models(lib, section):
+    """One section of a model library, its includes with whole paths, as deck lines.
+
+    ngspice takes about 3 CPU s to load '.lib FILE SECTION' from the combined library, and
+    0.2 s to read the same section's lines, so the tool's own decks carry the lines.
+    """
+    lib = Path(lib)
+    try:
+        text = lib.read_text()
+    except OSError as error:
+        raise GaugeError(f"model library {lib} cannot be read: {error}") from None
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if not inside:
+            inside = len(words) == 2 and words[0].lower() == ".lib" and words[1] == section
+            continue
+        if words and words[0].lower() == ".endl":
+            break
+        if not words or line.startswith("*"):
+            continue
+        if words[0].lower() == ".include" and len(words) == 2:
+            path = lib.parent / words[1].strip("\"'")
+            if not path.is_file():
+                raise GaugeError(f"model library {lib}: section {section} includes {path}, which does not exist")
+            lines.append(f".include {path}")
+        elif words[0].lower() == ".param":
+            lines.append(line.strip())
+        else:
+            raise GaugeError(f"model library {lib}: section {section} holds a line the tool cannot inline: {line!r}")
+    else:
+        raise GaugeError(f"model library {lib} has no whole section '{section}'")
+    return "\n".join([f"* models of section {section} of {lib}"] + lines)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import design
+from . import design, kit
 from .errors import GaugeError
 
 PORTS = ("VDD_REF", "VDD_DUT", "VDDH", "VDDL", "VSS", "PHP_L", "PHN_L", "DUT", "REF")
@@ -31,6 +31,7 @@ _environment = jinja2.Environment(
     undefined=jinja2.StrictUndefined,
     keep_trailing_newline=True,
 )
+_environment.globals["models"] = kit.corner_models
 
 
 def _number(value):

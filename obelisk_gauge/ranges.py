@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from datetime import datetime, timezone
 from pathlib import Path
 
-from . import characterise, design, model, netlist, post, size, spice
+from . import characterise, design, estimate, model, netlist, post, size, spice
 from .errors import GaugeError
 
 FORMAT = "obelisk-gauge ranges 1"
@@ -136,8 +136,19 @@ def size_range(range_text, folder, jobs, start, progress=print):
 
 
 def point_figures(log_path, sizing, point):
-    """Linearity figures of a scaled bench's log at point, over the sizing's own ranges."""
-    return post.linearity_figures(log_path, sizing, point, scaled_caps(sizing), cal_range(sizing), fit_range(sizing))
+    """Linearity figures of a scaled bench's log at point, over the sizing's own ranges.
+
+    The schematic has no wiring on its branch nodes, so its currents are compared with the
+    prediction less the wiring allowance.
+    """
+    prediction = dict(design.prediction_at(sizing, *point))
+    prediction["c_eff_fF"] -= prediction["c_wire_fF"]
+    prediction["c_wire_fF"] = 0.0
+    vdd, pairs = post.bench_currents(log_path, sizing, netlist.bench_caps(scaled_caps(sizing)))
+    if abs(vdd - prediction["vdd"]) > post.VDD_MATCH:
+        raise GaugeError(f"{log_path}: the bench ran at {vdd:g} V, not at the point's {prediction['vdd']:g} V")
+    return estimate.linearity_figures(pairs, vdd, sizing["timing"]["f_hz"], prediction, cal_range(sizing),
+                                      fit_range(sizing))
 
 
 def bench_point(sizing, sizing_path, cell_path, point, folder):
@@ -401,7 +412,7 @@ def _section(entry):
         wiring = f" ({entry['wiring_fF']:g} fF here)" if "wiring_fF" in entry else ""
         lines += [f"The linearity bench ran on the schematic with pairs at {caps} fF. cal_err_pct is taken over "
                   f"{low:g} to {high:g} fF, and current_gap_pct compares every pair's I_DUT with the sizing's "
-                  f"prediction, which includes the branch-node wiring allowance{wiring}. The benches took "
+                  f"prediction less the branch-node wiring allowance{wiring}. The benches took "
                   f"{benches['cpu_s']:.1f} CPU s.", ""]
         lines += _table(["Point", "cal_err_pct (%)", "current_gap_pct (%)", "CPU s"],
                         [[point["point"], f"{point['cal_err_pct']:.3g}", f"{point['current_gap_pct']:.3g}",
@@ -420,11 +431,9 @@ def render_report(results, source=f"{DEFAULT_OUT}/{RESULTS_NAME}"):
              "one pair at each load of its grid (C_min, the 1-2-5 values between and C_max), at tt, 27 °C, 3.3 V "
              "and at the point of its `settling` rule. cal_err_pct is taken over 2·C_min to C_max, which is the "
              "specification's 20 to 200 fF for a 10 to 200 fF range.", "",
-             "Note that the schematic has none of the wiring on the branch nodes, while the sizing's predictions "
-             "include its wiring allowance. current_gap_pct therefore reads high on the schematic, by about the "
-             "allowance over the smallest pair's load (C_min + C_eff). Both figures are of the schematic, so "
-             "read them as a trend over the ranges, not against the limits that sign-off holds the extracted "
-             "layout to.", "",
+             "Note that the schematic has none of the wiring on the branch nodes, so current_gap_pct compares "
+             "the currents with the sizing's predictions less its wiring allowance. Both figures are of the "
+             "schematic, not of an extracted layout, which only the 10f:200f sizing has.", "",
              "The views, the layout, sign-off and the datasheet use the 10f:200f sizing in "
              "build/design/cbcm_pair.json, and nothing in this report changes them.", "",
              "You can make this report again with `make ranges`, which is not part of `make all` or `make test` "

@@ -11,6 +11,10 @@ C_EFF_SHARE_OF_MIN = 0.2       # rule 4: a fifth of C_min
 C_EFF_AIM_F = 1.6e-15
 MISMATCH_3SIGMA_MAX_F = 1.5e-15  # rule 6, at 50 fF
 INJECTION_SHARE = 0.01         # finding 5: a third of the 3 % calibrated-error limit
+TESTER_RESOLUTION_A = 0.1e-9   # rule 5 floor: a tester resolves each current to a fraction of a nA
+RESOLUTION_SHARE = 0.01        # rule 5 floor: both currents' resolution is at most 1 % of C_min's reading
+SETTLE_EQUATION_FACTOR = 1.6   # step settling measured at 1.0 to 1.6 times ln(1000) R_on C
+C_EFF_TIE_F = 0.001e-15        # rule 5 choice: C_eff this close counts as equal
 FULL_EDGE = 1 / 0.8            # a straight ramp's length over its 10-90 % time
 
 
@@ -114,6 +118,108 @@ def highest_frequency(points, t_nov):
     return result
 
 
+def frequency_step(lowest, coarsest):
+    """Grid step of f: half the decade of the lowest f_max, never coarser than coarsest.
+
+    The steps leave the same room below f_max at 5 to 10 MHz as the 0.5 MHz grid, which the
+    confirmation runs with the pair's own drivers need; a finer grid failed them on phase-end
+    settling.
+    """
+    if not lowest > 0:
+        return coarsest
+    return min(coarsest, 10.0 ** math.floor(math.log10(lowest)) / 2)
+
+
+def frequency_floor(c_min, vdd):
+    """Lowest f at which the resolution of the two currents is RESOLUTION_SHARE of the reading at C_min (rule 5).
+
+    The reading is a difference, so the two currents' resolutions add.
+    """
+    if not (c_min > 0 and vdd > 0):
+        raise GaugeError(f"rule 5: no frequency floor for C_min {c_min!r} F at {vdd!r} V")
+    return 2 * TESTER_RESOLUTION_A / (RESOLUTION_SHARE * c_min * vdd)
+
+
+def settle_estimate(r_on, c_node):
+    """Settling time of a step to 0.1 % by the settling equation ln(1000) R_on C, in seconds (rule 2).
+
+    Measured step settling runs up to SETTLE_EQUATION_FACTOR times longer, because R_on grows as the
+    device leaves its linear region. Pruning uses this lower figure, so that no pair that might
+    settle is dropped, and windows use the upper one.
+    """
+    return math.log(1000) * r_on * c_node
+
+
+def branch_pairs(ladder, c_min, c_max, wiring, floors):
+    """Branch pairs that the range allows, least static load first.
+
+    ladder: {key: {"vdd": V, "n": [(w_um, c_l, r_on)], "p": [...]}} from the devices stage, widths in
+    the same order at every point. wiring(w_n, w_p) gives the wiring allowance in farads, and floors
+    {key: Hz} the lowest f at each point. A pair is kept when its static load meets rule 4 and the
+    settling equation fits C_max into half a period at the floor, at every point. Returns [{"n": i, "p": j, "static": worst load, "settle": worst equation time}] and,
+    when none is kept, the failure of the pair that came nearest.
+    """
+    limit = min(C_EFF_MAX_F, C_EFF_SHARE_OF_MIN * c_min)
+    keys = list(ladder)
+    if not keys:
+        raise GaugeError("rule 1: the devices stage has no points")
+    count = {side: len(ladder[keys[0]][side]) for side in ("n", "p")}
+    kept, light, settling = [], [], []
+    for i in range(count["n"]):
+        for j in range(count["p"]):
+            if ladder[keys[0]]["p"][j][0] < ladder[keys[0]]["n"][i][0]:
+                continue
+            static, settle, share = {}, {}, {}
+            for key in keys:
+                w_n, c_n, r_n = ladder[key]["n"][i]
+                w_p, c_p, r_p = ladder[key]["p"][j]
+                static[key] = c_n + c_p + wiring(w_n, w_p)
+                settle[key] = settle_estimate(max(r_n, r_p), c_max + c_n + c_p)
+                share[key] = settle[key] * 2 * floors[key]
+            load_key, load = greatest(static)
+            settle_key, slowest = greatest(settle)
+            pair = {"n": i, "p": j, "static": load, "static_point": load_key, "settle": slowest,
+                    "settle_point": settle_key, "share": max(share.values()),
+                    "widths": (ladder[keys[0]]["n"][i][0], ladder[keys[0]]["p"][j][0])}
+            if load < limit:
+                light.append(pair)
+            if pair["share"] < 1:
+                settling.append(pair)
+            if load < limit and pair["share"] < 1:
+                kept.append(pair)
+    kept.sort(key=lambda pair: (pair["static"], pair["n"], pair["p"]))
+    if kept:
+        return kept, None
+
+    # Say which rule stops the nearest pairs
+    reasons = []
+    if light:
+        pair = min(light, key=lambda pair: pair["share"])
+        reasons.append(f"rule 5 (frequency_floor): the fastest pair under rule 4's limit (N {pair['widths'][0]} um, "
+                       f"P {pair['widths'][1]} um) settles C_max in {pair['settle'] * 1e9:.4g} ns at "
+                       f"{pair['settle_point']} by the settling equation, {pair['share']:.3g} times half a period "
+                       f"at the floor")
+    if settling or not light:
+        pair = min(settling or [], key=lambda pair: pair["static"], default=None)
+        if pair is None:
+            pair = min((candidate for candidate in _all_pairs(ladder, keys, count, wiring)), key=lambda p: p[0])[1]
+        reasons.append(f"rule 4 (effective_load): the static load of the lightest pair "
+                       f"{'that settles ' if settling else ''}(N {pair['widths'][0]} um, P {pair['widths'][1]} um) "
+                       f"reaches {pair['static'] * 1e15:.4g} fF at {pair['static_point']}, over {limit * 1e15:g} fF")
+    return kept, "; and ".join(reasons)
+
+
+def _all_pairs(ladder, keys, count, wiring):
+    """(worst static load, pair) of every pair, for the message when none meets rule 4."""
+    for i in range(count["n"]):
+        for j in range(count["p"]):
+            static = {key: ladder[key]["n"][i][1] + ladder[key]["p"][j][1]
+                      + wiring(ladder[key]["n"][i][0], ladder[key]["p"][j][0]) for key in keys}
+            load_key, load = greatest(static)
+            yield load, {"static": load, "static_point": load_key,
+                         "widths": (ladder[keys[0]]["n"][i][0], ladder[keys[0]]["p"][j][0])}
+
+
 def choose_frequency(f_max, step):
     point, lowest = worst(f_max)
     f = math.floor(lowest / step + 1e-9) * step
@@ -192,6 +298,15 @@ def frequency_row(f_max, f_hz):
     margins = {key: value - f_hz for key, value in f_max.items()}
     return _row("frequency", 5, "highest f that meets settling and crowbar, against the chosen f", "MHz",
                 round(f_hz * 1e-6, 6), dict(f_max), margins, 1e-6)
+
+
+def floor_row(f_hz, points, c_min):
+    """Rule 5: the chosen f at or above the floor where the tester's resolution is 1 % of C_min's reading."""
+    values = {key: f_hz for key in points}
+    margins = {key: f_hz - frequency_floor(c_min, data["vdd"]) for key, data in points.items()}
+    return _row("frequency_floor", 5, f"chosen f against the floor where {TESTER_RESOLUTION_A * 1e9:g} nA is "
+                f"{RESOLUTION_SHARE * 100:g} % of the reading at C_min, for each current", "MHz",
+                "floor", values, margins, 1e-6)
 
 
 def mismatch_row(points):

@@ -1,14 +1,16 @@
 """The sizing tool: choose the pair's devices and timing from the kit's data."""
 
+import fcntl
 import json
 import math
 import re
+import shutil
 from pathlib import Path
 
 from . import characterise, design, estimate, kit, rules
 from .errors import GaugeError
 
-START_FORMAT = "obelisk-gauge start 1"
+START_FORMAT = "obelisk-gauge start 2"
 RANGE_VALUE = re.compile(r"^\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*([fp])F?\s*$")
 UNIT = {"f": 1e-15, "p": 1e-12}
 
@@ -52,14 +54,26 @@ def load_start(path):
             raise GaugeError(f"start file {path}: section '{key}' is missing")
     for role in ("shifter_in_n", "shifter_in_p", "shifter_n", "shifter_p", "buffer_n", "buffer_p"):
         _device(data["fixed_devices"].get(role), f"fixed_devices.{role}")
-    for kind in ("branch", "edge"):
-        options = data["candidates"].get(kind)
-        if not isinstance(options, list) or not options:
-            raise GaugeError(f"start file {path}: candidates.{kind} is not a list of candidates")
-        for index, option in enumerate(options):
-            for side in ("n", "p"):
-                _device(option.get(side) if isinstance(option, dict) else None,
-                        f"candidates.{kind}[{index}].{side}")
+    options = data["candidates"].get("edge")
+    if not isinstance(options, list) or not options:
+        raise GaugeError(f"start file {path}: candidates.edge is not a list of candidates")
+    for index, option in enumerate(options):
+        for side in ("n", "p"):
+            _device(option.get(side) if isinstance(option, dict) else None, f"candidates.edge[{index}].{side}")
+    branch = data["candidates"].get("branch")
+    if not isinstance(branch, dict):
+        raise GaugeError(f"start file {path}: candidates.branch is not a width ladder")
+    for side in ("n", "p"):
+        if not isinstance(branch.get(f"{side}_model"), str):
+            raise GaugeError(f"start file {path}: candidates.branch.{side}_model is missing")
+    for key in ("l_um", "w_min_um", "w_ratio", "w_count", "tried"):
+        design.positive(branch.get(key), f"candidates.branch.{key}", "start file")
+    for key in ("w_count", "tried"):
+        if not float(branch[key]).is_integer():
+            raise GaugeError(f"start file {path}: candidates.branch.{key} must be a whole number, "
+                             f"not {branch[key]!r}")
+    if branch["w_ratio"] <= 1:
+        raise GaugeError(f"start file {path}: candidates.branch.w_ratio must be above 1, not {branch['w_ratio']!r}")
     for key in ("t_input_edge_ns", "f_step_hz", "t_nov_step_ns", "t_edge_step_ns"):
         design.positive(data["timing"].get(key), f"timing.{key}", "start file")
     for key in ("fixed_fF", "per_um_width_fF"):
@@ -67,8 +81,7 @@ def load_start(path):
     return data
 
 
-def _candidates(start):
-    branches = [{"branch_n": option["n"], "branch_p": option["p"]} for option in start["candidates"]["branch"]]
+def _candidates(start, branches):
     combos = []
     for b, branch in enumerate(branches):
         for e, edge in enumerate(start["candidates"]["edge"]):
@@ -86,6 +99,8 @@ def _describe(combo):
 
 
 def _failed(row):
+    if "message" in row:
+        return f"fails {row['message']}"
     return (f"fails {row['name']} (rule {row['rule']}) at {row['point']}: {row['worst']} {row['unit']}, "
             f"limit {row['limit']}")
 
@@ -96,7 +111,7 @@ def wiring_allowance(start, devices):
     return (start["wiring"]["fixed_fF"] + start["wiring"]["per_um_width_fF"] * width) * 1e-15
 
 
-def _point_figures(start, combo, branch_data, drive, timing, point, loads):
+def _point_figures(start, combo, branch_data, drive, timing, point, loads, c_min_ff):
     """Everything the rules and predictions need at one point for one candidate."""
     vdd, f_hz = point["vdd"], combo["f_hz"]
     c_l = branch_data["c_l"]
@@ -106,7 +121,7 @@ def _point_figures(start, combo, branch_data, drive, timing, point, loads):
     # Compare each DUT branch with its own REF branch where the run has one
     q_ref = timing.get("q_reference", {c: timing["q_period"][0.0] for c in loads})
     injection = max(abs(timing["q_period"][c] - q_ref[c] - c * 1e-15 * vdd) / (c * 1e-15 * vdd)
-                    for c in (min(loads[1:]), max(loads)))
+                    for c in (c_min_ff, max(loads)))
 
     c_eff = c_l + c_wire + q_e[0.0] / vdd
     return {
@@ -131,9 +146,9 @@ def _point_figures(start, combo, branch_data, drive, timing, point, loads):
     }
 
 
-def _confirmed(start, combo, branch_data, drive, confirm, point, loads, coefficients):
+def _confirmed(start, combo, branch_data, drive, confirm, point, loads, coefficients, c_min_ff):
     """One point's figures from the confirmation run, with the survey's edges and statics."""
-    figures = _point_figures(start, combo, branch_data, drive, confirm, point, loads)
+    figures = _point_figures(start, combo, branch_data, drive, confirm, point, loads, c_min_ff)
     sigmas = {}
     for side, role in (("n", "branch_n"), ("p", "branch_p")):
         device = combo["devices"][role]
@@ -153,10 +168,11 @@ def _rows(combo, figures, c_min, confirmed=False):
         rules.crowbar_row(figures, c_min),
         rules.effective_load_row(figures, c_min),
         rules.frequency_row(combo["f_max"], combo["f_hz"]),
+        rules.floor_row(combo["f_hz"], figures, c_min),
         rules.injection_row(figures),
     ]
     if confirmed:
-        rows.insert(6, rules.mismatch_row(figures))
+        rows.insert(7, rules.mismatch_row(figures))
     return rows
 
 
@@ -202,6 +218,156 @@ def _round(value):
     return value
 
 
+def _label(key):
+    process, temp, vdd = key.split("/")
+    return f"{process}, {temp} °C, {vdd} V"
+
+
+def _branch_owner(m, c, group=2):
+    return [i for i, combo in enumerate(c["combos"]) if combo["branch"] == int(m[group])]
+
+
+# Each measure's pattern, the rule it serves and the candidates that own it
+MEASURE_NAMES = {
+    "devices": [
+        (re.compile(r"^(q_|i_r)([np])(\d+)$"),
+         lambda m, c: f"rule 1, device data: the {'charge' if m[1] == 'q_' else 'on-current'} of the "
+                      f"{m[2].upper()}MOS of ladder width {c['ladder'][int(m[3])]} um has no value",
+         lambda m, c: None),
+    ],
+    "survey": [
+        (re.compile(r"^settle_(rise|fall)(\d+)$"),
+         lambda m, c: f"rule 2, settling: {c['c_max_ff']:g} fF has not settled ({m[1]}) within the run "
+                      f"for branch {m[2]} ({c['branches'][int(m[2])]})",
+         _branch_owner),
+        (re.compile(r"^(gp_fall|gp_rise|gn_rise|gn_fall)_(edge|delay)(\d+)$"),
+         lambda m, c: f"rule 3, gate_gap: the {m[1]} gate {m[2]} of candidate {c['first'] + int(m[3])} did not "
+                      f"finish within the run",
+         lambda m, c: [int(m[3])]),
+        (re.compile(r"^(q_all|q_bare|i_rp|i_rn)(\d+)$"),
+         lambda m, c: f"rule 1, device data: {m[1]} of branch {m[2]} ({c['branches'][int(m[2])]}) has no value",
+         _branch_owner),
+    ],
+    "timing": [
+        (re.compile(r"^(qsp|qsb)(\d+)_(\d+)$"),
+         lambda m, c: f"rule 4, effective_load: the charge of the {c['loads'][int(m[3])]:g} fF branch of "
+                      f"candidate {c['first'] + c['slots'][int(m[2])]} has no value",
+         lambda m, c: [c["slots"][int(m[2])]]),
+        (re.compile(r"^qcb(\d+)_(\d+)$"),
+         lambda m, c: f"rule 3, crowbar: the crowbar charge of the {c['loads'][int(m[2])]:g} fF branch of "
+                      f"candidate {c['first'] + c['slots'][int(m[1])]} has no value",
+         lambda m, c: [c["slots"][int(m[1])]]),
+        (re.compile(r"^end_(hi|lo)(\d+)$"),
+         lambda m, c: f"rule 2, settled_at_phase_end: the {max(c['loads']):g} fF node of candidate "
+                      f"{c['first'] + c['slots'][int(m[2])]} has no value at the end of its "
+                      f"{'charge' if m[1] == 'hi' else 'discharge'} phase",
+         lambda m, c: [c["slots"][int(m[2])]]),
+    ],
+    "confirm": [
+        (re.compile(r"^(qsp|qsb)([bc])([01])$"),
+         lambda m, c: f"rule 6, mismatch: the charge of the threshold-shifted {('REF', 'DUT')[int(m[3])]} branch "
+                      f"of candidate {c['candidate']} has no value",
+         lambda m, c: None),
+        (re.compile(r"^(qsp|qsb)p(\d+)([01])$"),
+         lambda m, c: f"rule 4, effective_load: the charge of the {('REF', 'DUT')[int(m[3])]} branch of the "
+                      f"{c['loads'][int(m[2])]:g} fF set of candidate {c['candidate']} has no value",
+         lambda m, c: None),
+        (re.compile(r"^qcb(p\d+|b|c)([01])$"),
+         lambda m, c: f"rule 3, crowbar: the crowbar charge of branch {m[1]}{m[2]} of candidate {c['candidate']} "
+                      f"has no value",
+         lambda m, c: None),
+        (re.compile(r"^end_(hi|lo)$"),
+         lambda m, c: f"rule 2, settled_at_phase_end: the {max(c['loads']):g} fF node of candidate "
+                      f"{c['candidate']} has no value at the end of its "
+                      f"{'charge' if m[1] == 'hi' else 'discharge'} phase",
+         lambda m, c: None),
+    ],
+}
+
+
+def measure_rule(stage, name, context):
+    """(rule sentence, owning candidates or None for all) of one measure of a stage."""
+    for pattern, words, owner in MEASURE_NAMES[stage]:
+        match = pattern.match(name)
+        if match:
+            return words(match, context), owner(match, context)
+    raise GaugeError(f"the {stage} measure '{name}' serves no rule that the tool knows")
+
+
+def missing_message(stage, context, names, key, folder):
+    """Error text for a run whose measures names have no value."""
+    text, _ = measure_rule(stage, names[0], context)
+    more = f" and {len(names) - 1} more" if len(names) > 1 else ""
+    return f"{text} at {_label(key)}; run folder {folder}, ngspice printed no value for '{names[0]}'{more}"
+
+
+def _run_stage(stage, context, decks, folder, jobs, progress):
+    """Run a stage; return (values, {candidate: message}) with the candidates that a missing measure fails.
+
+    A measure that no candidate owns fails the whole stage.
+    """
+    missing = {}
+    values = characterise.run_points(decks, folder, jobs, stage, progress,
+                                     lambda names, key, run: missing_message(stage, context, names, key, run),
+                                     missing)
+    failed = {}
+    for key, (names, run_folder) in sorted(missing.items()):
+        for name in names:
+            _, owners = measure_rule(stage, name, context)
+            if owners is None:
+                raise GaugeError(missing_message(stage, context, [name], key, run_folder))
+            for owner in owners:
+                failed.setdefault(owner, missing_message(stage, context, [name], key, run_folder))
+    return values, failed
+
+
+class _RunFolder:
+    """The run folder of one size call, held with a lock while the call runs."""
+
+    def __init__(self, out):
+        self.path = out.with_name(out.name + ".runs")
+        self.handle = None
+
+    def __enter__(self):
+        self.path.mkdir(parents=True, exist_ok=True)
+        self.handle = open(self.path / "lock", "w")
+        try:
+            fcntl.flock(self.handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except OSError:
+            self.handle.close()
+            raise GaugeError(f"another size call is using {self.path}; wait for it, or give another --out") from None
+
+        # Clear the runs of an earlier call, so that no old log is read
+        for item in self.path.iterdir():
+            if item.name != "lock":
+                shutil.rmtree(item) if item.is_dir() else item.unlink()
+        return self.path
+
+    def __exit__(self, *_):
+        fcntl.flock(self.handle, fcntl.LOCK_UN)
+        self.handle.close()
+
+
+def wiring_of(start):
+    def wiring(w_n, w_p):
+        return (start["wiring"]["fixed_fF"] + start["wiring"]["per_um_width_fF"] * (w_n + w_p)) * 1e-15
+    return wiring
+
+
+def _choice_order(combos):
+    """Candidate order of rule 5: least worst C_eff, then highest f among those within the tie of it."""
+    left = sorted(range(len(combos)), key=lambda index: (combos[index]["c_eff_worst"], index))
+    order = []
+    while left:
+        least = combos[left[0]]["c_eff_worst"]
+        tied = [index for index in left
+                if index == left[0] or combos[index]["c_eff_worst"] - least <= rules.C_EFF_TIE_F]
+        pick = min(tied, key=lambda index: (-combos[index]["f_hz"], combos[index]["c_eff_worst"], index))
+        order.append(pick)
+        left.remove(pick)
+    return order
+
+
 def size(range_text, out, kit_name="sky130", jobs=None, start_path="design/start.json", progress=print):
     """Size the pair for a DUT range and write the sizing file; return its contents."""
     # Refuse bad input before any run
@@ -213,124 +379,60 @@ def size(range_text, out, kit_name="sky130", jobs=None, start_path="design/start
         raise GaugeError(f"--jobs {jobs} must be at least 1")
     jobs = jobs or characterise.default_jobs()
     out = Path(out)
-    work = out.parent / "runs"
-    models = {device["model"] for option in start["candidates"]["branch"] for device in option.values()}
-    coefficients = kit.mismatch_coefficients(kit_name, sorted(models))
+    with _RunFolder(out) as work:
+        progress(f"size: run folder {work}")
+        return _size(start, c_min, c_max, range_text, out, work, kit_name, lib, jobs, start_path, progress)
+
+
+def _size(start, c_min, c_max, range_text, out, work, kit_name, lib, jobs, start_path, progress):
+    branch = start["candidates"]["branch"]
+    coefficients = kit.mismatch_coefficients(kit_name, sorted({branch["n_model"], branch["p_model"]}))
     c_min_ff, c_max_ff = round(c_min * 1e15, 6), round(c_max * 1e15, 6)
     grid = characterise.load_grid(c_min_ff, c_max_ff)
     loads = sorted({0.0, characterise.MISMATCH_C_FF, *grid})
     points = characterise.points(start["supply"])
-    branches, combos = _candidates(start)
-    progress(f"size: range {c_min_ff:g} to {c_max_ff:g} fF, kit {kit_name}, {len(points)} points, "
-             f"{len(branches)} branch and {len(start['candidates']['edge'])} edge-stage candidates, {jobs} jobs")
+    floor = rules.frequency_floor(c_min, min(start["supply"]["vdd_points"]))
+    progress(f"size: range {c_min_ff:g} to {c_max_ff:g} fF, kit {kit_name}, {len(points)} points, {jobs} jobs; "
+             f"frequency floor {floor * 1e-6:.4g} MHz")
     for name, value in coefficients.items():
         progress(f"size: mismatch coefficient of {name}: {value * 1e3:g} mV um (from the kit's model files)")
 
-    # Survey every candidate at every point
-    decks = {characterise.point_key(point): characterise.survey_deck(start, point, branches, combos, c_max_ff, lib)
-             for point in points}
-    values = characterise.run_points(decks, work / "survey", jobs, "survey", progress)
-    survey = {}
-    for point in points:
-        key = characterise.point_key(point)
-        survey[key] = characterise.survey_figures(values[key], point, branches, combos)
+    # Measure the width ladder and keep the pairs the range allows
+    ladder = characterise.width_ladder(branch)
+    decks = {characterise.point_key(point): characterise.devices_deck(start, point, ladder, lib) for point in points}
+    values, _ = _run_stage("devices", {"ladder": [rung["n"]["w_um"] for rung in ladder]}, decks, work / "devices",
+                           jobs, progress)
+    ladder_data = {characterise.point_key(point): characterise.devices_figures(values[characterise.point_key(point)],
+                                                                               point, ladder)
+                   for point in points}
+    floors = {key: rules.frequency_floor(c_min, data["vdd"]) for key, data in ladder_data.items()}
+    pairs, nearest = rules.branch_pairs(ladder_data, c_min, c_max, wiring_of(start), floors)
+    if not pairs:
+        raise GaugeError(f"no branch pair of the width ladder meets the range; the nearest fails {nearest}")
+    progress(f"size: {len(pairs)} branch pairs meet rule 4 and settle C_max at the floor")
 
-    # Derive each candidate's timing
-    t_input_edge = start["timing"]["t_input_edge_ns"] * 1e-9
-    for index, combo in enumerate(combos):
-        per_point = {}
-        for point in points:
-            key = characterise.point_key(point)
-            branch_data, combo_data = survey[key]
-            per_point[key] = {**combo_data[index], **branch_data[combo["branch"]]}
-        combo["survey"] = per_point
-        combo["t_nov"] = rules.choose_t_nov(per_point, t_input_edge, start["timing"]["t_nov_step_ns"] * 1e-9)
-        combo["f_max"] = rules.highest_frequency(per_point, combo["t_nov"])
-        combo["f_hz"] = rules.choose_frequency(combo["f_max"], start["timing"]["f_step_hz"])
-        progress(f"size: candidate {index} ({_describe(combo)}): gap {combo['t_nov'] * 1e9:g} ns, "
-                 f"f {combo['f_hz'] * 1e-6:g} MHz")
-
-    # Drop candidates whose static load already breaks rule 4
-    for index, combo in enumerate(combos):
-        row = rules.static_load_row(combo["survey"], wiring_allowance(start, combo["devices"]), c_min)
-        combo["failure"] = None if row["met"] else row
-        if not row["met"]:
-            combo["c_eff_worst"] = row["worst"] * 1e-15
-            progress(f"size: candidate {index}: device and wiring load alone reach {row['worst']} fF "
-                     f"at {row['point']}, over rule 4's {row['limit']} fF; not run further")
-    timed_combos = [combo for combo in combos if combo["failure"] is None]
-    if not timed_combos:
-        failure = combos[0]["failure"]
-        raise GaugeError(f"no candidate meets rule 4 (effective_load): the first reaches {failure['worst']} fF "
-                         f"at {failure['point']} from its device and wiring load alone")
-
-    # Run each candidate at its own timing
-    decks = {}
-    for point in points:
-        key = characterise.point_key(point)
-        timed = [{"devices": combo["devices"], "f_hz": combo["f_hz"], "t_nov": combo["t_nov"],
-                  "edges": combo["survey"][key]["edges"], "delays": combo["survey"][key]["delays"]}
-                 for combo in timed_combos]
-        decks[key] = characterise.timing_deck(start, point, timed, loads, lib)
-    values = characterise.run_points(decks, work / "timing", jobs, "timing", progress)
-
-    # Judge every candidate
-    timings = {characterise.point_key(point): characterise.timing_figures(values[characterise.point_key(point)],
-                                                                          point, timed_combos, loads)
-               for point in points}
-    for index, combo in enumerate(combos):
-        if combo["failure"] is not None:
-            continue
-        slot = timed_combos.index(combo)
-        figures = {}
-        for point in points:
-            key = characterise.point_key(point)
-            timing = timings[key][slot]
-            branch_data = survey[key][0][combo["branch"]]
-            figures[key] = _point_figures(start, combo, branch_data, combo["survey"][key], timing, point, loads)
-        combo["figures"] = figures
-        combo["rows"] = _rows(combo, figures, c_min)
-        combo["failure"] = rules.first_failure(combo["rows"])
-        combo["c_eff_worst"] = max(data["c_eff"] for data in figures.values())
-        verdict = "meets every rule" if combo["failure"] is None else _failed(combo["failure"])
-        progress(f"size: candidate {index}: {verdict}")
-
-    # Pick the highest f, then the least C_eff
-    order = sorted(range(len(combos)), key=lambda i: (-combos[i]["f_hz"], combos[i]["c_eff_worst"], i))
-    feasible = [i for i in order if combos[i]["failure"] is None]
-    if not feasible:
-        best = combos[order[0]]
-        raise GaugeError(f"no candidate meets every rule; the best ({_describe(best)}) {_failed(best['failure'])}")
-
-    # Confirm each in turn with its own drivers
-    chosen = None
-    for index in feasible:
-        combo = combos[index]
-        trial = {"timing": _timing(start, combo), "devices": combo["devices"]}
-        decks = {characterise.point_key(point): characterise.confirm_deck(start, point, trial, loads, lib)
-                 for point in points}
-        values = characterise.run_points(decks, work / f"confirm{index}", jobs, f"confirm {index}", progress)
-        figures = {}
-        for point in points:
-            key = characterise.point_key(point)
-            confirm = characterise.confirm_figures(values[key], point, loads)
-            figures[key] = _confirmed(start, combo, survey[key][0][combo["branch"]], combo["survey"][key], confirm,
-                                      point, loads, coefficients)
-        combo["figures"] = figures
-        combo["rows"] = _rows(combo, combo["figures"], c_min, confirmed=True)
-        combo["failure"] = rules.first_failure(combo["rows"])
-        if combo["failure"] is None:
-            chosen = combo
-            progress(f"size: chose candidate {index} ({_describe(combo)}), f {combo['f_hz'] * 1e-6:g} MHz, "
-                     f"gap {combo['t_nov'] * 1e9:g} ns")
+    # Try the pairs of least static load a batch at a time
+    combos, chosen, batch = [], None, int(branch["tried"])
+    for first in range(0, len(pairs), batch):
+        branches = [{"branch_n": ladder[pair["n"]]["n"], "branch_p": ladder[pair["p"]]["p"]}
+                    for pair in pairs[first:first + batch]]
+        for offset, pair in enumerate(pairs[first:first + batch]):
+            progress(f"size: branch {first + offset}: N {ladder[pair['n']]['n']['w_um']} um, "
+                     f"P {ladder[pair['p']]['p']['w_um']} um, static load {pair['static'] * 1e15:.4g} fF at "
+                     f"{pair['static_point']}, settling equation {pair['settle'] * 1e9:.4g} ns at "
+                     f"{pair['settle_point']}")
+        settle = max(pair["settle"] for pair in pairs[first:first + batch]) * rules.SETTLE_EQUATION_FACTOR
+        chosen = _try_batch(start, branches, settle, combos, c_min, c_min_ff, c_max_ff, loads, points, lib, work,
+                            jobs, coefficients, progress)
+        if chosen is not None:
             break
-        progress(f"size: candidate {index} with its own drivers {_failed(combo['failure'])}")
+        progress(f"size: no candidate of branches {first} to {first + len(branches) - 1} meets every rule")
     if chosen is None:
-        best = combos[feasible[0]]
-        raise GaugeError(f"no candidate meets every rule with its own drivers; the best ({_describe(best)}) "
+        best = combos[_choice_order(combos)[0]]
+        raise GaugeError(f"no candidate meets every rule; the one of least C_eff ({_describe(best)}) "
                          f"{_failed(best['failure'])}")
     result = _sizing_file(start, chosen, combos, kit_name, range_text, start_path, c_min_ff, c_max_ff,
-                          grid, loads, points, coefficients)
+                          grid, loads, points, coefficients, floor)
     out.parent.mkdir(parents=True, exist_ok=True)
 
     # Check the file before it replaces the last one
@@ -349,6 +451,143 @@ def size(range_text, out, kit_name="sky130", jobs=None, start_path="design/start
     return result
 
 
+def _fail(combo, index, row_or_text, progress):
+    combo["failure"] = row_or_text if isinstance(row_or_text, dict) else {"message": row_or_text}
+    progress(f"size: candidate {index} {_failed(combo['failure'])}; not run further")
+
+
+def _try_batch(start, branches, settle, combos, c_min, c_min_ff, c_max_ff, loads, points, lib, work, jobs,
+               coefficients, progress):
+    """Survey, time, judge and confirm the candidates of a batch of branch pairs; return the chosen one or None.
+
+    The batch's candidates are appended to combos, numbered after those already there.
+    """
+    first = len(combos)
+    _, batch = _candidates(start, branches)
+    combos += batch
+    branch_names = [f"N {b['branch_n']['w_um']} um, P {b['branch_p']['w_um']} um" for b in branches]
+    tag = f"{first}" if first else ""
+
+    # Survey every candidate at every point
+    probe_f = characterise.probe_frequency(settle, start["timing"]["t_input_edge_ns"])
+    progress(f"size: candidates {first} to {len(combos) - 1} ({len(branches)} branch pair"
+             f"{'s' if len(branches) > 1 else ''}, {len(start['candidates']['edge'])} edge stages); "
+             f"survey at {probe_f * 1e-6:.4g} MHz")
+    decks = {characterise.point_key(point): characterise.survey_deck(start, point, branches, batch, c_max_ff, lib,
+                                                                     probe_f)
+             for point in points}
+    context = {"c_max_ff": c_max_ff, "branches": branch_names, "combos": batch, "first": first}
+    values, failed = _run_stage("survey", context, decks, work / f"survey{tag}", jobs, progress)
+    survey = {}
+    for point in points:
+        key = characterise.point_key(point)
+        survey[key] = characterise.survey_figures(values[key], point, branches, batch)
+    for slot, combo in enumerate(batch):
+        combo["failure"] = None
+        combo["c_eff_worst"] = math.inf
+        if slot in failed:
+            _fail(combo, first + slot, failed[slot], progress)
+
+    # Derive each candidate's timing
+    t_input_edge = start["timing"]["t_input_edge_ns"] * 1e-9
+    for slot, combo in enumerate(batch):
+        per_point = {}
+        for point in points:
+            key = characterise.point_key(point)
+            branch_data, combo_data = survey[key]
+            per_point[key] = {**combo_data[slot], **branch_data[combo["branch"]], "vdd": point["vdd"]}
+        combo["survey"] = per_point
+        if combo["failure"] is not None:
+            combo["f_hz"], combo["t_nov"] = 0.0, 0.0
+            continue
+        combo["t_nov"] = rules.choose_t_nov(per_point, t_input_edge, start["timing"]["t_nov_step_ns"] * 1e-9)
+        combo["f_max"] = rules.highest_frequency(per_point, combo["t_nov"])
+        step = rules.frequency_step(min(combo["f_max"].values()), start["timing"]["f_step_hz"])
+        combo["f_hz"] = rules.choose_frequency(combo["f_max"], step)
+        progress(f"size: candidate {first + slot} ({_describe(combo)}): gap {combo['t_nov'] * 1e9:g} ns, "
+                 f"f {combo['f_hz'] * 1e-6:g} MHz")
+
+    # Drop candidates below the floor or whose static load already breaks rule 4
+    for slot, combo in enumerate(batch):
+        if combo["failure"] is not None:
+            continue
+        floor_row = rules.floor_row(combo["f_hz"], combo["survey"], c_min)
+        row = rules.static_load_row(combo["survey"], wiring_allowance(start, combo["devices"]), c_min)
+        combo["c_eff_worst"] = row["worst"] * 1e-15
+        for check in (floor_row, row):
+            if not check["met"]:
+                _fail(combo, first + slot, check, progress)
+                break
+    timed = [combo for combo in batch if combo["failure"] is None]
+    if not timed:
+        return None
+
+    # Run each candidate at its own timing
+    decks = {}
+    for point in points:
+        key = characterise.point_key(point)
+        ramps = [{"devices": combo["devices"], "f_hz": combo["f_hz"], "t_nov": combo["t_nov"],
+                  "edges": combo["survey"][key]["edges"], "delays": combo["survey"][key]["delays"]}
+                 for combo in timed]
+        decks[key] = characterise.timing_deck(start, point, ramps, loads, lib)
+    slots = [batch.index(combo) for combo in timed]
+    context = {"loads": loads, "slots": slots, "first": first}
+    values, failed = _run_stage("timing", context, decks, work / f"timing{tag}", jobs, progress)
+
+    # Judge every candidate
+    timings = {characterise.point_key(point): characterise.timing_figures(values[characterise.point_key(point)],
+                                                                          point, timed, loads)
+               for point in points}
+    for position, combo in enumerate(timed):
+        slot = slots[position]
+        if slot in failed:
+            _fail(combo, first + slot, failed[slot], progress)
+            continue
+        figures = {}
+        for point in points:
+            key = characterise.point_key(point)
+            branch_data = survey[key][0][combo["branch"]]
+            figures[key] = _point_figures(start, combo, branch_data, combo["survey"][key], timings[key][position],
+                                          point, loads, c_min_ff)
+        combo["figures"] = figures
+        combo["rows"] = _rows(combo, figures, c_min)
+        combo["failure"] = rules.first_failure(combo["rows"])
+        combo["c_eff_worst"] = max(data["c_eff"] for data in figures.values())
+        verdict = "meets every rule" if combo["failure"] is None else _failed(combo["failure"])
+        progress(f"size: candidate {first + slot}: C_eff {combo['c_eff_worst'] * 1e15:.4g} fF, {verdict}")
+
+    # Confirm each in turn with its own drivers, least C_eff first, then highest f
+    order = _choice_order(batch)
+    for slot in [slot for slot in order if batch[slot]["failure"] is None]:
+        combo, index = batch[slot], first + slot
+        trial = {"timing": _timing(start, combo), "devices": combo["devices"]}
+        decks = {characterise.point_key(point): characterise.confirm_deck(start, point, trial, loads, lib)
+                 for point in points}
+        context = {"loads": loads, "candidate": index}
+        try:
+            values, _ = _run_stage("confirm", context, decks, work / f"confirm{index}", jobs, progress)
+        except GaugeError as error:
+            if not str(error).startswith("rule "):
+                raise
+            _fail(combo, index, str(error), progress)
+            continue
+        figures = {}
+        for point in points:
+            key = characterise.point_key(point)
+            confirm = characterise.confirm_figures(values[key], point, loads)
+            figures[key] = _confirmed(start, combo, survey[key][0][combo["branch"]], combo["survey"][key], confirm,
+                                      point, loads, coefficients, c_min_ff)
+        combo["figures"] = figures
+        combo["rows"] = _rows(combo, combo["figures"], c_min, confirmed=True)
+        combo["failure"] = rules.first_failure(combo["rows"])
+        if combo["failure"] is None:
+            progress(f"size: chose candidate {index} ({_describe(combo)}), f {combo['f_hz'] * 1e-6:g} MHz, "
+                     f"gap {combo['t_nov'] * 1e9:g} ns")
+            return combo
+        progress(f"size: candidate {index} with its own drivers {_failed(combo['failure'])}")
+    return None
+
+
 def _timing(start, combo):
     """The sizing file's timing section for a candidate."""
     step = start["timing"]["t_edge_step_ns"]
@@ -362,7 +601,7 @@ def _timing(start, combo):
 
 
 def _sizing_file(start, chosen, combos, kit_name, range_text, start_path, c_min_ff, c_max_ff, grid, loads,
-                 points, coefficients):
+                 points, coefficients, floor):
     predictions = {}
     for point in points:
         key = characterise.point_key(point)
@@ -373,7 +612,7 @@ def _sizing_file(start, chosen, combos, kit_name, range_text, start_path, c_min_
         "source": f"written by obelisk-gauge size --range {range_text} from {start_path}; do not edit, "
                   f"run make size",
         "kit": kit_name,
-        "range": {"c_min_fF": c_min_ff, "c_max_fF": c_max_ff, "loads_fF": grid},
+        "range": {"c_min_fF": c_min_ff, "c_max_fF": c_max_ff, "loads_fF": grid, "f_floor_hz": floor},
         "supply": start["supply"],
         "timing": _timing(start, chosen),
         "devices": chosen["devices"],
@@ -385,9 +624,10 @@ def _sizing_file(start, chosen, combos, kit_name, range_text, start_path, c_min_
         "rules": chosen["rows"],
         "candidates": [{
             "about": _describe(combo), "f_hz": combo["f_hz"], "t_nov_ns": combo["t_nov"] * 1e9,
-            "c_eff_worst_fF": combo["c_eff_worst"] * 1e15,
-            "fails": None if combo["failure"] is None else
-            f"{combo['failure']['name']} at {combo['failure']['point']}",
+            "c_eff_worst_fF": combo["c_eff_worst"] * 1e15 if math.isfinite(combo["c_eff_worst"]) else None,
+            "chosen": combo is chosen,
+            "fails": None if combo["failure"] is None else combo["failure"].get("message")
+            or f"{combo['failure']['name']} at {combo['failure']['point']}",
         } for combo in combos],
         "predictions": predictions,
     })

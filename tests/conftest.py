@@ -15,7 +15,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 import pair_benches  # noqa: E402
-from obelisk_gauge import design, netlist, spice  # noqa: E402
+from obelisk_gauge import design, kit, netlist, spice  # noqa: E402
 
 
 @pytest.fixture(scope="session")
@@ -54,7 +54,7 @@ def header():
     def write(process, temp, vdd, vddl, cell_path):
         corner = spice.standalone(process, temp, vdd, vddl, netlist=cell_path)
         return "\n".join((
-            f".lib {corner['lib']} {corner['process']}",
+            kit.corner_models(corner["lib"], corner["process"]),
             f".include {corner['netlist']}",
             f".param vdd={corner['vdd']} vddl={corner['vddl']}",
             f".temp {corner['temp']}",

@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from obelisk_gauge import estimate, netlist, spice
+from obelisk_gauge import estimate, kit, netlist, spice
 from pair_benches import gate_edge_starts, input_edges, pair_deck, write_cell
 
 BRANCH_DEVICES = ("XMPR", "XMNR", "XMPD", "XMND")
@@ -102,7 +102,7 @@ def reference_deck(sizing, lib, process, temp, vdd, gate_times):
                         branch_devices(sizing, f"node_{tag}", "gp_off", "gn_off", "sup_off", junctions)]
     return "\n".join([
         "* branch node reference",
-        f".lib {lib} {process}",
+        kit.corner_models(lib, process),
         f".temp {temp}",
         f"vsup_off sup_off 0 {vdd}",
         f"vgp_off gp_off 0 {vdd}",

@@ -2,6 +2,7 @@
 
 import json
 import os
+import re
 import subprocess
 import sys
 
@@ -108,3 +109,37 @@ def test_garbled_model_files_are_refused(tmp_path, monkeypatch, text, words):
         kit.mismatch_coefficients("sky130", [MODEL])
     print(f"refused: {error.value}")
     assert words in str(error.value)
+
+
+# Inlined model sections
+
+def test_inlined_section_matches_the_library(tmp_path):
+    """An NMOS operating point with '.lib' and with the inlined section gives the same current."""
+    lib = kit.model_library("sky130")
+    body = ["v1 d 0 3.3", "X1 d d 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5", ".op", ".print op i(v1)", ".end"]
+    currents = {}
+    for name, header in (("lib", f".lib {lib} ss"), ("inlined", kit.corner_models(str(lib), "ss"))):
+        log = spice.run_deck("\n".join([f"* {name}", header, *body]), tmp_path / name)
+        currents[name] = float(re.search(r"v1#branch\s+(\S+)", log).group(1))
+    print(f"diode-connected NMOS at ss: {currents}")
+    assert currents["lib"] == currents["inlined"]
+
+
+def test_inlined_section_has_whole_paths(cases):
+    text = kit.corner_models(str(cases / "models_two_sections.lib"), "good")
+    print(text)
+    assert f".include {cases / 'models_two_sections.lib'}" in text
+    assert ".param corner_factor=1" in text
+
+
+@pytest.mark.parametrize("section, words", [
+    ("odd", "cannot inline"), ("open", "no whole section"), ("nosection", "no whole section"),
+], ids=["unknown_line", "no_endl", "missing"])
+def test_inlined_section_refuses(cases, section, words):
+    with pytest.raises(GaugeError, match=words):
+        kit.corner_models(str(cases / "models_two_sections.lib"), section)
+
+
+def test_inlined_section_refuses_a_missing_library(tmp_path):
+    with pytest.raises(GaugeError, match="cannot be read"):
+        kit.corner_models(str(tmp_path / "nokit.lib"), "tt")

@@ -121,14 +121,15 @@ def test_fit_range_leaves_out_pairs(scaled):
 def test_point_figures_by_hand(scaled, tmp_path):
     # Readings 20.8 (4 %, below 2 C_min), 51 (2 %), 101, 202, 505 fF (1 %)
     # cal_err_pct: 2 % at 50 fF; the 4 % at 20 fF is outside 40 to 500 fF
-    # current_gap_pct: prediction (0.8 + 0.7 + C) 3.3 + 0.33 = (1.6 + C) 3.3 fC a period, measured
-    #   (reading + 1.6) 3.3 fC, so |C - reading| / (reading + 1.6) is largest at 20 fF, 0.8 / 22.4 = 3.5714 %
+    # current_gap_pct: prediction without the 0.7 fF wiring (0.8 + C) 3.3 + 0.33 = (0.9 + C) 3.3 fC a
+    #   period, measured (reading + 1.6) 3.3 fC, so |C - reading - 0.7| / (reading + 1.6) is largest at
+    #   20 fF, 1.5 / 22.4 = 6.6964 %
     readings = {20: 20.8, 50: 51.0, 100: 101.0, 200: 202.0, 500: 505.0}
     pairs = pairs_from(readings, readings)
     window = netlist.measure_window(scaled)
     log = write_currents_log(tmp_path / "run.log", VDD, pairs, window)
     figures = ranges.point_figures(log, scaled, TT)
-    hand = {"cal_err_pct": 2.0, "current_gap_pct": 0.8 / 22.4 * 100}
+    hand = {"cal_err_pct": 2.0, "current_gap_pct": 1.5 / 22.4 * 100}
     print(f"figures {figures}, by hand {hand}")
     for name, value in hand.items():
         assert figures[name] == pytest.approx(value, rel=1e-6), f"{name} = {figures[name]}, by hand {value}"

@@ -112,7 +112,7 @@ def test_device_load_against_small_signal_capacitance(tmp_path, sizing, run_deck
 
     # Bias copies of the held-off pair across the swing
     lines = [f"* branch node capacitance against bias at {process}, {temp} C, {vdd} V",
-             f".lib {lib} {process}", f".temp {temp}", f"vsup sup 0 {vdd}", f"vg_off_p g_off_p 0 {vdd}"]
+             kit.corner_models(lib, process), f".temp {temp}", f"vsup sup 0 {vdd}", f"vg_off_p g_off_p 0 {vdd}"]
     names = []
     for step in range(BIAS_STEPS + 1):
         bias = vdd * step / BIAS_STEPS
@@ -151,7 +151,7 @@ def test_on_resistance_against_operating_point(tmp_path, sizing, run_decks):
     small = 0.02
 
     # Bias each branch device fully on
-    lines = [f"* branch on-resistance at {small} V", f".lib {lib} {process}", f".temp {temp}", f"vsup sup 0 {vdd}"]
+    lines = [f"* branch on-resistance at {small} V", kit.corner_models(lib, process), f".temp {temp}", f"vsup sup 0 {vdd}"]
     for name, role, drain, gate, rail in (("p", "branch_p", f"{vdd - small:.6g}", "0", "sup"),
                                           ("n", "branch_n", f"{small:.6g}", "sup", "0")):
         view = views[role]

@@ -311,7 +311,7 @@ def test_example_dut_is_20_fF(tmp_path):
     # Read the capacitance from the current of a 1 V AC source at 1 MHz
     deck = "\n".join((
         "* example DUT capacitance",
-        f".lib {kit.model_library('sky130')} tt",
+        kit.corner_models(str(kit.model_library("sky130")), "tt"),
         capacitors[0],
         "VDUT DUT 0 dc 0 ac 1",
         "VSS VSS 0 0",

@@ -1,6 +1,6 @@
 {%- if standalone %}
 * own run: models, cells and corner that signoff would supply
-.lib {{ standalone.lib }} {{ standalone.process }}
+{{ models(standalone.lib, standalone.process) }}
 .include {{ standalone.netlist }}
 .param vdd={{ standalone.vdd }} vddl={{ standalone.vddl }}
 .temp {{ standalone.temp }}
