@@ -9,9 +9,9 @@ module cbcm_pair(VDD_REF, VDD_DUT, VDDH, VDDL, VSS, PHP_L, PHN_L, DUT, REF);
     // Defaults at tt, 27 C, 3.3 V
     // C_eff of each branch is its supply current over Vdd f in the extracted pair without a DUT,
     // and the on-resistances are the sizing file's predictions (obelisk-gauge netlist --model-point).
-    parameter real c_eff_ref = 1.71068e-15 from (0:inf);
-    parameter real c_eff_dut = 1.70807e-15 from (0:inf);
-    parameter real r_on_p = 8795.43 from (0:inf);
+    parameter real c_eff_ref = 1.31393e-15 from (0:inf);
+    parameter real c_eff_dut = 1.31202e-15 from (0:inf);
+    parameter real r_on_p = 17296.5 from (0:inf);
     parameter real r_on_n = 5258.99 from (0:inf);
     parameter real v_switch = 0.9 from (0:inf);
 
