@@ -546,3 +546,124 @@ These came from runs and tests of this change, not from a reviewer.
        test. The model also leaves out the drivers' gate delays, so only currents averaged
        over whole periods match.
      - ``tests/test_verilog_a.py``.
+
+Review of sizing from the range
+-------------------------------
+
+Sizing any DUT range changed the sizing tool's method, so it had a review of its own before
+it was built. One reviewer had the requirements, the plan, the specification and a one-page
+proposal: a frequency floor, branch widths from a ladder pruned by the settling equation and
+rule 4, survey windows from C_max, the least C_eff first, rule-named failures and a run
+folder for each call. The reviewer worked the cases below by reading and arithmetic, with no
+simulation. Figures marked as estimates are the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 1
+     - Pruning with the upper settling figure, 1.6·ln(1000)·R_on·C, drops pairs that would
+       settle. 10f:10p with 0.42/0.84 µm would be pruned although it sizes near 364 kHz
+       (estimate).
+     - serious
+     - Fixed. The ladder is pruned with ln(1000)·R_on·(C_max + C_L), the lower bound of
+       the measured settling, against half a period at the floor. The upper figure only
+       sets the survey's window.
+     - ``tests/test_size_range.py``: the narrowest pair for 1 pF at 2 MHz settles within
+       the half period by the equation at ss, 125 °C, 2.97 V and the next narrower PMOS
+       does not.
+   * - 2
+     - An empty ladder had no message. For 2f:50f rule 4's limit is 0.4 fF, and for 10f:10p
+       every pair fails settling at the floor.
+     - serious
+     - Fixed. An empty ladder fails with rule 4 or rule 5, or both, naming the figure, the
+       limit, the point and the nearest pair.
+     - ``tests/test_size_range.py`` with the committed ladder data (2 to 50 fF names rule 4,
+       10 pF at 2 MHz names rule 5), and ``tests/test_size_failure.py`` (a ladder from
+       1.68 µm names rule 4 at ss, 125 °C, 2.97 V).
+   * - 3
+     - A missing measure of one candidate stopped the whole sizing, although another
+       candidate could size the range.
+     - serious
+     - Fixed. A measure that candidates own fails only those candidates, under its rule,
+       and the sizing fails when none is left. Measures of the devices stage fail the
+       stage, and a missing measure of a confirmation run fails that candidate.
+     - ``tests/test_size_range.py`` maps measures to their candidates.
+       ``tests/test_size_flow.py`` replays a recorded one-candidate sizing without one
+       measure of each stage. No test replays two candidates with one failing.
+   * - 4
+     - With a 0.02 fF tie band, the highest f inside the band takes the shortest edge
+       stage, which injects the most.
+     - serious
+     - Fixed by dropping the band to 0.001 fF, so the least C_eff decides and the highest f
+       only breaks a true tie, as rule 5 of the plan reads. With the 0.02 fF band the tool
+       confirmed L 12.5, 15 and 17.5 µm one after another, and each failed injection with
+       its own drivers (1.35, 1.11 and 1.006 % at ss, -40 °C, 2.97 V) before L 20 µm met
+       every rule. The strict order takes L 20 µm first.
+     - Sign-off at 27 points on the new sizing, with zero_offset before and after in the
+       README.
+   * - 5
+     - A run folder shared by calls on the same output can feed an old log to a new call,
+       and a lock left by a killed call blocks every later one.
+     - serious
+     - Fixed. Each call takes an flock on ``OUT.runs/lock``, which the system releases when
+       the process ends, and clears the folder's runs before it starts.
+     - ``tests/test_size_range.py``: a second call on the same output is refused, and the
+       next call finds no runs of the last one.
+   * - 6
+     - predicted_cl keeps its absolute gap while C_eff falls, so it loses margin.
+     - minor
+     - None needed if the sign-off row holds. The wiring allowance was fitted to a layout
+       with 0.42 and 0.84 µm branch devices, and the new sizing has 0.42 and 0.42 µm.
+     - signoff's predicted_cl row, given in the README.
+   * - 7
+     - Three pairs at a time can refuse a range that a fourth pair sizes.
+     - minor
+     - Fixed. The kept pairs are tried in order of static load, ``tried`` at a time (one in
+       ``design/start.json``), until a candidate meets every rule or the ladder ends.
+     - The first trial run of 10f:200f reached the second batch of pairs.
+   * - 8
+     - The reading is a difference of two currents, so 0.1 nA on each gives up to 2 % of
+       C_min's current, not 1 %.
+     - minor
+     - Fixed. The floor adds the two resolutions: f at least 2·0.1 nA / (1 %·C_min·Vdd).
+       The README gives 0.1 nA as an assumed figure.
+     - ``tests/test_size_range.py``: the floor by hand, and f just above and just below it.
+   * - 9
+     - Branch leakage adds I_leak/(Vdd·f) to zero_raw, which grows as f falls.
+     - minor
+     - None. The offset rows at 27 points are simulated at the chosen f, so the leakage of
+       the extracted pair at 5 MHz is in zero_offset. Sizings near their floor have no such
+       row.
+     - zero_offset at 125 °C in the sign-off run. Not covered for other ranges.
+   * - 10
+     - The ladder had no end.
+     - minor
+     - The start file gives the ladder's count (seven widths, 0.42 to 3.36 µm).
+     - ``tests/test_size_range.py`` checks the ladder's widths and the start file's checks.
+   * - 11
+     - The map from measures to rules was incomplete.
+     - minor
+     - Every measure that the four stages' decks print maps to a rule, and a measure that
+       maps to none stops the tool with its name.
+     - ``tests/test_size_range.py`` renders each stage's deck and maps every measure.
+   * - 12
+     - A failed call could leave an earlier sizing file changed.
+     - minor
+     - None needed. The tool writes a draft and renames it only after every rule is met.
+     - ``tests/test_size_flow.py`` holds an earlier file byte for byte.
+   * - 13
+     - A range with min equal to max has nothing to fit.
+     - minor
+     - None needed. A range whose min is not below max is refused before any run.
+     - ``tests/test_size_input.py``.
+   * - 14
+     - A lower f makes every bench longer (estimate: 36 minutes on two cores).
+     - minor
+     - Measured. See the budget in the README.
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone.

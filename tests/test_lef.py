@@ -134,7 +134,7 @@ def test_pins_out_of_order_fail(built, ports, tmp_path):
 
 @pytest.mark.parametrize("garble, message", [
     (lambda text: text[:len(text) // 2], "cut off"),
-    (lambda text: text.replace("SIZE 81.280 BY", "SIZE 81.28O BY"), "not 2 numbers"),
+    (lambda text: re.sub(r"SIZE (\d+\.\d+)\d BY", r"SIZE \1O BY", text, count=1), "not 2 numbers"),
     (lambda text: re.sub(r"RECT (\S+) (\S+)", r"RECT \1 3.l90", text, count=1), "not 4 numbers"),
     (lambda text: re.sub(r"RECT (\S+) ", r"RECT \1 0.5 ", text, count=1), "expected 4 numbers"),
     (lambda text: text.replace("END cbcm_pair", "END cbcm_pai"), "closed by END cbcm_pai"),
@@ -144,7 +144,9 @@ def test_pins_out_of_order_fail(built, ports, tmp_path):
 ])
 def test_garbled_lef_fails(built, ports, tmp_path, garble, message):
     copy = tmp_path / "cbcm_pair.lef"
-    copy.write_text(garble(built.read_text()))
+    garbled = garble(built.read_text())
+    assert garbled != built.read_text(), "the garble left the abstract as it was"
+    copy.write_text(garbled)
     with pytest.raises(GaugeError, match=message) as caught:
         lef.read_abstract(copy, "cbcm_pair", ports)
     print(f"garbled: {caught.value}")

@@ -55,15 +55,15 @@ timing below, which `make size` chose and wrote to the sizing file
 
 | Figure | Value | Source |
 |---|---|---|
-| frequency f | 9.5 MHz | `timing.f_hz` of the sizing file |
-| gap from PHP_L falling to PHN_L rising, at 0.9 V | 16 ns | `timing.t_nov_ns` of the sizing file |
-| gap from PHN_L falling to PHP_L rising, at 0.9 V | 16 ns | `timing.t_nov_ns` of the sizing file |
+| frequency f | 5 MHz | `timing.f_hz` of the sizing file |
+| gap from PHP_L falling to PHN_L rising, at 0.9 V | 25 ns | `timing.t_nov_ns` of the sizing file |
+| gap from PHN_L falling to PHP_L rising, at 0.9 V | 25 ns | `timing.t_nov_ns` of the sizing file |
 | input edge, 0 to 100 % | at most 2 ns (1.6 ns from 10 to 90 %), the only edge simulated | `timing.t_input_edge_ns`, from `design/start.json` |
 | levels | 0 V and VDDL (1.8 V) | the benches' phase model |
 
-Hold the gap within 0.2 ns of 16 ns. A shorter gap eats the 0.21 ns left between the gate
-ramps at ss, 125 °C, 2.97 V, and a longer one eats the 0.23 ns of settling margin at the same
-point (rules 3 and 2 in the sizing file). A gap that closes is not a small error: with the
+Hold the gap within 0.1 ns of 25 ns. A shorter gap eats the 0.13 ns left between the gate
+ramps at ss, 125 °C, 2.97 V (rule 3 in the sizing file). A longer one eats the 8.39 ns of
+settling margin at the same point (rule 2), so the gap may grow by up to 8 ns. A gap that closes is not a small error: with the
 phases overlapping by 1 ns, the DUT branch alone reads 29.8 to 104.5 fF at zero over the 27
 points, against a limit of 2 fF (the phase_overlap fault, under Results).
 
@@ -82,7 +82,8 @@ sets a latch of two d_nor gates whose feedback passes through a delay line, so t
 rises exactly t_nov after the other falls. Two dac_bridge outputs turn the phases into
 ramps of the input edge time between 0 and VDDL at the level shifter inputs. The sizing
 tool's own survey and confirmation runs keep plain pulse sources of the same timing on
-PHP_L and PHN_L. With the model in those runs, three of the 27 survey points stopped on a
+PHP_L and PHN_L. When the tool chose the former sizing (0.42/0.84 µm branch devices at
+9.5 MHz) with the model in those runs, three of the 27 survey points stopped on a
 time step too small and passed only with gmin=1e-13. The confirmation's injection figure
 also moved by -0.15 to +0.13 % from point to point, which is more than the chosen
 candidate's 0.02 % margin, so the model would have rejected it at ss, -40 °C, 2.97 V
@@ -151,55 +152,94 @@ result over the readings.
 
     obelisk-gauge size --range 10f:200f [--out build/design/cbcm_pair.json] [--kit sky130] [--jobs N]
 
-`make size` runs this command. It reads the fixed parts of the pair and the candidate
-branch devices and edge-control stages from `design/start.json`, and writes the sizing file
-`build/design/cbcm_pair.json`, which every later step reads. Do not edit the sizing file. To
-change the design, edit the start file and run `make` again.
+`make size` runs this command. It reads the fixed parts of the pair, the width ladder of the
+branch devices and the edge-control stages from `design/start.json`, and writes the sizing
+file `build/design/cbcm_pair.json`, which every later step reads. Do not edit the sizing file.
+To change the design, edit the start file and run `make` again. You can size any range that
+the rules allow. A range with min at or above max, a value that is zero, negative or not a
+capacitance, a missing `$PDK_ROOT` and a kit that is not installed are refused before any run.
 
 The tool works at 27 points: tt, ss and ff, each at -40, 27 and 125 °C and at 2.97, 3.3 and
-3.63 V. It runs ngspice in three stages, one run for each point and one thread for each run.
+3.63 V. It runs ngspice in four stages, one run for each point and one thread for each run.
+Each call works in its own run folder beside its output, `OUT.runs/` (for example
+`build/design/cbcm_pair.json.runs/`), which it clears when it starts and holds with a lock
+while it runs, so a second call on the same output is refused.
 
 | Stage | Circuit | What it measures |
 |---|---|---|
-| survey | every candidate's branch devices and driver chain | device load (junction and overlap), on-resistance, settling of C_max from a full-swing step, gate edge times and delays |
+| devices | every width of the ladder, NMOS and PMOS alone | device load (junction and overlap) and on-resistance at 50 mV |
+| survey | the chosen branch pairs and every edge-control stage's driver chain | device load, on-resistance, settling of C_max from a full-swing step, gate edge times and delays |
 | timing | every candidate's branch, gates driven by ramps rebuilt from the survey, at its own f and gap | edge charge at each load, crowbar charge, node at the end of each phase |
-| confirmation | the chosen candidate's drivers, each loading a REF branch and a DUT branch as in the cell | the predictions: edge charge at each load, crowbar charge, phase-end error, threshold sensitivities |
+| confirmation | one candidate's drivers, each loading a REF branch and a DUT branch as in the cell | the predictions: edge charge at each load, crowbar charge, phase-end error, threshold sensitivities |
 
-For each candidate the tool sets the gap t_nov, which is the smallest gap on a 1 ns grid that
-clears the gate ramps, and f, which is the highest frequency on a 0.5 MHz grid at which C_max
-settles. It then keeps the candidates that meet every rule, takes the highest f, and then the
-least C_eff. The chosen candidate must also meet every rule in the confirmation run, or the
-next one is tried. The tool reads the mismatch coefficients (sw_mm_vth0 times
-mismatch_factor) from the kit's model files. A range with min at or above max, a value that
-is zero, negative or not a capacitance, a missing `$PDK_ROOT` and a kit that is not installed
-are refused before any run. A sizing that cannot meet a rule fails with the rule and the point.
+The branch candidates come from the range. The ladder holds seven widths from 0.42 µm, each
+√2 times the last (L 0.5 µm). A pair of an NMOS and a PMOS at least as wide is kept when its
+device load plus the wiring allowance stays under rule 4's limit at every point, and when the
+settling equation, ln(1000)·R_on·(C_max + C_L), fits within half a period at the frequency
+floor. Measured step settling runs 1.0 to 1.6 times the equation, so the pruning takes the
+lower figure and drops no pair that might settle. The kept pairs are tried one at a time in
+order of device load, each with every edge-control stage, until one candidate meets every
+rule (`tried` in the start file). The survey's phases hold the 60 ns probe gap plus twice the
+upper settling figure of C_max, and never run faster than 2.5 MHz, so a slow C_max is
+measured and not lost. The timing and confirmation runs are counts of the candidate's own
+period.
+
+The frequency floor is where the tester's resolution starts to matter. A tester reads each
+supply current to about 0.1 nA, and the reading is the difference of the two, so f must be
+high enough that 0.2 nA is at most 1 % of the current of C_min (a third of the 3 % cal_error
+limit). At 2.97 V that is 673 kHz for 10 fF, 337 kHz for 20 fF, 135 kHz for 50 fF and 67 kHz
+for 100 fF. A candidate below the floor fails rule 5. Above it, a lower f costs no resolution.
+The 0.1 nA is an assumed figure for a parametric tester's supply meter, not a measured one.
+
+For each candidate the tool sets the gap t_nov, the smallest gap on a 1 ns grid that clears
+the gate ramps, and f, the highest frequency that settles C_max, on a grid of half its decade
+(0.5 MHz steps from 1 to 10 MHz, 50 kHz steps from 100 kHz to 1 MHz). It then keeps the
+candidates that meet every rule, takes the least C_eff, because C_eff sets zero_offset, and
+only among C_eff within 0.001 fF of each other the highest f. The chosen candidate must also
+meet every rule in the confirmation run with its own drivers, or the next one is tried. The
+tool reads the mismatch coefficients (sw_mm_vth0 times mismatch_factor) from the kit's model
+files.
+
+A sizing that cannot meet a rule fails with the rule and the point. A measure that ngspice
+did not print is reported as the rule that it serves, with the candidate, the point and the
+run folder, for example `rule 2, settling: 200 fF has not settled (rise) within the run for
+branch 0 (N 0.42 um, P 0.42 um) at ss, 125 °C, 2.97 V; run folder ...`. Such a measure fails
+only the candidates that own it. A failed call leaves an earlier sizing file as it was.
 
 A run can stop on a time step too small. The tool then runs it again with `trtol=1`, and then
 with `gmin=1e-13`, and says so in its progress lines.
 
-The sizing that `make size` chose for 10 to 200 fF:
+The sizing that `make size` chose for 10 to 200 fF (`make size` on commit 1d554fc, 458 CPU
+seconds of user and system time on eight cores):
 
 | Item | Value |
 |---|---|
-| branch NMOS, PMOS (W/L, µm) | 0.42/0.5, 0.84/0.5 |
-| edge-control stage NMOS, PMOS (W/L, µm) | 0.42/15, 1.5/15 |
-| f | 9.5 MHz |
-| t_nov (gap at PHP_L and PHN_L) | 16 ns |
-| slowest gate edge (10 to 90 %) | 12.2 ns, budget 12.5 ns |
+| branch NMOS, PMOS (W/L, µm) | 0.42/0.5, 0.42/0.5 |
+| edge-control stage NMOS, PMOS (W/L, µm) | 0.42/20, 1.5/20 |
+| f | 5 MHz |
+| t_nov (gap at PHP_L and PHN_L) | 25 ns |
+| slowest gate edge (10 to 90 %) | 20.2 ns, budget 20.5 ns |
+
+The seven edge-control stages of the narrowest pair, L 5 to 20 µm, all came before any wider
+pair. L 5 to 10 µm break the injection budget in the timing run. L 12.5, 15 and 17.5 µm meet
+every rule there but not with their own drivers, where injection at ss, -40 °C, 2.97 V reads
+1.35, 1.11 and 1.006 % against 1 %. The tool took L 20 µm at 5 MHz, which has the least C_eff
+of all (1.295 fF). The former sizing (0.42/0.84 µm, L 15 µm, 9.5 MHz) had C_eff 1.70 fF.
 
 Rule 1 of the plan is the source of the data above, not a limit. Every other rule is judged
 at all 27 points, and the table gives the worst point of each.
 
 | Rule | Figure | Worst | Limit | Where |
 |---|---|---|---|---|
-| 2, settling | step settling of 200 fF to 0.1 % | 21.03 ns, 0.23 ns inside the conduction window | conduction window | ss, 125 °C, 2.97 V |
-| 2, settling | node's distance from its rail at phase end | 0.067 % | 0.1 % | ss, 125 °C, 2.97 V |
-| 3, crowbar | gate gap less the two half ramps | 0.21 ns | at least 0 | ss, 125 °C, 2.97 V |
-| 3, crowbar | charge through both devices, share of C_min·Vdd | 0.65 % | 1 % | ff, 125 °C, 2.97 V |
-| 4, effective load | C_eff with wiring | 1.703 fF | 2 fF | ss, -40 °C, 2.97 V |
-| 5, frequency | highest f that settles | 9.54 MHz | at least f | ss, 125 °C, 2.97 V |
-| 6, mismatch | 3σ of the reading at 50 fF | 0.060 fF | 1.5 fF | ff, 125 °C, 3.63 V |
-| finding 5, injection | calibrated error at 10 and 200 fF, share of C | 0.98 % | 1 % | tt, -40 °C, 2.97 V |
+| 2, settling | step settling of 200 fF to 0.1 % | 42.96 ns, 8.39 ns inside the conduction window | conduction window | ss, 125 °C, 2.97 V |
+| 2, settling | node's distance from its rail at phase end | 0.010 % | 0.1 % | ss, 125 °C, 2.97 V |
+| 3, crowbar | gate gap less the two half ramps | 0.13 ns | at least 0 | ss, 125 °C, 2.97 V |
+| 3, crowbar | charge through both devices, share of C_min·Vdd | 0.52 % | 1 % | ff, 125 °C, 2.97 V |
+| 4, effective load | C_eff with wiring | 1.301 fF | 2 fF | ss, -40 °C, 2.97 V |
+| 5, frequency | highest f that settles | 5.46 MHz | at least f | ss, 125 °C, 2.97 V |
+| 5, frequency floor | chosen f against the floor | 5 MHz | at least 0.673 MHz | every point at 2.97 V |
+| 6, mismatch | 3σ of the reading at 50 fF | 0.123 fF | 1.5 fF | ff, 125 °C, 3.63 V |
+| finding 5, injection | calibrated error at 10 and 200 fF, share of C | 0.91 % | 1 % | ss, -40 °C, 2.97 V |
 
 The injection budget is the project's own. It is a third of the 3 % cal_error limit, and it
 is the rule that sets the edge-control stage's length.
@@ -207,10 +247,21 @@ is the rule that sets the edge-control stage's length.
 The sizing file holds, at every point, the device load, the wiring allowance, C_eff, the edge
 charge at 0, 10, 20, 50, 100 and 200 fF, I_ref, I_DUT at each load, the current per fF, the
 settling time, the gate edges and delays, the crowbar charge, the injection and σ(Ĉ) at
-50 fF. The wiring allowance is 0.36 fF plus 0.29 fF for each µm of branch device width. It
-was fitted to the extraction of the first layout, whose branch devices had the widths chosen
-here, so it matches the present layout (0.7254 fF against 0.7236 fF extracted) but its width
-term has not been checked against a layout of other widths.
+50 fF. The wiring allowance is 0.36 fF plus 0.29 fF for each µm of branch device width,
+fitted to the extraction of the first layout, whose branch devices were 0.42 and 0.84 µm
+wide. WIRING_CHECK
+
+### Other ranges
+
+`make ranges` sizes the pair for each DUT range in `RANGES` (by default 10f:200f, 20f:500f,
+50f:1p and 100f:2p) into `build/ranges/<range>/`, apart from the sizing of the views, and
+writes `doc/ranges.md`. The linearity bench then runs on the schematic of each sizing, with
+one pair at each load of its grid, at tt, 27 °C, 3.3 V and at the point of its settling
+rule. cal_err_pct is taken over 2·C_min to C_max, and current_gap_pct compares each pair with
+the sizing's prediction less the wiring allowance, because the schematic has no wiring. A
+range that cannot be sized is listed with the rule that stops it. Every range costs a whole
+sizing, so the target is not part of `make all` or `make test`. The views always use the
+10f:200f sizing.
 
 ## Results
 
@@ -427,12 +478,12 @@ made from the `.ci/run` of a clean clone of commit f4ff307, whose signoff run en
 
 | Folder | Contains |
 |---|---|
-| `obelisk_gauge/` | the package: sizing tool, sizing file reader, netlist writer, estimator, bench post scripts, command line |
+| `obelisk_gauge/` | the package: sizing tool, sizing file reader, netlist writer, estimator, bench post scripts, range study, command line |
 | `obelisk_gauge/templates/` | jinja2 templates of the cell, the benches and the sizing tool's decks |
-| `design/` | `start.json`, the fixed parts and candidates that `obelisk-gauge size` chooses from |
+| `design/` | `start.json`, the fixed parts, the branch width ladder and the edge-control stages that `obelisk-gauge size` chooses from |
 | `layout/` | the Magic Tcl layout and LEF scripts, the KLayout guard-ring check and the metal-run study |
 | `verilog/` | the Verilog twin of the phase model and its Icarus testbench |
 | `signoff/` | `gauge.toml`, the locked `gauge.limits.toml` and `pending` |
 | `views/` | the xschem symbol and its example, the committed LEF abstract and the Verilog-A model |
-| `doc/` | the design review table, the metal-run study and the generated datasheet with its plots in `doc/datasheet/` |
-| `tests/` | the pytest suite; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults |
+| `doc/` | the design review table, the metal-run study, the range report `ranges.md` and the generated datasheet with its plots in `doc/datasheet/` |
+| `tests/` | the pytest suite; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults, and `tests/record_size_values.py` writes `tests/cases/size_values_one.json`, the recorded runs that `tests/test_size_flow.py` replays |
