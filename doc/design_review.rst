@@ -667,3 +667,52 @@ simulation. Figures marked as estimates are the reviewer's.
      - minor
      - Measured. See the budget in the README.
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone.
+
+Findings while sizing from the range
+------------------------------------
+
+These came from runs and tests of this change, not from a reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 1
+     - The timing run's ramps understate injection for the narrowest branch pair. L 12.5,
+       15 and 17.5 µm met the 1 % budget there, and read 1.35, 1.11 and 1.006 % at ss,
+       -40 °C, 2.97 V with their own drivers.
+     - minor
+     - The start file gained edge-control stages of L 17.5 and 20 µm, and the
+       confirmation run with the cell's own drivers still judges every rule before a
+       candidate is taken. L 20 µm reads 0.91 %.
+     - The confirmation stage of ``make size``, and cal_error and error_10f at 27 points.
+   * - 2
+     - With f on a grid of two significant figures, the chosen f sat so close to its
+       settling limit that the confirmation run failed settled_at_phase_end (0.112 % and
+       0.110 % against 0.1 %), and each failed confirmation costs 27 runs.
+     - minor
+     - f is taken on a grid of half its decade, which leaves the room below f_max that the
+       0.5 MHz grid left at 5 to 10 MHz.
+     - ``tests/test_size_range.py`` checks the grid at 44.9 kHz to 12.3 MHz.
+   * - 3
+     - With the first layout's wiring allowance, the 0.42/0.42 µm layout failed
+       predicted_cl: 12.9 % at ff, 125 °C, 3.63 V against 10 %. The grounded allowance left
+       out the node's coupling to the gate routes, which the branch current sees.
+     - serious
+     - The allowance is refitted through both extracted layouts from the branch current,
+       not from the node's capacitance (0.417 fF plus 0.312 fF per µm).
+     - signoff's predicted_cl row at 27 points.
+   * - 4
+     - Loading the kit with ``.lib FILE SECTION`` costs about 3 CPU s of every ngspice run,
+       more than most of the tool's decks take to simulate.
+     - minor
+     - The tool's own decks and the test decks carry the section's lines, its includes with
+       whole paths, read from the kit's library. signoff's benches are unchanged.
+     - ``tests/test_kit.py`` compares an operating point with ``.lib`` and with the inlined
+       section, and refuses a section it cannot inline. The sizing file of 10f:200f was
+       the same with both headers.

@@ -224,7 +224,8 @@ The seven edge-control stages of the narrowest pair, L 5 to 20 µm, all came bef
 pair. L 5 to 10 µm break the injection budget in the timing run. L 12.5, 15 and 17.5 µm meet
 every rule there but not with their own drivers, where injection at ss, -40 °C, 2.97 V reads
 1.35, 1.11 and 1.006 % against 1 %. The tool took L 20 µm at 5 MHz, which has the least C_eff
-of all (1.295 fF). The former sizing (0.42/0.84 µm, L 15 µm, 9.5 MHz) had C_eff 1.70 fF.
+of all (1.371 fF at its worst point). The former sizing (0.42/0.84 µm, L 15 µm, 9.5 MHz) had
+1.70 fF.
 
 Rule 1 of the plan is the source of the data above, not a limit. Every other rule is judged
 at all 27 points, and the table gives the worst point of each.
@@ -235,7 +236,7 @@ at all 27 points, and the table gives the worst point of each.
 | 2, settling | node's distance from its rail at phase end | 0.010 % | 0.1 % | ss, 125 °C, 2.97 V |
 | 3, crowbar | gate gap less the two half ramps | 0.13 ns | at least 0 | ss, 125 °C, 2.97 V |
 | 3, crowbar | charge through both devices, share of C_min·Vdd | 0.52 % | 1 % | ff, 125 °C, 2.97 V |
-| 4, effective load | C_eff with wiring | 1.301 fF | 2 fF | ss, -40 °C, 2.97 V |
+| 4, effective load | C_eff with wiring | 1.377 fF | 2 fF | ss, -40 °C, 2.97 V |
 | 5, frequency | highest f that settles | 5.46 MHz | at least f | ss, 125 °C, 2.97 V |
 | 5, frequency floor | chosen f against the floor | 5 MHz | at least 0.673 MHz | every point at 2.97 V |
 | 6, mismatch | 3σ of the reading at 50 fF | 0.123 fF | 1.5 fF | ff, 125 °C, 3.63 V |
@@ -247,9 +248,14 @@ is the rule that sets the edge-control stage's length.
 The sizing file holds, at every point, the device load, the wiring allowance, C_eff, the edge
 charge at 0, 10, 20, 50, 100 and 200 fF, I_ref, I_DUT at each load, the current per fF, the
 settling time, the gate edges and delays, the crowbar charge, the injection and σ(Ĉ) at
-50 fF. The wiring allowance is 0.36 fF plus 0.29 fF for each µm of branch device width,
-fitted to the extraction of the first layout, whose branch devices were 0.42 and 0.84 µm
-wide. WIRING_CHECK
+50 fF. The wiring allowance is 0.417 fF plus 0.312 fF for each µm of branch device width. It
+is a straight line through two extracted layouts, with branch widths of 0.42 and 0.84 µm and
+of 0.42 and 0.42 µm: at tt, 27 °C, 3.3 V, each gives the branch's C_eff from the supply
+current of the extracted pair without a DUT, less the tool's device part. That is more than
+the capacitance that the extraction puts on the node (0.628 fF for the present layout,
+against 0.679 fF of allowance), because the node's coupling to the gate routes moves against
+the gates. With the first layout's allowance (0.36 fF plus 0.29 fF per µm) the present
+layout failed predicted_cl at 12.9 % at ff, 125 °C, 3.63 V.
 
 ### Other ranges
 
