@@ -69,12 +69,13 @@ points, against a limit of 2 fF (the phase_overlap fault, under Results).
 
 The driver paths of the two phases differ in delay, so the gap reaches the 3.3 V branch
 gates less their skew. `tests/test_phases.py` measures it at mid-swing on the schematic pair,
-driven by the phase model, at the points of slowest and fastest drivers in the sizing file.
+driven by the phase model, at the points of slowest and fastest drivers in the sizing file
+(`pytest -s tests/test_phases.py` on commit 1d554fc).
 
 | Point | PMOS off to NMOS on | NMOS off to PMOS on |
 |---|---|---|
-| ss, 125 °C, 2.97 V (slowest drivers) | 15.42 ns | 16.61 ns |
-| ff, -40 °C, 3.63 V (fastest drivers) | 15.62 ns | 16.14 ns |
+| ss, 125 °C, 2.97 V (slowest drivers) | 25.11 ns | 24.73 ns |
+| ff, -40 °C, 3.63 V (fastest drivers) | 24.95 ns | 24.85 ns |
 
 Every bench drives the pair from an XSPICE model of the tester's pattern generator, which
 `obelisk-gauge netlist` renders from the sizing file. A d_osc clock, buffered and inverted,
@@ -131,7 +132,7 @@ The result repeats every input column and adds these:
 | `above_range` | c_fF is above the sized range (200 fF) | a DUT out of range, or DUT tied to a supply |
 | `vdd_outside` | Vdd is outside 2.97 to 3.63 V | the band is taken at the nearest supply point |
 | `temp_outside` | the temperature is outside -40 to 125 °C | the band is taken at the nearest temperature |
-| `f_above` | f is above the sizing file's 9.5 MHz | the node may not settle, so the reading is low |
+| `f_above` | f is above the sizing file's 5 MHz | the node may not settle, so the reading is low |
 
 The band is the sizing file's predicted C_eff at every process, interpolated to the row's Vdd
 (and temperature, where one is given), times Vdd·f. It is widened to C_eff/1.1 and C_eff/0.9,
@@ -139,7 +140,7 @@ because the predicted_cl row allows the prediction 10 % of error. A flagged row 
 reading; judge it before you use it. `tests/test_ref_wiring.py` ties REF to DUT, VDDH, VSS
 and VDD_DUT on the schematic pair with 20 fF, at tt, 27 °C, 3.3 V, and checks the flags
 of each. REF tied to DUT goes unflagged when the DUT is small. I_ref then rises by half the
-DUT only, and at tt, 27 °C, 3.3 V it leaves the band above about 0.44 fF. The test keeps a
+DUT only, and at tt, 27 °C, 3.3 V it leaves the band above about 0.35 fF. The test keeps a
 0.3 fF case as a known miss.
 
 A missing file, an empty file, a missing column, a value that is not a number, a Vdd or f
@@ -317,20 +318,21 @@ that made it. Any lead that you draw on DUT therefore needs its copy on REF.
 
 The charge bench checks every estimate against the charge that reaches the DUT node. It
 loads two pairs with 20 and 200 fF, each DUT capacitor returned to ground through a 0 V
-source. Over each of the four measured periods the deck integrates that source's current
+source. Over each of the two measured periods the deck integrates that source's current
 in the charge phase, which `netlist.charge_windows` times from the sizing file and never
 from the simulated signals. A window runs from the middle of the gate gap before the PMOS
 turns on to the middle of the one after it turns off. C_q is that charge over the measured
 branch supply, and charge_gap_pct is the largest |C - C_q|/|C_q| over both pairs and the
-four periods, with C from the estimator's arithmetic. On the schematic at tt, 27 °C, 3.3 V,
-the 20 fF node swings from -0.016 to 3.318 V over the window, and C_q (20.205 fF) lies
-within 0.02 % of 20 fF times that swing over Vdd (`tests/test_charge.py`).
+two periods, with C from the estimator's arithmetic. On the schematic at tt, 27 °C, 3.3 V,
+the 20 fF node swings from -0.014 to 3.311 V over the window, and C_q (20.148 fF) lies
+within 0.003 % of 20 fF times that swing over Vdd (`pytest -s tests/test_charge.py` on
+commit 1d554fc).
 
 The linearity bench loads five pairs with 10, 20, 50, 100 and 200 fF, and its post script
 compares each pair with the sizing file's predictions at the run's point
-(`SIGNOFF_PROCESS`, `SIGNOFF_TEMP` and `SIGNOFF_VDD`). Most of the predicted_cl gap is the
-extracted branch node's coupling to the gate routes, which the tool counts as a grounded
-wiring allowance.
+(`SIGNOFF_PROCESS`, `SIGNOFF_TEMP` and `SIGNOFF_VDD`). The predicted_cl gap grows with
+temperature and is largest at ff, 125 °C, where the extracted pair draws more than the tool's
+timing runs predict.
 
 ### Mismatch
 
@@ -417,8 +419,8 @@ every run.
 | PHP_L, PHN_L | input | signal | metal2 column to the bottom edge |
 | DUT, REF | inout | analog | the 0.5 µm metal3 pad over the branch node |
 
-The abstract is 81.28 by 22.28 µm, exactly the layout's bounding box, with its origin at
-(40.64, 7.22) µm because the layout is drawn about x = 0. After a layout change, run
+The abstract is 90.44 by 22.28 µm, exactly the layout's bounding box, with its origin at
+(45.22, 7.22) µm because the layout is drawn about x = 0. After a layout change, run
 `make lef`, copy `build/lef/cbcm_pair.lef` to `views/cbcm_pair.lef` and commit it. signoff's
 rebuilt check fails while the two differ, and its lef check holds the committed file to the
 layout.
@@ -436,8 +438,8 @@ with N.
 
 | Parameter | Default (tt, 27 °C, 3.3 V) | Meaning |
 |---|---|---|
-| c_eff_ref, c_eff_dut | 1.7107 fF, 1.7081 fF | effective load of each branch |
-| r_on_p, r_on_n | 8795 Ω, 5259 Ω | on-resistance of the branch PMOS and NMOS |
+| c_eff_ref, c_eff_dut | 1.3139 fF, 1.3120 fF | effective load of each branch |
+| r_on_p, r_on_n | 17297 Ω, 5259 Ω | on-resistance of the branch PMOS and NMOS |
 | v_switch | 0.9 V | switching threshold of PHP_L and PHN_L against VSS |
 | v_width, g_off | 0.2 V, 1 pS | half-width of the switch's turn-on, off conductance |
 
@@ -457,11 +459,12 @@ space if you write cards by hand.
 at tt, 27 °C, 3.3 V, at ss, 125 °C, 2.97 V and at ff, -40 °C, 3.63 V, with 0, 10, 50 and
 200 fF, and holds I_ref and I_DUT within 2 % or 0.05 fF·Vdd·f, whichever is larger. The
 model reads low by the edge charge that grows with the DUT, which it leaves out. Its largest
-gap against its tolerance is at ss, 125 °C, 2.97 V with 10 fF, where I_DUT is 1.29 %
-(0.15 fF) low, 64 % of its tolerance. The three model runs took 0.32 CPU seconds against
-30.9 for the extracted pair (1 : 97). These figures are from
-`pytest -s tests/test_verilog_a.py` on commit f4ff307. The whole test, with its three model
-cards and the extraction, costs about 45 CPU seconds.
+gap against its tolerance is at ss, 125 °C, 2.97 V with 10 fF, where I_DUT is 0.88 %
+(0.10 fF) low, 44 % of its tolerance. The three model runs took 0.41 CPU seconds against
+26.2 for the extracted pair (1 : 63). These figures are from
+`pytest -s tests/test_verilog_a.py` on commit 1d554fc, whose layout and extraction are those
+of the present sizing. The whole test, with its three model cards and the extraction, costs
+about 45 CPU seconds.
 
 ### Datasheet
 
