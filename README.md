@@ -22,9 +22,27 @@ On a fresh machine with the tools below, two commands do everything:
 
 `.ci/run` makes the virtual environment `.venv` with the Python packages and then calls
 `make test`. Run it once on a new clone (`bash .ci/run`); after that `make` uses `.venv`.
-On a clean clone of commit 0e4632c restricted to two cores (`taskset -c 0,1 bash .ci/run`)
-it took 1460 s, of which pytest took 680 s (most of it the sizing run), signoff's spec
-check 294 s and its fault copies 466 s. On eight cores a clean clone of f4ff307 took 604 s.
+On a clean clone of commit 69a5d8d restricted to two cores (`taskset -c 0,1 bash .ci/run`,
+with HOME empty) the whole run took 1359 s, well within the 60 minutes that a two-core
+machine allows. The specification's checks run the same counts as before: 121 spec runs
+(27 offset, 27 linearity, 27 charge and 40 mismatch samples) and eight faults, each of those
+on a spec row run at all 27 points.
+
+| Part | Two cores |
+|---|---|
+| virtual environment | 17 s |
+| pytest, with the sizing (`make size`, 255 s of it) | 442 s |
+| signoff spec | 344 s |
+| signoff faults | 552 s |
+| check-phases, guard ring, spread, datasheet | under 60 s |
+
+At 5 MHz every bench is a count of periods twice as long as at 9.5 MHz, so the benches now
+run two measured periods after the two skipped ones instead of four. On the offset deck at
+two points the pair was periodic after one period, and shorter windows moved err_10f by less
+than 0.004 fF. The tool's decks read the kit's model section inline instead of through
+`.lib`, which saves about 3 CPU s on every ngspice run. The sizing inside pytest costs about
+460 CPU s, against about 1,200 CPU s before. A six-core run of another clean clone of the
+same commit ran at the same time on the other cores and took 633 s.
 
 The project needs ngspice, Magic, netgen, KLayout, Icarus Verilog, xschem, OpenVAF and the
 sign-off command `signoff` on the PATH, and the sky130A kit under `$PDK_ROOT`. `signoff` judges what the project
@@ -64,7 +82,7 @@ timing below, which `make size` chose and wrote to the sizing file
 Hold the gap within 0.1 ns of 25 ns. A shorter gap eats the 0.13 ns left between the gate
 ramps at ss, 125 °C, 2.97 V (rule 3 in the sizing file). A longer one eats the 8.39 ns of
 settling margin at the same point (rule 2), so the gap may grow by up to 8 ns. A gap that closes is not a small error: with the
-phases overlapping by 1 ns, the DUT branch alone reads 29.8 to 104.5 fF at zero over the 27
+phases overlapping by 1 ns, the DUT branch alone reads 22.3 to 94.8 fF at zero over the 27
 points, against a limit of 2 fF (the phase_overlap fault, under Results).
 
 The driver paths of the two phases differ in delay, so the gap reaches the 3.3 V branch
@@ -270,28 +288,33 @@ range that cannot be sized is listed with the rule that stops it. Every range co
 sizing, so the target is not part of `make all` or `make test`. The views always use the
 10f:200f sizing.
 
+The committed `doc/ranges.md` is from `make ranges` on commit 1d554fc. All four ranges sized,
+each with 0.42/0.42 µm branch devices and the L 20 µm edge stage: 10f:200f at 5 MHz, 20f:500f
+at 3 MHz, 50f:1p at 1.5 MHz and 100f:2p at 1 MHz, in 601, 733, 1265 and 2365 CPU seconds.
+The wiring allowance was refitted after that run, which adds 0.075 fF to every C_eff and
+prediction but changes no choice, and the report's current_gap_pct leaves the allowance out.
+
 ## Results
 
-These figures are from `make run` on the extracted layout at the 27 points. The mismatch rows
-and the figures of the last three faults are from `.ci/run` on a clean clone of commit
-0cc9dff on 2026-12-24, whose `signoff run` ended in `SIGNOFF PASS`. Parts not built yet are
-listed in `signoff/pending`.
+These figures are from `make run` on the extracted layout at the 27 points, in the `.ci/run`
+of a clean clone of commit 69a5d8d on 2026-12-24, whose `signoff run` ended in
+`SIGNOFF PASS`. Parts not built yet are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| zero_offset (DUT branch alone, no DUT) | at most 2 fF | 1.806 fF | ss, 27 °C, 2.97 V |
+| zero_offset (DUT branch alone, no DUT) | at most 2 fF | 1.374 fF (1.806 fF with the former sizing) | ff, 125 °C, 3.63 V |
 | zero_offset_pair (calibrated, no DUT) | within ±2 fF | -0.004 fF | ff, 125 °C, 2.97 V |
-| error_10f | within ±1 fF | +0.118 fF | tt, 125 °C, 2.97 V |
-| cal_error (20 to 200 fF) | at most 3 % | 0.79 % | ss, 125 °C, 2.97 V |
-| fit_residual (10 to 200 fF) | at most 1 fF | 0.024 fF | ss, 27 °C, 2.97 V |
-| predicted_currents (I_DUT, 10 to 200 fF) | at most 5 % | 1.21 % | ff, 125 °C, 3.63 V |
-| predicted_cl (C_eff) | at most 10 % | 7.85 % | ff, 125 °C, 3.63 V |
-| charge_check (20 and 200 fF) | at most 3 % | 0.645 % | ss, 125 °C, 2.97 V |
-| mismatch_50f (mean + 3σ at 50 fF, 40 samples) | at most 1.5 fF | 0.082 fF | tt, 27 °C, 3.3 V |
-| mismatch_50f_each (every sample at 50 fF) | within ±1.5 fF | +0.079 fF | tt, 27 °C, 3.3 V, sample 36 |
-| error_5f (stretch) | within ±0.5 fF | +0.084 fF | tt, 125 °C, 2.97 V |
-| lead_cancel_10f (project row) | within ±0.2 fF | -0.038 fF | ff, 125 °C, 3.3 V |
-| pair_area (stretch) | at most 2500 µm² | 1811 µm² | |
+| error_10f | within ±1 fF | +0.085 fF | ff, 125 °C, 2.97 V |
+| cal_error (20 to 200 fF) | at most 3 % | 0.49 % | ff, 125 °C, 2.97 V |
+| fit_residual (10 to 200 fF) | at most 1 fF | 0.021 fF | ss, 27 °C, 2.97 V |
+| predicted_currents (I_DUT, 10 to 200 fF) | at most 5 % | 0.84 % | ff, 125 °C, 3.63 V |
+| predicted_cl (C_eff) | at most 10 % | 7.41 % | ff, 125 °C, 3.63 V |
+| charge_check (20 and 200 fF) | at most 3 % | 0.427 % | ff, 125 °C, 2.97 V |
+| mismatch_50f (mean + 3σ at 50 fF, 40 samples) | at most 1.5 fF | 0.076 fF | tt, 27 °C, 3.3 V |
+| mismatch_50f_each (every sample at 50 fF) | within ±1.5 fF | +0.073 fF | tt, 27 °C, 3.3 V, sample 6 |
+| error_5f (stretch) | within ±0.5 fF | +0.066 fF | ff, 125 °C, 2.97 V |
+| lead_cancel_10f (project row) | within ±0.2 fF | -0.038 fF | tt, 125 °C, 2.97 V |
+| pair_area (stretch) | at most 2500 µm² | 2015 µm² | |
 
 Eight faults are planted in copies of the project, and `make run` checks that each is caught.
 The figure is the caught row's value at its worst point and, in parentheses, at its least,
@@ -300,12 +323,12 @@ so the margin to the limit can be read at both.
 | Fault | What the patch does | Caught by | Figure |
 |---|---|---|---|
 | ref_label_removed | draws the REF pad without its label | lvs | REF is no port of the layout |
-| phase_overlap | removes the latch of the phase model, so the phases overlap by 1 ns | zero_offset | 104.5 fF at ff, 125 °C, 3.63 V, limit 2 fF |
-| missing_vdd | drops Vdd from the estimator's arithmetic | charge_check | 264.3 % at ss, 125 °C, 3.63 V (196.9 % at its least), limit 3 % |
-| swapped_phase | exchanges PHP_L and PHN_L at the phase model's outputs | charge_check | 200.6 % at ss, 125 °C, 2.97 V (200.0 % at its least) |
-| traded_branches | reads I_ref as I_DUT and I_DUT as I_ref in the estimator | charge_check | 200.6 % at ss, 125 °C, 2.97 V (200.0 % at its least) |
-| nmos_widened | draws and netlists the DUT branch NMOS ten times wider (4.2 µm), so LVS still matches | error_10f | +4.82 fF at ss, 125 °C, 2.97 V (+3.22 fF at ff, 27 °C, 3.63 V), limit ±1 fF |
-| dut_metal_run | adds 40 µm of minimum-width metal1 (0.14 µm) to the DUT node, in the layout only | error_10f | +3.56 fF at ss, 125 °C, 2.97 V (+3.43 fF at tt, 27 °C, 3.3 V), limit ±1 fF |
+| phase_overlap | removes the latch of the phase model, so the phases overlap by 1 ns | zero_offset | 94.8 fF at ff, 125 °C, 3.63 V (22.3 fF at its least), limit 2 fF |
+| missing_vdd | drops Vdd from the estimator's arithmetic | charge_check | 263.7 % at ff, 125 °C, 3.63 V (197.0 % at its least), limit 3 % |
+| swapped_phase | exchanges PHP_L and PHN_L at the phase model's outputs | charge_check | 200.4 % at ff, 125 °C, 2.97 V (200.0 % at its least) |
+| traded_branches | reads I_ref as I_DUT and I_DUT as I_ref in the estimator | charge_check | 200.4 % at ff, 125 °C, 2.97 V (200.0 % at its least) |
+| nmos_widened | draws and netlists the DUT branch NMOS ten times wider (4.2 µm), so LVS still matches, and runs the VSS rail on to its ring | error_10f | +4.21 fF at ss, 125 °C, 2.97 V (+3.17 fF at its least), limit ±1 fF |
+| dut_metal_run | adds 40 µm of minimum-width metal1 (0.14 µm) to the DUT node, in the layout only | error_10f | +3.52 fF at ff, 125 °C, 2.97 V (+3.44 fF at its least), limit ±1 fF |
 | guard_ring_removed | draws the DUT branch NMOS without its p-tap guard ring | `make check-guard-ring` | `guard-ring: FAIL MND: no p-tap ring` |
 
 The widened NMOS reads more than its device capacitance alone, because the wider device
@@ -348,12 +371,12 @@ the simulated spread is not within 0.5 to 2 times the prediction.
 
 | Figure | Value |
 |---|---|
-| mean of err_50f | +0.0700 fF |
-| σ of err_50f (40 samples) | 0.00398 fF |
-| mean + 3σ (mismatch_50f) | 0.0820 fF |
-| worst sample | sample 36, +0.0786 fF |
-| predicted σ at tt, 27 °C, 3.3 V | 0.00548 fF |
-| simulated over predicted σ | 0.725 |
+| mean of err_50f | +0.0654 fF |
+| σ of err_50f (40 samples) | 0.00359 fF |
+| mean + 3σ (mismatch_50f) | 0.0761 fF |
+| worst sample | sample 6, +0.0735 fF |
+| predicted σ at tt, 27 °C, 3.3 V | 0.00471 fF |
+| simulated over predicted σ | 0.761 |
 
 The mean error at 50 fF, not the spread, sets the margin of both mismatch rows.
 
@@ -480,8 +503,8 @@ checked against `spec/table.md`. The command stops and writes nothing when an in
 missing or garbled, a row is absent, a value is not a number, a pick disagrees with the
 table, or the sizing file is not the run's. `make test` writes the same files into
 `build/datasheet/`, so every CI run exercises the generator. The committed datasheet was
-made from the `.ci/run` of a clean clone of commit f4ff307, whose signoff run ended in
-`SIGNOFF PASS`.
+made with `make -o run datasheet` after the `.ci/run` of a clean clone of commit 69a5d8d,
+whose signoff run ended in `SIGNOFF PASS`.
 
 ## Files
 
