@@ -79,11 +79,11 @@ timing below, which `make size` chose and wrote to the sizing file
 | input edge, 0 to 100 % | at most 2 ns (1.6 ns from 10 to 90 %), the only edge simulated | `timing.t_input_edge_ns`, from `design/start.json` |
 | levels | 0 V and VDDL (1.8 V) | the benches' phase model |
 
-Hold the gap within 0.1 ns of 25 ns. A shorter gap eats the 0.13 ns left between the gate
-ramps at ss, 125 °C, 2.97 V (rule 3 in the sizing file). A longer one eats the 8.39 ns of
-settling margin at the same point (rule 2), so the gap may grow by up to 8 ns. A gap that closes is not a small error: with the
-phases overlapping by 1 ns, the DUT branch alone reads 22.3 to 94.8 fF at zero over the 27
-points, against a limit of 2 fF (the phase_overlap fault, under Results).
+Apply at least 24.9 ns and at most 33 ns. A shorter gap eats the 0.13 ns left between the
+gate ramps at ss, 125 °C, 2.97 V (rule 3 in the sizing file), and a longer one eats the
+8.39 ns of settling margin at the same point (rule 2). A gap that closes is not a small
+error: with the phases overlapping by 1 ns, the DUT branch alone reads 22.3 to 94.8 fF at
+zero over the 27 points, against a limit of 2 fF (the phase_overlap fault, under Results).
 
 The driver paths of the two phases differ in delay, so the gap reaches the 3.3 V branch
 gates less their skew. `tests/test_phases.py` measures it at mid-swing on the schematic pair,
@@ -332,11 +332,12 @@ so the margin to the limit can be read at both.
 | guard_ring_removed | draws the DUT branch NMOS without its p-tap guard ring | `make check-guard-ring` | `guard-ring: FAIL MND: no p-tap ring` |
 
 The widened NMOS reads more than its device capacitance alone, because the wider device
-also brings 0.79 fF of extracted wiring onto the DUT node. A shorter metal run is caught
+also brings more extracted wiring onto the DUT node. A shorter metal run is caught
 too. `layout/metal_run_study.sh` builds the dut_metal_run fault at other lengths and runs
-the offset bench on the extracted pair at ss, 125 °C, 2.97 V, the point where the 40 µm run
-reads highest. The shortest run that error_10f catches there is 10 µm (1.005 fF), and the
-reading grows by about 0.086 fF per µm. `doc/metal_run.md` gives the table and the run
+the offset bench on the extracted pair at ss, 125 °C, 2.97 V. On the former sizing
+(0.42/0.84 µm at 9.5 MHz) the shortest run that error_10f caught there was 10 µm
+(1.005 fF), and the reading grew by about 0.086 fF per µm. The study has not been run on the
+present sizing. `doc/metal_run.md` gives the table and the run
 that made it. Any lead that you draw on DUT therefore needs its copy on REF.
 
 The charge bench checks every estimate against the charge that reaches the DUT node. It
