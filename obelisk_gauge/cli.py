@@ -3,8 +3,11 @@
 import argparse
 import sys
 
-from . import datasheet, design, kit, model, netlist, ranges, readings, size, spread
+from . import datasheet, design, kit, model, netlist, ranges, readings, ring_readings, size, spread
 from .errors import GaugeError
+
+PAIR_SIZING = "build/design/cbcm_pair.json"
+RING_SIZING = "build/design/ring_monitor.json"
 
 
 def _netlist(args):
@@ -22,7 +25,12 @@ def _netlist(args):
 
 
 def _estimate(args):
-    results = readings.write_results(args.readings, design.load(args.sizing), args.out)
+    # Tell a ring file from a pair file by its header
+    if ring_readings.is_ring_file(args.readings):
+        sizing = ring_readings.load_sizing(args.sizing or RING_SIZING)
+        results = ring_readings.write_results(args.readings, sizing, args.out)
+    else:
+        results = readings.write_results(args.readings, design.load(args.sizing or PAIR_SIZING), args.out)
     flagged = [(cells[readings.SITE], result["flags"]) for cells, result in results if result["flags"]]
     print(f"wrote {args.out}: {len(results)} readings, {len(flagged)} flagged")
     for site, flags in flagged:
@@ -66,9 +74,11 @@ def main(argv=None):
                                 help="extracted netlist whose bare pair sets each branch's C_eff")
     netlist_parser.set_defaults(run=_netlist)
     estimate_parser = commands.add_parser("estimate", help="turn tester readings into capacitance")
-    estimate_parser.add_argument("readings", help=f"CSV with columns {readings.SITE}, "
-                                 f"{', '.join(readings.COLUMNS)} and optionally {readings.TEMP}")
-    estimate_parser.add_argument("--sizing", default="build/design/cbcm_pair.json")
+    estimate_parser.add_argument("readings", help=f"pair CSV with columns {readings.SITE}, "
+                                 f"{', '.join(readings.COLUMNS)} and optionally {readings.TEMP}, or ring CSV "
+                                 f"with columns {ring_readings.SITE}, {', '.join(ring_readings.COLUMNS)}")
+    estimate_parser.add_argument("--sizing", default=None,
+                                 help=f"sizing file (default: {RING_SIZING} for a ring file, {PAIR_SIZING} otherwise)")
     estimate_parser.add_argument("--out", required=True, help="result CSV, written only when every row is read")
     estimate_parser.set_defaults(run=_estimate)
     spread_parser = commands.add_parser("spread", help="compare the mismatch spread of a signoff run with the sizing")
