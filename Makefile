@@ -10,6 +10,9 @@ export PATH := $(if $(wildcard $(VENV)/bin/python),$(abspath $(VENV)/bin):,)$(PA
 START := design/start.json
 RANGE ?= 10f:200f
 SIZING := build/design/cbcm_pair.json
+RING_START := design/ring_start.json
+RING_RANGE ?= 20f:200f
+RING_SIZING := build/design/ring_monitor.json
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TEMPLATES := $(wildcard obelisk_gauge/templates/*.j2) $(wildcard obelisk_gauge/*.py)
 RUN_STAMP := build/signoff/gauge.run
@@ -17,15 +20,25 @@ RUN_OUTPUT := build/signoff/gauge.out
 DATASHEET_OUT ?= doc
 RANGES ?= 10f:200f 20f:500f 50f:1p 100f:2p
 
-.PHONY: all size netlist layout lef views check-phases check-guard-ring run datasheet ranges test pytest pending clean
+.PHONY: all size ring netlist layout lef views check-phases check-guard-ring run datasheet ranges test pytest pending clean
 
-all: size netlist layout lef views
+all: size netlist ring layout lef views
 
 # Size the pair from the kit's data
 size: $(SIZING)
 
 $(SIZING): $(START) $(TEMPLATES)
 	$(PYTHON) -m obelisk_gauge size --range $(RANGE) --start $(START) --out $(SIZING)
+
+# Size the ring monitor and render its schematic and bench
+# The pair's netlist target leaves the ring alone, so a fault copy that renders the pair again never sizes the ring.
+ring: build/netlist/ring_monitor.spice
+
+$(RING_SIZING): $(RING_START) $(TEMPLATES)
+	$(PYTHON) -m obelisk_gauge size --block ring --range $(RING_RANGE) --start $(RING_START) --out $(RING_SIZING)
+
+build/netlist/ring_monitor.spice build/benches/ring.sp &: $(RING_SIZING) $(TEMPLATES)
+	$(PYTHON) -m obelisk_gauge netlist --sizing $(RING_SIZING) --out build
 
 # Render the schematic and the benches
 netlist: build/netlist/cbcm_pair.spice

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import datasheet, design, kit, model, netlist, ranges, readings, ring_readings, size, spread
+from . import datasheet, design, kit, model, netlist, ranges, readings, ring, ring_readings, ring_size, size, spread
 from .errors import GaugeError
 
 PAIR_SIZING = "build/design/cbcm_pair.json"
@@ -11,6 +11,14 @@ RING_SIZING = "build/design/ring_monitor.json"
 
 
 def _netlist(args):
+    if design.read_json(args.sizing, "sizing file", None, any_format=True).get("format") == ring.FORMAT:
+        sizing = ring.load(args.sizing)
+        kit.kit_root(sizing["kit"])
+        if args.model_point:
+            raise GaugeError("--model-point is for the CBCM pair's sizing; the ring has no Verilog-A model")
+        for path in ring.write_all(args.sizing, args.out):
+            print(f"wrote {path}")
+        return
     sizing = design.load(args.sizing)
     kit.kit_root(sizing["kit"])
 
@@ -37,8 +45,19 @@ def _estimate(args):
         print(f"  {site}: {' '.join(flags)}")
 
 
+SIZE_DEFAULTS = {
+    "pair": (PAIR_SIZING, "design/start.json"),
+    "ring": (RING_SIZING, "design/ring_start.json"),
+}
+
+
 def _size(args):
-    size.size(args.range, args.out, kit_name=args.kit, jobs=args.jobs, start_path=args.start)
+    out, start = SIZE_DEFAULTS[args.block]
+    if args.block == "ring":
+        ring_size.size_ring(args.range, args.out or out, kit_name=args.kit, jobs=args.jobs,
+                            start_path=args.start or start)
+    else:
+        size.size(args.range, args.out or out, kit_name=args.kit, jobs=args.jobs, start_path=args.start or start)
 
 
 def _spread(args):
@@ -58,14 +77,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="obelisk-gauge", description="CBCM capacitance monitor tool")
     commands = parser.add_subparsers(dest="command", required=True)
     size_parser = commands.add_parser("size", help="choose devices and timing for a DUT range")
+    size_parser.add_argument("--block", choices=sorted(SIZE_DEFAULTS), default="pair",
+                             help="the CBCM pair or the ring-oscillator monitor")
     size_parser.add_argument("--range", required=True, help="DUT range MIN:MAX, such as 10f:200f")
-    size_parser.add_argument("--out", default="build/design/cbcm_pair.json")
+    size_parser.add_argument("--out", help="sizing file (default: build/design/cbcm_pair.json or "
+                                           f"{RING_SIZING})")
     size_parser.add_argument("--kit", default="sky130")
     size_parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: every core)")
-    size_parser.add_argument("--start", default="design/start.json", help="fixed parts and candidates")
+    size_parser.add_argument("--start", help="fixed parts and candidates (default: design/start.json or "
+                                             "design/ring_start.json)")
     size_parser.set_defaults(run=_size)
     netlist_parser = commands.add_parser("netlist", help="write the cell netlist and benches")
-    netlist_parser.add_argument("--sizing", default="build/design/cbcm_pair.json")
+    netlist_parser.add_argument("--sizing", default="build/design/cbcm_pair.json",
+                                help=f"the pair's sizing file, or the ring's ({RING_SIZING})")
     netlist_parser.add_argument("--out", default="build")
     netlist_parser.add_argument("--model-point", action="append", default=[], metavar="PROCESS/TEMP/VDD",
                                 help="also write a Verilog-A model card for this point, such as ss/125/2.97 "

@@ -29,8 +29,8 @@ def _section(data, key, where):
     return section
 
 
-def read_json(path, kind, file_format):
-    """Read a JSON file of the tool and check its format line."""
+def read_json(path, kind, file_format, any_format=False):
+    """Read a JSON file of the tool and check its format line, unless any_format."""
     path = Path(path)
     try:
         data = json.loads(path.read_text())
@@ -38,7 +38,7 @@ def read_json(path, kind, file_format):
         raise GaugeError(f"{kind} {path} does not exist") from None
     except json.JSONDecodeError as error:
         raise GaugeError(f"{kind} {path} is not valid JSON: {error}") from None
-    if not isinstance(data, dict) or data.get("format") != file_format:
+    if not isinstance(data, dict) or (not any_format and data.get("format") != file_format):
         raise GaugeError(f"{kind} {path} is not in the format '{file_format}'")
     return data
 

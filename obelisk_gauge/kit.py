@@ -102,3 +102,42 @@ def corner_models(lib, section):
     else:
         raise GaugeError(f"model library {lib} has no whole section '{section}'")
     return "\n".join([f"* models of section {section} of {lib}"] + lines)
+
+
+# Passive corner that signoff pairs with each device corner
+PASSIVE_CORNER = {"tt": None, "ss": "high", "ff": "low"}
+
+
+@functools.lru_cache(maxsize=None)
+def signoff_corner_models(lib, process):
+    """The device section of process with signoff's resistor and capacitor corner, as deck lines.
+
+    signoff runs ss with the kit's high resistor and capacitor parameters and ff with the low
+    ones, which move a MIM capacitor by about 11 %; the kit's own ss and ff sections are nominal.
+    """
+    if process not in PASSIVE_CORNER:
+        raise GaugeError(f"process '{process}' has no passive corner that signoff pairs with it")
+    text = corner_models(lib, process)
+    level = PASSIVE_CORNER[process]
+    if level is None:
+        return text
+    swaps = {
+        "parameters_res_nom.spice": f"parameters_res_{level}.spice",
+        "parameters_cap_nom.spice": f"parameters_cap_{level}.spice",
+        "res_typical__cap_typical.spice": f"res_{level}__cap_{level}.spice",
+        "res_typical__cap_typical__lin.spice": f"res_{level}__cap_{level}__lin.spice",
+    }
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] == ".include" and Path(words[1]).name in swaps:
+            path = Path(words[1])
+            path = path.with_name(swaps.pop(path.name))
+            if not path.is_file():
+                raise GaugeError(f"model library {lib}: the {level} passive file {path} does not exist")
+            line = f".include {path}"
+        lines.append(line)
+    if swaps:
+        raise GaugeError(f"model library {lib}: section {process} has no {', '.join(sorted(swaps))} to swap")
+    lines[0] += f", with {level} resistors and capacitors as signoff runs it"
+    return "\n".join(lines)

@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import design, estimate, netlist, spice
+from . import characterise, design, estimate, netlist, ring, ring_readings, spice
 from .errors import GaugeError, exit_status
 
 MEASURE = re.compile(
@@ -142,15 +142,62 @@ def mismatch_figures(log_path, sizing):
     return {"err_50f": reading - c_ff}
 
 
+def ring_frequencies(log_path, sizing):
+    """({ring tag: frequency}, C_X in F) of a ring bench's log."""
+    log_path = Path(log_path)
+    try:
+        text = log_path.read_text(errors="replace")
+    except FileNotFoundError:
+        raise GaugeError(f"{log_path} does not exist; the deck did not run") from None
+    tags = ring.bench_tags(sizing)
+    names = [f"{edge}_{tag}" for tag in tags for edge in ("start", "stop")] + ["cx_charge", "cx_volts"]
+    values = characterise.read_values(text, names, log_path)
+    frequencies = {}
+    for tag in tags:
+        span = values[f"stop_{tag}"] - values[f"start_{tag}"]
+        if not span > 0:
+            raise GaugeError(f"{log_path}: the ring '{tag}' has no whole periods between its crossings")
+        frequencies[tag] = sizing["bench"]["measure_periods"] / span
+    if not values["cx_volts"] > 0 or not -values["cx_charge"] > 0:
+        raise GaugeError(f"{log_path}: the C_X copy holds {values['cx_charge']:g} C at {values['cx_volts']:g} V")
+    return frequencies, -values["cx_charge"] / values["cx_volts"]
+
+
+def ring_figures(log_path, sizing, point):
+    """Ring bench figures: the reading's error over the range and the gap to the predicted frequencies."""
+    prediction = ring.prediction_at(sizing, *point)
+    frequencies, c_x = ring_frequencies(log_path, sizing)
+    limits = sizing["range"]
+    errors, gaps = [], []
+    for c in netlist.bench_caps(sizing["bench"]["loads_fF"]):
+        reading = {"f_ref": frequencies["ref"], "f_x": frequencies["x"], "f_dut": frequencies[str(c)],
+                   "c_x": c_x * 1e15}
+        if limits["c_min_fF"] <= c <= limits["c_max_fF"]:
+            errors.append(abs(ring_readings.estimate(reading, sizing)["c_dut_fF"] - c) / c)
+        predicted = prediction["f_dut_hz"].get(f"{c:g}")
+        if predicted is None:
+            raise GaugeError(f"ring sizing file: no predicted f_dut at {c} fF at {point}")
+        gaps.append(abs(frequencies[str(c)] - predicted) / predicted)
+    if not errors:
+        raise GaugeError("the ring bench has no DUT within the sizing's range")
+    for tag, key in (("ref", "f_ref_hz"), ("x", "f_x_hz")):
+        gaps.append(abs(frequencies[tag] - prediction[key]) / prediction[key])
+    return {"err_pct": max(errors) * 100, "freq_gap_pct": max(gaps) * 100, "f_ref_mhz": frequencies["ref"] * 1e-6,
+            "c_x_ff": c_x * 1e15}
+
+
 BENCHES = {"offset": offset_figures, "linearity": linearity_figures, "charge": charge_figures,
-           "mismatch": mismatch_figures}
+           "mismatch": mismatch_figures, "ring": ring_figures}
 # Benches whose figures depend on the run's point
-AT_POINT = {"linearity"}
+AT_POINT = {"linearity", "ring"}
 
 
 def report(bench, log_path, sizing_path, point=None):
     """Print a bench's figures from the deck's log."""
-    sizing = design.load(sizing_path)
+    if bench == "ring":
+        sizing = ring.load(sizing_path or ring.DEFAULT_SIZING)
+    else:
+        sizing = design.load(sizing_path or netlist.DEFAULT_SIZING)
     if bench in AT_POINT:
         figures = BENCHES[bench](log_path, sizing, point or run_point())
     else:
@@ -165,7 +212,8 @@ def main(argv=None):
                                      description="Turn a bench's ngspice log into figures.")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--log", help="ngspice log (default: $SIGNOFF_DIR/run.log)")
-    parser.add_argument("--sizing", default=netlist.DEFAULT_SIZING)
+    parser.add_argument("--sizing", help=f"sizing file (default: {netlist.DEFAULT_SIZING}, or "
+                                          f"{ring.DEFAULT_SIZING} for the ring)")
     parser.add_argument("--point", help="PROCESS,TEMP,VDD (default: $SIGNOFF_PROCESS, _TEMP and _VDD)")
     args = parser.parse_args(argv)
     log_path = args.log
