@@ -152,6 +152,11 @@ def ring_frequencies(log_path, sizing):
     tags = ring.bench_tags(sizing)
     names = [f"{edge}_{tag}" for tag in tags for edge in ("start", "stop")] + ["cx_charge", "cx_volts"]
     values = characterise.read_values(text, names, log_path)
+    # Refuse a crossing outside the run, such as a number cut short at the end of a log
+    stop = sizing["bench"]["stop_ns"] * 1e-9
+    for name in names[:-2]:
+        if not 0 < values[name] <= stop:
+            raise GaugeError(f"{log_path}: {name} = {values[name]:g} s lies outside the run of {stop:g} s")
     frequencies = {}
     for tag in tags:
         span = values[f"stop_{tag}"] - values[f"start_{tag}"]

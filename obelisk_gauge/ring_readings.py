@@ -6,11 +6,11 @@ import os
 import tempfile
 from pathlib import Path
 
-from . import design
+from . import design, ring
 from .errors import GaugeError
 
-FORMAT = "obelisk-gauge ring sizing 1"
-CELL = "ring_monitor"
+FORMAT = ring.FORMAT
+CELL = ring.CELL
 
 # Input columns, frequencies in Hz and C_X in fF
 COLUMNS = {"f_ref_Hz": "f_ref", "f_x_Hz": "f_x", "f_dut_Hz": "f_dut", "c_x_fF": "c_x"}

@@ -66,8 +66,9 @@ def load_start(path):
         value = candidates.get(key)
         if isinstance(value, bool) or not isinstance(value, int) or value < 1:
             raise GaugeError(f"ring start file {path}: candidates.{key} must be a whole number, not {value!r}")
-    if candidates["stages_max"] < 5:
-        raise GaugeError(f"ring start file {path}: candidates.stages_max must be at least 5")
+    if candidates["stages_max"] < 5 or candidates["stages_max"] % 2 == 0:
+        raise GaugeError(f"ring start file {path}: candidates.stages_max must be odd and at least 5, "
+                         f"not {candidates['stages_max']}")
     bench = data["bench"]
     for key in ("skip_periods", "measure_periods"):
         if isinstance(bench.get(key), bool) or not isinstance(bench.get(key), int) or bench[key] < 1:

@@ -227,9 +227,6 @@ def test_ring_figures_refuse(ring_sizing, tmp_path, fault):
     print(f"{fault}: {caught.value}")
 
 
-@pytest.mark.xfail(strict=True, reason="ring_frequencies reads a log cut inside its last number, "
-                                       "stop_200 = 9.620000e-0, as 9.62 s and prints an err_pct of 1e11 % "
-                                       "in place of an error")
 def test_ring_figures_refuse_cut_in_number(ring_sizing, tmp_path):
     lines = crossing_lines(ring_sizing)
     last = lines["stop_200"]

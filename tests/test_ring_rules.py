@@ -347,9 +347,6 @@ def test_load_start_refuses(root, tmp_path, fault):
     print(f"{fault}: {caught.value}")
 
 
-@pytest.mark.xfail(strict=True, reason="load_start accepts an even stages_max; when no odd count meets R4 and R6 "
-                                       "the stage search falls back to it, and ring.load refuses the sizing file "
-                                       "only after every parts run")
 def test_load_start_refuses_even_stages_max(root, tmp_path):
     path = write_start(root, tmp_path, setter(("candidates", "stages_max"), 40))
     with pytest.raises(GaugeError) as caught:
