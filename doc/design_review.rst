@@ -143,15 +143,42 @@ Review of the plan
      - The template writes areas in µm² and perimeters in µm.
      - ``tests/test_circuit.py`` compares C_eff at tt with a second figure and shows that a
        netlist with the areas scaled by 1e-12 fails.
+   * - 13
+     - The ring's f_ref taken with every mux gate off misses the selected gate's own load,
+       so a DUT away from C_X reads high (11.7 % at 20 fF with 3 fF of gate and C_X at
+       100 fF), and a DUT equal to C_X hides it.
+     - serious
+     - f_ref is taken with the reference path selected: a transmission gate of the same
+       size as the C_X and DUT gates on the same loaded node, ending in an open landing.
+       The sizing's shift equation and rules R1, R2 and R5 all use the shift measured
+       behind the selected gate.
+     - signoff's ring_error row (the ring bench's err_pct at 20, 50, 100 and 200 fF, each
+       read against C_X) at 27 points: worst 3.233 % at ss, -40 °C, 3.3 V against 5 %, in
+       the ``.ci/run`` of a clean clone of commit 145d717. ``tests/test_ring_readings.py``
+       reads 20 and 200 fF with C_X at 102.5 fF between them against hand periods.
+   * - 14
+     - k loaded stages cannot share one DUT; two ring nodes joined through the mux make a
+       latch or a shorter loop.
+     - serious
+     - Exactly one stage is loaded. The three mux gates all sit on that one node, and
+       ``ring_core`` has one loaded stage by construction of its template.
+     - signoff's ring_error and ring_predicted_frequency rows, which run the ring bench
+       at 27 points (ring_predicted_frequency worst 3.654 % at ff, 125 °C, 2.97 V against
+       10 % in the same run), and ``tests/test_ring_circuit.py``, which checks the DUT shift
+       against the loaded stage's current at tt, 27 °C, 3.3 V.
    * - 15
      - The ring bench was priced as a short deck. Six rings with a mux, shifters, a buffer
        and a divider make about 1,000 transistors, near a minute a run, and two-core CI
        would pass 60 minutes.
      - serious
      - Each bench and the sizing carry the CPU seconds measured on one run, and the whole of
-       ``.ci/run`` is timed on two cores before a change lands. The ring monitor is not
-       built yet, so its bench has no measured figure.
-     - The budget table in the README and the two-core run of ``.ci/run`` named there.
+       ``.ci/run`` is timed on two cores before a change lands. The ring bench runs
+       ``ring_core``, the ring and its mux, at the ring node and simulates no divider.
+       One ring bench run at tt, 27 °C, 3.3 V took 68 CPU s, and the ring sizing
+       (``make ring``) took 285 CPU s, 74 s on four jobs, both timed with
+       ``/usr/bin/time`` on commit 145d717.
+     - The budget table in the README and the two-core run of ``.ci/run`` named there
+       (TWOCORE).
    * - 16
      - The Verilog-A model put one C_eff on both branches. The DUT branch reads 1.807 fF at
        zero where the predicted C_eff is at most 1.70 fF, so its I_DUT at 0 fF would be at
@@ -167,6 +194,18 @@ Review of the plan
        -40 °C, 3.63 V with 0, 10, 50 and 200 fF, within 2 % or 0.05 fF·Vdd·f. Largest
        gap against its tolerance: I_DUT 1.29 % low at ss, 125 °C, 2.97 V with 10 fF, on
        commit f4ff307.
+   * - 17
+     - No rule tied the stage count to the divider; a short ring at ff, -40 °C, 3.63 V can
+       outrun the first toggle stage, and a bench at the ring node would not see it.
+     - minor
+     - Rule R4: the first divider stage must follow 1.2 f_ref at ff, -40 °C, 3.63 V. The
+       sizing measures the highest clock that the toggle stage divides by two on a ladder
+       of clocks. The chosen 27-stage ring needs 49.8 MHz, and the stage follows
+       1540.7 MHz.
+     - ``tests/test_ring_circuit.py::test_pin_follows_ring_through_divider``, which runs
+       the whole ring_monitor at ff, -40 °C, 3.63 V and holds the pin frequency times the
+       ratio equal to the ring-node frequency (41.2863 MHz at the node, 20.6430 MHz at
+       the pin), and ``tests/test_ring_rules.py`` for R4's limit.
 
 Second reading of the plan
 --------------------------
@@ -716,3 +755,68 @@ These came from runs and tests of this change, not from a reviewer.
      - ``tests/test_kit.py`` compares an operating point with ``.lib`` and with the inlined
        section, and refuses a section it cannot inline. The sizing file of 10f:200f was
        the same with both headers.
+
+Findings while building the ring monitor
+----------------------------------------
+
+These came from runs and tests of this change, not from a reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 1
+     - ngspice 45 prints no ``.meas ac`` figure in a deck that also runs ``.tran``, so
+       C_X could not be read by an AC run in the ring bench.
+     - minor
+     - The bench charges a copy of C_X to the supply once and reads its capacitance as
+       the charge over the voltage in the same transient run.
+     - ``tests/test_ring_post.py`` reads C_X from a log by hand, and refuses a log whose
+       copy holds no charge.
+   * - 2
+     - signoff refuses a bench that instantiates no listed cell, and the ring bench that
+       simulates no divider instantiated none.
+     - minor
+     - The schematic holds ``ring_core``, the ring and its mux without the divider, as a
+       subcircuit that ``ring_monitor`` instantiates. It is listed as a cell in
+       ``signoff/gauge.toml``, and the bench runs it.
+     - signoff's ring rows at 27 points.
+   * - 3
+     - The first shift equation added the gate's on-resistance to the loaded node as an
+       R-correction. It overstated the nonlinearity, so candidates that meet R5 in
+       ngspice were refused.
+     - serious
+     - The sizing measures each load's period shift behind the selected gate, at C_min,
+       C_max and points between, and fits the shift equation to those runs.
+     - ``tests/test_ring_rules.py`` for the shift equation at the range ends and between,
+       and signoff's ring_error row at 27 points: 2.414 % at tt, 27 °C, 3.3 V and 3.233 %
+       at worst in the ``.ci/run`` of a clean clone of commit 145d717.
+   * - 4
+     - In a short ring the loaded node never swung fully at C_max, so the period no longer
+       grew with C and the reading flattened.
+     - serious
+     - Rule R6: the loaded stage's rise and fall delay at C_max fill at most a quarter of
+       the period. The chosen design reads 0.2425 at ss, -40 °C, 3.63 V.
+     - ``tests/test_ring_rules.py`` (a case just past 0.25, the worst point in both
+       orders, and the share by hand).
+   * - 5
+     - The divider's toggle stage follows clocks up to 1540.7 MHz at ff, -40 °C,
+       3.63 V, so R4 never bounds the stage count here.
+     - minor
+     - None needed. R6 sets the stage count at 27, and R4 stays a rule for other
+       ranges and start files.
+     - The sizing file's R4 row and ``tests/test_ring_size_flow.py``, which shows the
+       limit fall when the ladder's last stage prints no value.
+   * - 6
+     - Every stage at the pre-driver's length made a ring too fast for R6 unless it had
+       many stages, and a long stage right after the loaded node slowed its edges.
+     - minor
+     - The stages after the loaded node are a shorter stage (L 1 µm) and then slow stages
+       (L 2 µm), chosen from a scan of the reading's linearity against the stage
+       lengths.
+     - The ring sizing's R5 and R6 rows, and signoff's ring_error row at 27 points.

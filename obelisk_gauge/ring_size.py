@@ -449,7 +449,7 @@ def _sizing_file(start, chosen, combos, kit_name, range_text, start_path, c_min_
         "format": ring.FORMAT,
         "cell": ring.CELL,
         "source": f"written by obelisk-gauge size --block ring --range {range_text} from {start_path}; do not edit, "
-                  f"run make size",
+                  f"run make ring",
         "kit": kit_name,
         "range": {"c_min_fF": c_min_ff, "c_max_fF": c_max_ff},
         "supply": start["supply"],

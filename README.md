@@ -9,7 +9,11 @@ capacitance on the DUT pin is
 
 The Python package `obelisk_gauge` sizes the block from the kit's device data, writes its
 schematic and testbenches from templates, and a Magic script draws its layout from the same
-sizing file. `make` runs these steps in order: size, netlist, layout.
+sizing file. `make` runs these steps in order: size, netlist, ring, layout.
+
+Its second block, `ring_monitor`, reads a capacitor as the slowing of a ring oscillator,
+counted on one pin (see Ring-oscillator monitor). It is sized and benched on its
+schematic; it has no layout in this release.
 
 ## Set-up and use
 
@@ -17,7 +21,7 @@ On a fresh machine with the tools below, two commands do everything:
 
 | Command | What it does |
 |---|---|
-| `make run` | sizes the pair, builds every view into `build/`, runs `signoff run signoff/gauge.toml`, which prints the specification table, and then sets the mismatch spread against the sizing (`obelisk-gauge spread`) |
+| `make run` | sizes the pair and the ring monitor, builds every view into `build/`, runs `signoff run signoff/gauge.toml`, which prints the specification table, and then sets the mismatch spread against the sizing (`obelisk-gauge spread`) |
 | `make test` | runs the pytest suite, the Icarus check of the phase logic and the guard-ring check, then `make run`, writes a datasheet from that run into `build/datasheet/`, then prints `signoff/pending` |
 
 `.ci/run` makes the virtual environment `.venv` with the Python packages and then calls
@@ -392,6 +396,132 @@ device's own supply (VSS, VDD_DUT or VDD_REF). It prints one line for each devic
 its verdict. A missing or unreadable GDS, a missing top cell, or any count of branch
 devices other than four stops it with `guard-ring: FAIL: check could not run`.
 
+## Ring-oscillator monitor
+
+`ring_monitor` is the second monitor. It reads a capacitor as the slowing of a ring
+oscillator, so the tester needs only a frequency counter on one pin. One stage of the ring,
+the loaded stage, drives three transmission gates. Each gate leads to one path:
+
+- the reference path, which ends in an open landing, so the ring sees one gate's load;
+- C_X, an on-chip MIM capacitor of known size;
+- the DUT pin.
+
+You select one path at a time and count the pin. Each path goes through a gate of the same
+size on the same node, so the gate's own load is in all three periods and cancels. A
+reading taken with every gate off would not cancel it (finding 13 of the design review).
+Only one stage is ever loaded, since two ring nodes joined through the DUT make a latch
+(finding 14).
+
+### Ports
+
+| Port | Level | Use |
+|---|---|---|
+| VDDH | 3.3 V | ring, mux, divider and pin driver supply |
+| VDDL | 1.8 V | input side of the four level shifters |
+| VSS | 0 V | ground |
+| EN | 1.8 V logic | high runs the ring; low holds it still |
+| SEL_REF | 1.8 V logic | selects the reference path |
+| SEL_X | 1.8 V logic | selects C_X |
+| SEL_DUT | 1.8 V logic | selects the DUT pin |
+| DUT | pad | the capacitor to measure, other plate on VSS |
+| OUT | 3.3 V | the ring frequency divided by the sizing file's `divider_ratio` (2) |
+
+Raise exactly one select at a time. The cell also holds `ring_core`, which is the ring and
+its mux without the divider, with the ring node on port RING. The ring bench runs
+`ring_core`, so that it simulates no divider.
+
+### Reading
+
+Count OUT with each select in turn, and multiply each count by `divider_ratio`. The
+periods give the capacitance:
+
+    C_DUT = C_X (1/f_DUT - 1/f_ref) / (1/f_X - 1/f_ref)
+
+C_X moves with the MIM process. Take it from your wafer's MIM monitor, or use the sizing
+file's `predictions`, which give C_X at each point (102.5 fF at tt, about 117 fF at ss and
+89 fF at ff). `obelisk-gauge estimate` reads ring files too. It knows a ring file from its
+header, and by default it reads `build/design/ring_monitor.json`:
+
+    obelisk-gauge estimate RING_READINGS.csv --sizing build/design/ring_monitor.json --out RESULT.csv
+
+| Column | Unit | Required |
+|---|---|---|
+| `site` | name of the structure | yes |
+| `f_ref_Hz` | Hz, ring frequency with SEL_REF | yes |
+| `f_x_Hz` | Hz, ring frequency with SEL_X | yes |
+| `f_dut_Hz` | Hz, ring frequency with SEL_DUT | yes |
+| `c_x_fF` | fF, C_X of this die | yes |
+
+The result repeats every input column and adds `c_dut_fF`, `shift_dut_ns`, `shift_x_ns`
+and `flags`:
+
+| Flag | Raised when | What it usually means |
+|---|---|---|
+| `f_ref_out_of_band` | f_ref is outside the sizing file's band, its predicted f_ref over the 27 points widened by 10 % | the pin count was not multiplied by the ratio, or the ring is not this design |
+| `wrong_sign` | a shift is zero or negative | the selects or the columns swapped |
+| `out_of_range` | c_dut_fF is outside 20 to 200 fF | a DUT out of range, or a short or open on DUT |
+
+A flagged row keeps its reading. Bad input is refused as for the pair, with the line and
+site named, and the result file is written only after every row has been read.
+
+### Sizing the ring
+
+`make ring` runs `obelisk-gauge size --block ring --range 20f:200f` from
+`design/ring_start.json`, and writes `build/design/ring_monitor.json`, the schematic
+`build/netlist/ring_monitor.spice` and the bench `build/benches/ring.sp`. The tool measures
+each stage's delays, the mux gate's on-resistance and C_X at all 27 points. It measures the
+period shift of each load behind the selected gate, and it measures the first divider
+stage on a ladder of clocks at ff, -40 °C, 3.63 V. Then it judges each pair of drive and
+mux gate sizes from the start file. For each pair it takes the least odd stage count for
+which R4 and R6 hold, the C_X side of least reading error, and the fewest divider stages
+for R3. It keeps the passing pair of least nonlinearity, and within a tie, the one of least
+gate area.
+
+| Rule | Holds | Limit | Chosen design, worst | At |
+|---|---|---|---|---|
+| R1, gate_rc | mux gate R_on·C_max over one loaded edge | 0.1 | 0.032 | ff, 125 °C, 2.97 V |
+| R2, shift_at_c_min | C_min's period shift over the reference period | at least 0.01 | 0.0114 | ff, 125 °C, 2.97 V |
+| R3, pin_frequency | f_ref over the divider ratio | 25 MHz | 20.74 MHz | ff, -40 °C, 3.63 V |
+| R4, divider_toggle | 1.2 f_ref against the first divider stage's highest clock | 1540.7 MHz | 49.8 MHz | ff, -40 °C, 3.63 V |
+| R5, nonlinearity | reading error over the range from the shift equation | 2 % | 1.78 % | ff, -40 °C, 2.97 V |
+| R6, loaded_swing | loaded stage's edges at C_max over the period | 0.25 | 0.2425 | ss, -40 °C, 3.63 V |
+
+The chosen design has 27 stages: a NAND with EN (N 1.68/0.5, P 2.5/0.5), a pre-driver
+and the loaded stage (N 0.42/0.5, P 1.26/0.5), a shorter stage after the loaded node
+(N 0.42/1, P 0.84/1) and slow stages (N 0.42/2, P 0.84/2). The three mux gates are N and P
+32/0.5 µm, C_X is a 7 by 7 µm MIM, and one toggle stage divides by 2. The predicted f_ref
+is 27.46 MHz at tt, 27 °C, 3.3 V, 17.04 MHz at ss, 125 °C, 2.97 V and 41.49 MHz at ff,
+-40 °C, 3.63 V. These figures are from `make ring` in the `.ci/run` of a clean clone of commit 145d717.
+
+R6 sets the stage count, because the toggle stage follows far faster clocks than any ring
+here. The five other drive and mux pairs each fail one rule:
+
+| Drive | Mux gate | Stages | Nonlinearity | Fails |
+|---|---|---|---|---|
+| N 0.42/0.5, P 1.26/0.5 | 16 µm | 23 | 3.23 % | R5 at ss, -40 °C, 2.97 V |
+| N 0.42/0.5, P 1.26/0.5 | 48 µm | 31 | 2.84 % | R2 at ff, 125 °C, 2.97 V |
+| N 0.84/0.5, P 2.5/0.5 | 16 µm | 15 | 4.65 % | R1 at ff, 125 °C, 2.97 V |
+| N 0.84/0.5, P 2.5/0.5 | 32 µm | 17 | 2.31 % | R5 at ss, -40 °C, 2.97 V |
+| N 0.84/0.5, P 2.5/0.5 | 48 µm | 19 | 1.41 % | R2 at ss, 125 °C, 2.97 V |
+
+The last pair reads the least nonlinearity, but its wide gates load the ring so much that
+20 fF moves the period by less than 1 % (R2). Each candidate's figures are in the sizing file's `candidates`.
+
+### Ring bench
+
+`build/benches/ring.sp` runs six copies of `ring_core` at each of the 27 points: the
+reference path, C_X, and 20, 50, 100 and 200 fF on DUT. It skips one period, measures two
+periods at the ring node, and reads C_X as a copy's charge over its voltage in the same run.
+ngspice 45 prints no `.meas ac` figure in a deck that also runs `.tran`. signoff's rows are:
+
+| Row | Figure | Limit |
+|---|---|---|
+| ring_error | largest error of C from the shifts at 20, 50, 100 and 200 fF, as a share of C | 5 % |
+| ring_predicted_frequency | sizing file's f_ref, f_X and f_DUT against the bench | 10 % |
+
+The ring has no layout in this release, so these rows are measured on the schematic, and
+`signoff/pending` keeps `unbuilt:block:ring_monitor:layout`.
+
 ## Views
 
 The pair ships with the views below. All of them follow the port order of the Block ports
@@ -513,10 +643,10 @@ whose signoff run ended in `SIGNOFF PASS`.
 |---|---|
 | `obelisk_gauge/` | the package: sizing tool, sizing file reader, netlist writer, estimator, bench post scripts, range study, command line |
 | `obelisk_gauge/templates/` | jinja2 templates of the cell, the benches and the sizing tool's decks |
-| `design/` | `start.json`, the fixed parts, the branch width ladder and the edge-control stages that `obelisk-gauge size` chooses from |
+| `design/` | `start.json`, the fixed parts, the branch width ladder and the edge-control stages that `obelisk-gauge size` chooses from; `ring_start.json`, the ring monitor's fixed parts and the drive, mux gate, stage and C_X candidates that `make ring` chooses from |
 | `layout/` | the Magic Tcl layout and LEF scripts, the KLayout guard-ring check and the metal-run study |
 | `verilog/` | the Verilog twin of the phase model and its Icarus testbench |
 | `signoff/` | `gauge.toml`, the locked `gauge.limits.toml` and `pending` |
 | `views/` | the xschem symbol and its example, the committed LEF abstract and the Verilog-A model |
 | `doc/` | the design review table, the metal-run study, the range report `ranges.md` and the generated datasheet with its plots in `doc/datasheet/` |
-| `tests/` | the pytest suite; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults, and `tests/record_size_values.py` writes `tests/cases/size_values_one.json`, the recorded runs that `tests/test_size_flow.py` replays |
+| `tests/` | the pytest suite; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults, `tests/record_size_values.py` writes `tests/cases/size_values_one.json`, the recorded runs that `tests/test_size_flow.py` replays, and `tests/record_ring_values.py` writes `tests/cases/ring_values.json` for `tests/test_ring_size_flow.py` |
