@@ -1,12 +1,9 @@
 """Ring-oscillator readings to capacitance."""
 
-import csv
 import math
-import os
-import tempfile
 from pathlib import Path
 
-from . import design, ring
+from . import design, readings, ring
 from .errors import GaugeError
 
 FORMAT = ring.FORMAT
@@ -56,29 +53,10 @@ def load_sizing(path):
     return sizing
 
 
-def _records(path, kind):
-    """Yield (line number, cells) of every record that is not blank."""
-    # Number each record by the line it starts on; a quoted cell may hold a line break
-    try:
-        with path.open(newline="", encoding="utf-8-sig") as handle:
-            reader = csv.reader(handle)
-            start = 1
-            for row in reader:
-                if any(cell.strip() for cell in row):
-                    yield start, row
-                start = reader.line_num + 1
-    except FileNotFoundError:
-        raise GaugeError(f"{kind} {path} does not exist") from None
-    except OSError as error:
-        raise GaugeError(f"{kind} {path} can't be read: {error.strerror}") from None
-    except (UnicodeDecodeError, csv.Error) as error:
-        raise GaugeError(f"{kind} {path} is not a CSV text file: {error}") from None
-
-
 def is_ring_file(path):
     """Tell from its header whether a readings file holds ring readings rather than pair readings."""
     path = Path(path)
-    records = _records(path, "readings file")
+    records = readings.records(path, "readings file")
     try:
         _, header = next(records)
     except StopIteration:
@@ -91,40 +69,19 @@ def is_ring_file(path):
     return any(column in cell for cell in header for column in COLUMNS)
 
 
-def _number(text, column, where):
-    # Refuse digit groups such as 1_000, which float() accepts
-    try:
-        if "_" in text:
-            raise ValueError(text)
-        value = float(text)
-    except ValueError:
-        raise GaugeError(f"{where}: {column} {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise GaugeError(f"{where}: {column} {text!r} is not a finite number")
-    return value
-
-
 def read(path):
     """Return (header, [(line number, {column: text}, reading)]) from a ring readings file."""
     path = Path(path)
-    numbered = list(_records(path, "ring readings file"))
+    numbered = list(readings.records(path, "ring readings file"))
 
     # Check the header
     if not numbered:
         raise GaugeError(f"ring readings file {path} is empty")
     header_line, header = numbered[0]
     header = [cell.strip() for cell in header]
-    duplicates = sorted({name for name in header if header.count(name) > 1})
-    if duplicates:
-        raise GaugeError(f"{path} line {header_line}: column {', '.join(duplicates)} appears twice")
-    missing = [name for name in (SITE, *COLUMNS) if name not in header]
-    if missing:
-        separator = " (the columns must be separated by commas)" if len(header) == 1 else ""
-        raise GaugeError(f"{path} line {header_line}: no column {', '.join(missing)}; "
-                         f"a ring readings file needs {SITE}, {', '.join(COLUMNS)}{separator}")
-    clashes = [name for name in RESULT_COLUMNS if name in header]
-    if clashes:
-        raise GaugeError(f"{path} line {header_line}: column {', '.join(clashes)} is a result column")
+    separator = " (the columns must be separated by commas)" if len(header) == 1 else ""
+    readings.check_header(path, header_line, header, (SITE, *COLUMNS), RESULT_COLUMNS,
+                          f"a ring readings file needs {SITE}, {', '.join(COLUMNS)}{separator}")
     if len(numbered) == 1:
         raise GaugeError(f"ring readings file {path} has a header on line {header_line} and no readings")
 
@@ -139,7 +96,7 @@ def read(path):
         cells = dict(zip(header, (cell.strip() for cell in row)))
         if not site:
             raise GaugeError(f"{where}: no site name")
-        reading = {key: _number(cells[column], column, where) for column, key in COLUMNS.items()}
+        reading = {key: readings.number(cells[column], column, where) for column, key in COLUMNS.items()}
         for column, key in COLUMNS.items():
             if reading[key] <= 0:
                 raise GaugeError(f"{where}: {column} must be positive, not {cells[column]}")
@@ -188,20 +145,7 @@ def write_results(readings_path, sizing, out_path):
     header, records = read(readings_path)
     results = [(cells, estimate(reading, sizing)) for _, cells, reading in records]
 
-    # Write beside the target, then move into place
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-    handle = tempfile.NamedTemporaryFile("w", newline="", dir=out_path.parent, prefix=f".{out_path.name}.",
-                                         delete=False)
-    try:
-        with handle:
-            writer = csv.writer(handle, lineterminator="\n")
-            writer.writerow([*header, *RESULT_COLUMNS])
-            for cells, result in results:
-                writer.writerow([cells[name] for name in header] + [
-                    _format(result["c_dut_fF"]), _format(result["shift_dut_ns"]), _format(result["shift_x_ns"]),
-                    " ".join(result["flags"])])
-        os.replace(handle.name, out_path)
-    except BaseException:
-        Path(handle.name).unlink(missing_ok=True)
-        raise
+    readings.write_rows(out_path, header, RESULT_COLUMNS, [
+        (cells, [_format(result["c_dut_fF"]), _format(result["shift_dut_ns"]), _format(result["shift_x_ns"]),
+                 " ".join(result["flags"])]) for cells, result in results])
     return results

@@ -1,6 +1,5 @@
 """Ring monitor sizing: choose stages, gates, C_X and divider from short ngspice runs."""
 
-import json
 import math
 from pathlib import Path
 
@@ -414,19 +413,7 @@ def _size(start, c_min, c_max, range_text, out, work, kit_name, lib, jobs, start
 
     result = _sizing_file(start, chosen, combos, kit_name, range_text, start_path, c_min_ff, c_max_ff, points,
                           f_toggle)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    draft = out.with_name(out.name + ".draft")
-    draft.write_text(json.dumps(result, indent=1) + "\n")
-    try:
-        ring.load(draft)
-    except GaugeError:
-        draft.unlink()
-        raise
-    draft.replace(out)
-    for row in result["rules"]:
-        progress(f"size: {row['name']} (rule {row['rule']}): worst {row['worst']} {row['unit']} at {row['point']}, "
-                 f"limit {row['limit']}, margin {row['margin']}")
-    progress(f"size: wrote {out}")
+    size.write_checked(result, out, ring.load, progress)
     return result
 
 

@@ -433,13 +433,19 @@ def _size(start, c_min, c_max, range_text, out, work, kit_name, lib, jobs, start
                          f"{_failed(best['failure'])}")
     result = _sizing_file(start, chosen, combos, kit_name, range_text, start_path, c_min_ff, c_max_ff,
                           grid, loads, points, coefficients, floor)
+    write_checked(result, out, design.load, progress)
+    return result
+
+
+def write_checked(result, out, load, progress):
+    """Write a sizing file through a draft that load must accept, then print its rules."""
     out.parent.mkdir(parents=True, exist_ok=True)
 
     # Check the file before it replaces the last one
     draft = out.with_name(out.name + ".draft")
     draft.write_text(json.dumps(result, indent=1) + "\n")
     try:
-        design.load(draft)
+        load(draft)
     except GaugeError:
         draft.unlink()
         raise
@@ -448,7 +454,6 @@ def _size(start, c_min, c_max, range_text, out, work, kit_name, lib, jobs, start
         progress(f"size: {row['name']} (rule {row['rule']}): worst {row['worst']} {row['unit']} at {row['point']}, "
                  f"limit {row['limit']}, margin {row['margin']}")
     progress(f"size: wrote {out}")
-    return result
 
 
 def _fail(combo, index, row_or_text, progress):
