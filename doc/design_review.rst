@@ -177,8 +177,8 @@ Review of the plan
        One ring bench run at tt, 27 °C, 3.3 V took 68 CPU s, and the ring sizing
        (``make ring``) took 285 CPU s, 74 s on four jobs, both timed with
        ``/usr/bin/time`` on commit 145d717.
-     - The budget table in the README and the two-core run of ``.ci/run`` named there
-       (TWOCORE).
+     - The budget table in the README and the two-core run of ``.ci/run`` named there:
+       3302 s on a clean clone of commit 49c543d, with 5 minutes to spare.
    * - 16
      - The Verilog-A model put one C_eff on both branches. The DUT branch reads 1.807 fF at
        zero where the predicted C_eff is at most 1.70 fF, so its I_DUT at 0 fF would be at

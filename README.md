@@ -26,27 +26,41 @@ On a fresh machine with the tools below, two commands do everything:
 
 `.ci/run` makes the virtual environment `.venv` with the Python packages and then calls
 `make test`. Run it once on a new clone (`bash .ci/run`); after that `make` uses `.venv`.
-On a clean clone of commit 69a5d8d restricted to two cores (`taskset -c 0,1 bash .ci/run`,
-with HOME empty) the whole run took 1359 s, well within the 60 minutes that a two-core
-machine allows. The specification's checks run the same counts as before: 121 spec runs
-(27 offset, 27 linearity, 27 charge and 40 mismatch samples) and eight faults, each of those
-on a spec row run at all 27 points.
+On a clean clone of commit 49c543d restricted to two cores (`taskset -c 0,1 bash .ci/run`,
+with HOME empty) the whole run took 3302 s (55 min), within the 60 minutes that a two-core
+machine allows but with only 5 minutes to spare. A four-core run of a clean clone of
+commit 145d717 took 1798 s.
+The specification's checks run 148 spec runs (27 offset, 27 linearity, 27 charge, 40
+mismatch samples and 27 ring) and eight faults, each of those on a pair row run at all 27
+points.
 
-| Part | Two cores |
+| Part | Two cores, commit 49c543d |
 |---|---|
-| virtual environment | 17 s |
-| pytest, with the sizing (`make size`, 255 s of it) | 442 s |
-| signoff spec | 344 s |
-| signoff faults | 552 s |
+| virtual environment | 26 s |
+| pytest, with both sizings | 848 s |
+| signoff spec, with the ring bench | 1575 s |
+| signoff faults | 845 s |
 | check-phases, guard ring, spread, datasheet | under 60 s |
+
+Each new bench or sizing carries the CPU time of one run, timed with `/usr/bin/time` on
+commit 145d717 while other runs shared the machine:
+
+| Run | CPU s of one run | Runs in one CI |
+|---|---|---|
+| ring bench at tt, 27 °C, 3.3 V (six `ring_core` copies) | 68 | 27 |
+| ring sizing (`make ring`, 31 short decks) | 285, 74 s on four jobs | 1 |
+
+The same steps on commit 69a5d8d, before the ring, took 1359 s on two cores. Since then
+pytest has grown by 406 s, the spec by 1231 s, of which the ring bench is about 920 s
+(27 runs of 68 CPU s over two cores), and the faults by 293 s with no new fault.
 
 At 5 MHz every bench is a count of periods twice as long as at 9.5 MHz, so the benches now
 run two measured periods after the two skipped ones instead of four. On the offset deck at
 two points the pair was periodic after one period, and shorter windows moved err_10f by less
 than 0.004 fF. The tool's decks read the kit's model section inline instead of through
 `.lib`, which saves about 3 CPU s on every ngspice run. The sizing inside pytest costs about
-460 CPU s, against about 1,200 CPU s before. A six-core run of another clean clone of the
-same commit ran at the same time on the other cores and took 633 s.
+460 CPU s, against about 1,200 CPU s before. A six-core run of another clean clone of
+commit 69a5d8d ran at the same time on the other cores and took 633 s.
 
 The project needs ngspice, Magic, netgen, KLayout, Icarus Verilog, xschem, OpenVAF and the
 sign-off command `signoff` on the PATH, and the sky130A kit under `$PDK_ROOT`. `signoff` judges what the project
@@ -408,23 +422,25 @@ the loaded stage, drives three transmission gates. Each gate leads to one path:
 
 You select one path at a time and count the pin. Each path goes through a gate of the same
 size on the same node, so the gate's own load is in all three periods and cancels. A
-reading taken with every gate off would not cancel it (finding 13 of the design review).
-Only one stage is ever loaded, since two ring nodes joined through the DUT make a latch
-(finding 14).
+reading taken with every gate off would not cancel it (Design review of cbcm_pair, Review
+of the plan, finding 13). Only one stage is ever loaded, since two ring nodes joined
+through the DUT make a latch (the same review, finding 14).
 
 ### Ports
 
-| Port | Level | Use |
-|---|---|---|
-| VDDH | 3.3 V | ring, mux, divider and pin driver supply |
-| VDDL | 1.8 V | input side of the four level shifters |
-| VSS | 0 V | ground |
-| EN | 1.8 V logic | high runs the ring; low holds it still |
-| SEL_REF | 1.8 V logic | selects the reference path |
-| SEL_X | 1.8 V logic | selects C_X |
-| SEL_DUT | 1.8 V logic | selects the DUT pin |
-| DUT | pad | the capacitor to measure, other plate on VSS |
-| OUT | 3.3 V | the ring frequency divided by the sizing file's `divider_ratio` (2) |
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDDH | supply | Vdd | ring, mux, divider and pin driver |
+| VDDL | supply | 1.8 V | input stage of the four level shifters |
+| VSS | ground | 0 | all NMOS sources, substrate, C_X and DUT return |
+| EN | input | 1.8 V | high runs the ring; low holds it still |
+| SEL_REF | input | 1.8 V | selects the reference path |
+| SEL_X | input | 1.8 V | selects C_X |
+| SEL_DUT | input | 1.8 V | selects the DUT pin |
+| DUT | analog | 0 to Vdd | to the DUT's top terminal, its other plate on VSS |
+| OUT | output | 0 to Vdd | the ring frequency divided by the sizing file's `divider_ratio` (2) |
+
+The ports are in this order in the schematic.
 
 Raise exactly one select at a time. The cell also holds `ring_core`, which is the ring and
 its mux without the divider, with the ring node on port RING. The ring bench runs
@@ -518,6 +534,10 @@ ngspice 45 prints no `.meas ac` figure in a deck that also runs `.tran`. signoff
 |---|---|---|
 | ring_error | largest error of C from the shifts at 20, 50, 100 and 200 fF, as a share of C | 5 % |
 | ring_predicted_frequency | sizing file's f_ref, f_X and f_DUT against the bench | 10 % |
+
+In the two-core `.ci/run` of a clean clone of commit 49c543d, ring_error read 3.233 % at
+worst (ss, -40 °C, 3.3 V) and 2.414 % at tt, 27 °C, 3.3 V, and ring_predicted_frequency
+read 3.654 % at worst (ff, 125 °C, 2.97 V). The run of commit 145d717 read the same.
 
 The ring has no layout in this release, so these rows are measured on the schematic, and
 `signoff/pending` keeps `unbuilt:block:ring_monitor:layout`.
