@@ -32,11 +32,7 @@ C_X_TIE_PCT = 0.05
 
 
 def _device(value, where):
-    if not isinstance(value, dict) or not isinstance(value.get("model"), str):
-        raise GaugeError(f"ring start file: {where} has no model")
-    for key in ("w_um", "l_um"):
-        design.positive(value.get(key), f"{where}.{key}", "ring start file")
-    return value
+    return size._device(value, where, "ring start file")
 
 
 def load_start(path):

@@ -38,11 +38,11 @@ def parse_range(text):
     return c_min, c_max
 
 
-def _device(value, where):
+def _device(value, where, kind="start file"):
     if not isinstance(value, dict) or not isinstance(value.get("model"), str):
-        raise GaugeError(f"start file: {where} has no model")
+        raise GaugeError(f"{kind}: {where} has no model")
     for key in ("w_um", "l_um"):
-        design.positive(value.get(key), f"{where}.{key}", "start file")
+        design.positive(value.get(key), f"{where}.{key}", kind)
     return value
 
 
