@@ -507,7 +507,8 @@ and the loaded stage (N 0.42/0.5, P 1.26/0.5), a shorter stage after the loaded 
 (N 0.42/1, P 0.84/1) and slow stages (N 0.42/2, P 0.84/2). The three mux gates are N and P
 32/0.5 µm, C_X is a 7 by 7 µm MIM, and one toggle stage divides by 2. The predicted f_ref
 is 27.46 MHz at tt, 27 °C, 3.3 V, 17.04 MHz at ss, 125 °C, 2.97 V and 41.49 MHz at ff,
--40 °C, 3.63 V. These figures are from `make ring` in the `.ci/run` of a clean clone of commit 145d717.
+-40 °C, 3.63 V. These figures are from `make ring` in the `.ci/run` of a clean clone of
+commit 145d717.
 
 R6 sets the stage count, because the toggle stage follows far faster clocks than any ring
 here. The five other drive and mux pairs each fail one rule:
@@ -521,7 +522,8 @@ here. The five other drive and mux pairs each fail one rule:
 | N 0.84/0.5, P 2.5/0.5 | 48 µm | 19 | 1.41 % | R2 at ss, 125 °C, 2.97 V |
 
 The last pair reads the least nonlinearity, but its wide gates load the ring so much that
-20 fF moves the period by less than 1 % (R2). Each candidate's figures are in the sizing file's `candidates`.
+20 fF moves the period by less than 1 % (R2). Each candidate's figures are in the sizing
+file's `candidates`.
 
 ### Ring bench
 
