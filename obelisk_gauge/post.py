@@ -156,7 +156,7 @@ def ring_frequencies(log_path, sizing):
     stop = sizing["bench"]["stop_ns"] * 1e-9
     for name in names[:-2]:
         if not 0 < values[name] <= stop:
-            raise GaugeError(f"{log_path}: {name} = {values[name]:g} s lies outside the run of {stop:g} s")
+            raise GaugeError(f"{log_path}: {name} = {values[name]:.9g} s lies outside the run of {stop:.9g} s")
     frequencies = {}
     for tag in tags:
         span = values[f"stop_{tag}"] - values[f"start_{tag}"]

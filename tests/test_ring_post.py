@@ -1,4 +1,4 @@
-"""Ring ring_sizing file and ring bench figures."""
+"""Ring sizing file and ring bench figures."""
 
 import json
 
@@ -6,6 +6,7 @@ import pytest
 
 from obelisk_gauge import post, ring
 from obelisk_gauge.errors import GaugeError
+from edits import setter
 
 NS = 1e-9
 PS = 1e-12
@@ -44,15 +45,6 @@ def test_load_committed_sizing(ring_sizing):
     tags = ring.bench_tags(ring_sizing)
     assert tags == ["ref", "x", "20", "50", "100", "200"], f"the synthetic logs assume other rings than {tags}"
     assert ring_sizing["bench"]["measure_periods"] == 2, "the synthetic logs assume two measured periods"
-
-
-def setter(path, value):
-    def change(data):
-        *parents, last = path
-        for key in parents:
-            data = data[key]
-        data[last] = value
-    return change
 
 
 SIZING_FAULTS = {
@@ -235,6 +227,25 @@ def test_ring_figures_refuse_cut_in_number(ring_sizing, tmp_path):
     with pytest.raises(GaugeError) as caught:
         post.ring_figures(write_log(tmp_path, lines, trailer=False), ring_sizing, POINT)
     print(f"cut inside a number: {caught.value}")
+
+
+@pytest.mark.parametrize("name, share, refused", [
+    ("stop_200", 1 + 1e-6, True), ("stop_200", 1.0, False), ("start_ref", 0.0, True), ("start_ref", -1.0, True),
+], ids=["just_past_the_run", "at_the_run_end", "at_zero", "negative"])
+def test_crossing_outside_the_run_is_refused(ring_sizing, tmp_path, name, share, refused):
+    stop = ring_sizing["bench"]["stop_ns"] * NS
+    lines = crossing_lines(ring_sizing)
+    value = stop * share if name.startswith("stop") else share * NS
+    lines[name] = f"{name:<20}=  {value:.9e}"
+    path = write_log(tmp_path, lines)
+    print(f"{name} at {value:.9e} s, run {stop:.9e} s")
+    if not refused:
+        post.ring_frequencies(path, ring_sizing)
+        return
+    with pytest.raises(GaugeError) as caught:
+        post.ring_frequencies(path, ring_sizing)
+    print(caught.value)
+    assert "lies outside the run" in str(caught.value)
 
 
 def test_ring_figures_missing_log(ring_sizing, tmp_path):

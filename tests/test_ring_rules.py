@@ -7,6 +7,7 @@ import pytest
 
 from obelisk_gauge import ring_rules, ring_size
 from obelisk_gauge.errors import GaugeError
+from edits import setter
 
 NS = 1e-9
 PS = 1e-12
@@ -305,15 +306,6 @@ def drop_model(data):
 
 def drop_candidate_model(data):
     del data["candidates"]["drive"][1]["p"]["model"]
-
-
-def setter(path, value):
-    def change(data):
-        *parents, last = path
-        for key in parents:
-            data = data[key]
-        data[last] = value
-    return change
 
 
 START_FAULTS = {
