@@ -2,6 +2,8 @@
 
 import math
 
+import numpy as np
+
 from . import design
 from .errors import GaugeError
 
@@ -45,14 +47,8 @@ FLAGS = {
 
 def _interpolate(points, x):
     """Straight-line interpolation in sorted (x, y) points, held at the ends."""
-    if x <= points[0][0]:
-        return points[0][1]
-    if x >= points[-1][0]:
-        return points[-1][1]
-    for (x0, y0), (x1, y1) in zip(points, points[1:]):
-        if x0 <= x <= x1:
-            return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
-    raise GaugeError(f"no interval holds {x!r}")
+    xs, ys = zip(*points)
+    return float(np.interp(x, xs, ys))
 
 
 def _prediction_grid(sizing):
@@ -178,19 +174,22 @@ def offset_figures(pairs, vdd, f):
 CAL_RANGE_FF = (20.0, 200.0)
 
 
-def fit_residual(points):
-    """Largest distance of (C, reading) points from their least-squares line, in their unit."""
+def fit_line(points):
+    """Slope, intercept and largest residual of (C, reading) points about their least-squares line."""
     if len(points) < 3:
         raise GaugeError(f"a straight-line fit needs three points or more, not {len(points)}")
-    xs = [_check("C", c, positive=False) for c, _ in points]
-    ys = [_check("reading", y, positive=False) for _, y in points]
-    n = len(xs)
-    mean_x, mean_y = sum(xs) / n, sum(ys) / n
-    sxx = sum((x - mean_x) ** 2 for x in xs)
-    if sxx == 0:
+    xs = np.array([_check("C", c, positive=False) for c, _ in points])
+    ys = np.array([_check("reading", y, positive=False) for _, y in points])
+    if xs.min() == xs.max():
         raise GaugeError("a straight-line fit needs two different values of C")
-    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sxx
-    return max(abs(y - (mean_y + slope * (x - mean_x))) for x, y in zip(xs, ys))
+    slope, intercept = np.polyfit(xs, ys, 1)
+    residual = np.max(np.abs(ys - (slope * xs + intercept)))
+    return float(slope), float(intercept), float(residual)
+
+
+def fit_residual(points):
+    """Largest distance of (C, reading) points from their least-squares line, in their unit."""
+    return fit_line(points)[2]
 
 
 def predicted_current(prediction, c_ff, f):
@@ -198,13 +197,10 @@ def predicted_current(prediction, c_ff, f):
 
     The edge charge is interpolated in C between the loads that the tool ran.
     """
-    loads = sorted((float(key), value) for key, value in prediction["q_e_fC"].items())
-    if not loads[0][0] <= c_ff <= loads[-1][0]:
-        raise GaugeError(f"{c_ff:g} fF is outside the predicted loads {loads[0][0]:g} to {loads[-1][0]:g} fF")
-    for (c_low, q_low), (c_high, q_high) in zip(loads, loads[1:]):
-        if c_low <= c_ff <= c_high:
-            q_e = q_low + (q_high - q_low) * (c_ff - c_low) / (c_high - c_low)
-            break
+    loads, charges = zip(*sorted((float(key), value) for key, value in prediction["q_e_fC"].items()))
+    if not loads[0] <= c_ff <= loads[-1]:
+        raise GaugeError(f"{c_ff:g} fF is outside the predicted loads {loads[0]:g} to {loads[-1]:g} fF")
+    q_e = float(np.interp(c_ff, loads, charges))
     load = prediction["c_l_fF"] + prediction["c_wire_fF"] + c_ff
     return (load * prediction["vdd"] + q_e) * 1e-15 * f
 

@@ -182,3 +182,53 @@ def test_lead_pair_never_moves_the_zero_figures():
     for name in ("zero_raw", "zero_cal", "err_5f", "err_10f"):
         assert with_lead[name] == bare[name], f"the lead pair moved {name}"
     assert "lead_gap" not in bare
+
+
+# Interpolation of the predictions
+
+# C_eff of one process at 0 and 100 C and at 3.0 and 3.6 V
+GRID = {"tt": {0.0: [(3.0, 1.5), (3.6, 1.8)], 100.0: [(3.0, 2.5), (3.6, 2.8)]}}
+
+
+@pytest.mark.parametrize("vdd, temp, c_eff", [
+    # 3.2 V is a third of the way: 1.5 + 0.3 / 3 = 1.6 fF at 0 C, 2.6 fF at 100 C; 25 C adds a quarter, 1.85 fF
+    (3.2, 25.0, 1.85),
+    # Held below 3.0 V and 0 C, and above 3.6 V and 100 C
+    (2.7, -40.0, 1.5),
+    (3.9, 150.0, 2.8),
+    # Held in Vdd only: 1.5 + (2.5 - 1.5) * 0.6 = 2.1 fF
+    (2.5, 60.0, 2.1),
+], ids=["between", "held_low", "held_high", "held_in_vdd"])
+def test_ref_band_interpolates_and_holds(vdd, temp, c_eff):
+    low, high = estimate.ref_band(GRID, vdd, temp)
+    print(f"{vdd} V, {temp} C: C_eff band {low:.6f} to {high:.6f} fF, expected {c_eff} / 1.1 to {c_eff} / 0.9")
+    assert low == pytest.approx(c_eff / 1.1, rel=1e-12)
+    assert high == pytest.approx(c_eff / 0.9, rel=1e-12)
+    assert type(low) is float and type(high) is float
+
+
+def test_ref_band_without_temperature_takes_both_ends():
+    # At 3.3 V: 1.65 fF at 0 C and 2.65 fF at 100 C
+    low, high = estimate.ref_band(GRID, 3.3)
+    print(f"3.3 V, any temperature: {low:.6f} to {high:.6f} fF")
+    assert (low, high) == (pytest.approx(1.65 / 1.1), pytest.approx(2.65 / 0.9))
+
+
+PREDICTION = {"vdd": 3.3, "c_l_fF": 1.5, "c_wire_fF": 0.5, "q_e_fC": {"0": 0.2, "10": 0.6, "20": 1.4}}
+
+
+@pytest.mark.parametrize("c_ff, q_e", [(0.0, 0.2), (5.0, 0.4), (10.0, 0.6), (12.5, 0.8), (20.0, 1.4)])
+def test_predicted_current_interpolates_the_edge_charge(c_ff, q_e):
+    # ((1.5 + 0.5 + C) * 3.3 + Q_e) fC * 10 MHz
+    current = estimate.predicted_current(PREDICTION, c_ff, 10e6)
+    expected = ((2.0 + c_ff) * 3.3 + q_e) * 1e-15 * 10e6
+    print(f"{c_ff} fF: {current * 1e9:.6f} nA, expected {expected * 1e9:.6f} nA")
+    assert current == pytest.approx(expected, rel=1e-12)
+    assert type(current) is float
+
+
+@pytest.mark.parametrize("c_ff", [-0.01, 20.01])
+def test_predicted_current_refuses_a_load_past_the_predictions(c_ff):
+    with pytest.raises(GaugeError, match="outside the predicted loads 0 to 20 fF") as refused:
+        estimate.predicted_current(PREDICTION, c_ff, 10e6)
+    print(f"{c_ff} fF: {refused.value}")

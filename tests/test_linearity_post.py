@@ -107,13 +107,31 @@ def test_fit_residual_against_leverage(order):
     assert residual == pytest.approx(0.771973, abs=1e-5), f"residual is {residual} fF, not 0.771973 fF"
 
 
+@pytest.mark.parametrize("order", [0, 1], ids=["in_order", "reversed"])
+def test_fit_line_keeps_the_former_figures(order):
+    # The literals are the slope, intercept and residual of the hand-written least squares
+    # that fit_residual used before numpy, at these five points
+    points = [(10, 10.31), (20, 20.12), (50, 50.87), (100, 100.46), (200, 201.93)]
+    points = points if order == 0 else points[::-1]
+    slope, intercept, residual = estimate.fit_line(points)
+    print(f"numpy fit: slope {slope!r}, intercept {intercept!r}, residual {residual!r} fF")
+    assert slope == pytest.approx(1.0083150912106136, abs=1e-9), f"slope is {slope}"
+    assert intercept == pytest.approx(0.106053067993372, abs=1e-9), f"intercept is {intercept}"
+    assert residual == pytest.approx(0.4775621890547228, abs=1e-9), f"residual is {residual} fF"
+    assert estimate.fit_residual(points) == residual
+    assert all(type(value) is float for value in (slope, intercept, residual)), "the fit returned numpy scalars"
+
+
 @pytest.mark.parametrize("points, words", [
+    ([(10, 10.0)], "three points"),
     ([(10, 10.0), (20, 20.0)], "three points"),
     ([(50, 49.0), (50, 50.0), (50, 51.0)], "two different values"),
     ([(10, 10.0), (20, math.nan), (50, 50.0)], "reading"),
     ([(10, 10.0), (20, math.inf), (50, 50.0)], "reading"),
     ([(10, 10.0), (math.nan, 20.0), (50, 50.0)], "C"),
-], ids=["two_points", "one_c", "nan_reading", "inf_reading", "nan_c"])
+    ([(10, 10.0), (20, "20.1"), (50, 50.0)], "reading must be a finite number"),
+    ([(10, 10.0), (None, 20.0), (50, 50.0)], "C must be a finite number"),
+], ids=["one_point", "two_points", "one_c", "nan_reading", "inf_reading", "nan_c", "text_reading", "no_c"])
 def test_fit_residual_refuses(points, words):
     with pytest.raises(GaugeError, match=words) as refused:
         estimate.fit_residual(points)

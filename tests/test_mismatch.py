@@ -141,9 +141,53 @@ def test_broken_values_are_refused(cases, name, words):
     assert words in str(refused.value)
 
 
-def test_identical_samples_are_refused(spread_sizing):
+@pytest.mark.parametrize("samples", [{1: 0.07, 2: 0.07}, {1: 0.1, 2: 0.1, 3: 0.1}], ids=["two", "three"])
+def test_identical_samples_are_refused(spread_sizing, samples):
+    # Three samples of 0.1 fF leave numpy a sigma near 1e-17, not zero
     with pytest.raises(GaugeError, match="carry no mismatch"):
-        spread.spread({1: 0.07, 2: 0.07}, spread_sizing)
+        spread.spread(samples, spread_sizing)
+
+
+@pytest.mark.parametrize("samples, words", [
+    ({1: 0.07}, "1 mismatch samples, too few"),
+    ({1: 0.07, 2: float("nan"), 3: 0.08}, "sample 2 is not a finite number"),
+    ({1: 0.07, 2: 0.08, 3: "0.09"}, "sample 3 is not a finite number"),
+], ids=["one_sample", "nan_sample", "text_sample"])
+def test_too_few_or_garbled_samples_are_refused(spread_sizing, samples, words):
+    with pytest.raises(GaugeError, match=words) as refused:
+        spread.spread(samples, spread_sizing)
+    print(f"{samples}: {refused.value}")
+
+
+def test_sigma_band_against_the_chi_square_table(spread_sizing):
+    # 40 samples at 0.1 -+ a fF have a sample sigma of a * sqrt(40 / 39), so a = 0.01 * sqrt(39 / 40) gives 0.01 fF.
+    # The table gives chi-square(0.025, 39) = 23.654 and chi-square(0.975, 39) = 58.120.
+    step = 0.01 * (39 / 40) ** 0.5
+    samples = {sample: 0.1 + (step if sample % 2 else -step) for sample in range(1, 41)}
+    figures = spread.spread(samples, spread_sizing)
+    low, high = 0.01 * (39 / 58.120) ** 0.5, 0.01 * (39 / 23.654) ** 0.5
+    print(f"40 samples, sigma {figures['sigma_fF']:.6f} fF: band {figures['sigma_low_fF']:.6f} to "
+          f"{figures['sigma_high_fF']:.6f} fF, table {low:.6f} to {high:.6f} fF")
+    assert figures["samples"] == 40 and figures["mean_fF"] == pytest.approx(0.1, rel=1e-12)
+    assert figures["sigma_fF"] == pytest.approx(0.01, rel=1e-12)
+    assert figures["sigma_low_fF"] == pytest.approx(low, rel=1e-4)
+    assert figures["sigma_high_fF"] == pytest.approx(high, rel=1e-4)
+
+    # Take the ratio's band against the case's 0.01 fF
+    assert figures["ratio_low"] == pytest.approx(low / 0.01, rel=1e-4)
+    assert figures["ratio_high"] == pytest.approx(high / 0.01, rel=1e-4)
+    assert all(type(figures[name]) is float for name in ("mean_fF", "sigma_fF", "sigma_low_fF", "sigma_high_fF",
+                                                          "ratio_low", "ratio_high"))
+
+
+@pytest.mark.parametrize("sigma, met", [(0.0199, True), (0.0201, False)])
+def test_band_past_a_limit_never_moves_the_verdict(spread_sizing, sigma, met):
+    # Two samples give a band from 0.446 to 31.9 times the ratio, so it straddles the upper limit on either side
+    figures = spread.spread(two_samples(sigma), spread_sizing)
+    print(f"sigma {sigma} fF: ratio {figures['ratio']:.3f}, band {figures['ratio_low']:.3f} to "
+          f"{figures['ratio_high']:.3f}, met {figures['met']}")
+    assert figures["ratio_low"] < 2 < figures["ratio_high"]
+    assert figures["met"] == met
 
 
 def test_sizing_without_a_sigma_is_refused(cases):
@@ -155,11 +199,12 @@ def test_sizing_without_a_sigma_is_refused(cases):
 
 def test_command_prints_the_ratio_and_fails_past_it(root, cases, tmp_path):
     command = [sys.executable, "-m", "obelisk_gauge", "spread", "--sizing", str(cases / "sizing_spread.json")]
+    # The ratio's band is 1.633 * sqrt(3 / 9.348) to 1.633 * sqrt(3 / 0.2158), chi-square at 0.975 and 0.025, 3 degrees
     within = subprocess.run(command + ["--values", str(cases / "spread_hand.csv")], cwd=root,
                             capture_output=True, text=True)
     print(within.stdout)
     assert within.returncode == 0, within.stderr
-    assert "simulated over predicted 1.633" in within.stdout
+    assert "simulated over predicted 1.633 (95 % band 0.925 to 6.09, limits 0.5 to 2)" in within.stdout
 
     # Spread the same samples three times wider
     wide = tmp_path / "values.csv"
