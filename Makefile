@@ -4,9 +4,11 @@
 SHELL := bash
 .SHELLFLAGS := -o pipefail -c
 
+# Every Python step runs in the project's own environment, made here from pyproject.toml
 VENV ?= .venv
-PYTHON := $(if $(wildcard $(VENV)/bin/python),$(abspath $(VENV)/bin/python),python3)
-export PATH := $(if $(wildcard $(VENV)/bin/python),$(abspath $(VENV)/bin):,)$(PATH)
+VENV_STAMP := $(VENV)/installed
+PYTHON := $(abspath $(VENV))/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 START := design/start.json
 RANGE ?= 10f:200f
 SIZING := build/design/cbcm_pair.json
@@ -18,32 +20,47 @@ TEMPLATES := $(wildcard obelisk_gauge/templates/*.j2) $(wildcard obelisk_gauge/*
 RUN_STAMP := build/signoff/gauge.run
 RUN_OUTPUT := build/signoff/gauge.out
 DATASHEET_OUT ?= doc
+EXTRACTED := build/extracted/cbcm_pair.spice
+DIAGRAM := build/datasheet/diagram
 RANGES ?= 10f:200f 20f:500f 50f:1p 100f:2p
 
-.PHONY: all size ring netlist layout lef views check-phases check-guard-ring run datasheet ranges test pytest pending clean
+.PHONY: all setup venv size ring netlist layout lef views extract diagram check-phases check-guard-ring run datasheet ranges test pytest pending clean
 
 all: size netlist ring layout lef views
+
+# Check the tools and the kit
+setup:
+	@bash .ci/check-setup
+
+# Make the virtual environment when it is missing or older than pyproject.toml
+venv: $(VENV_STAMP)
+
+$(VENV_STAMP): pyproject.toml | setup
+	@echo "venv: installing the Python packages of pyproject.toml into $(VENV)"
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+	touch $@
 
 # Size the pair from the kit's data
 size: $(SIZING)
 
-$(SIZING): $(START) $(TEMPLATES)
+$(SIZING): $(START) $(TEMPLATES) | $(VENV_STAMP)
 	$(PYTHON) -m obelisk_gauge size --range $(RANGE) --start $(START) --out $(SIZING)
 
 # Size the ring monitor and render its schematic and bench
 # The pair's netlist target leaves the ring alone, so a fault copy that renders the pair again never sizes the ring.
 ring: build/netlist/ring_monitor.spice
 
-$(RING_SIZING): $(RING_START) $(TEMPLATES)
+$(RING_SIZING): $(RING_START) $(TEMPLATES) | $(VENV_STAMP)
 	$(PYTHON) -m obelisk_gauge size --block ring --range $(RING_RANGE) --start $(RING_START) --out $(RING_SIZING)
 
-build/netlist/ring_monitor.spice build/benches/ring.sp &: $(RING_SIZING) $(TEMPLATES)
+build/netlist/ring_monitor.spice build/benches/ring.sp &: $(RING_SIZING) $(TEMPLATES) | $(VENV_STAMP)
 	$(PYTHON) -m obelisk_gauge netlist --sizing $(RING_SIZING) --out build
 
 # Render the schematic and the benches
 netlist: build/netlist/cbcm_pair.spice
 
-build/netlist/cbcm_pair.spice build/benches/offset.sp build/benches/linearity.sp build/benches/charge.sp build/benches/mismatch.sp build/verilog/phase_timing.vh &: $(SIZING) $(TEMPLATES)
+build/netlist/cbcm_pair.spice build/benches/offset.sp build/benches/linearity.sp build/benches/charge.sp build/benches/mismatch.sp build/verilog/phase_timing.vh &: $(SIZING) $(TEMPLATES) | $(VENV_STAMP)
 	$(PYTHON) -m obelisk_gauge netlist --sizing $(SIZING) --out build
 
 # Draw the layout in Magic
@@ -81,12 +98,12 @@ check-guard-ring: build/layout/cbcm_pair.mag
 	klayout -b -r layout/check_guard_ring.py -rd gds=build/layout/cbcm_pair.gds -rd top=cbcm_pair
 
 # Check the Verilog twin of the phase model in Icarus
-check-phases: build/netlist/cbcm_pair.spice
+check-phases: build/netlist/cbcm_pair.spice | $(VENV_STAMP)
 	$(PYTHON) -m obelisk_gauge.icarus --timing build/verilog/phase_timing.vh --work build/verilog
 
 # Sign off every view that was just built, then set the mismatch spread against the sizing
 # The stamp sits outside build/signoff/gauge/, which signoff empties, and names the run behind the datasheet.
-run: all
+run: all | $(VENV_STAMP)
 	mkdir -p $(dir $(RUN_STAMP))
 	commit=$$(git rev-parse HEAD) && changes=$$(git status --porcelain --untracked-files=no | wc -l) && sizing=$$(sha256sum $(SIZING) | cut -d' ' -f1) && \
 	printf 'commit = %s\nchanges = %s\ndate = %s\nsizing_sha256 = %s\n' \
@@ -94,15 +111,25 @@ run: all
 	signoff run signoff/gauge.toml | tee $(RUN_OUTPUT)
 	$(PYTHON) -m obelisk_gauge spread
 
+# Extract the laid-out pair with signoff's own extraction
+extract: $(EXTRACTED)
+
+$(EXTRACTED): build/layout/cbcm_pair.mag
+	signoff extract signoff/gauge.toml cbcm_pair
+
+# Simulate one period of the extracted pair for the datasheet's timing diagram
+diagram: $(EXTRACTED) | $(VENV_STAMP)
+	$(PYTHON) -m obelisk_gauge diagram --sizing $(SIZING) --extracted $(EXTRACTED) --out $(DIAGRAM)
+
 # Write the datasheet and its plots from the run
-datasheet: run
-	$(PYTHON) -m obelisk_gauge datasheet --sizing $(SIZING) --out $(DATASHEET_OUT)
+datasheet: run diagram
+	$(PYTHON) -m obelisk_gauge datasheet --sizing $(SIZING) --diagram $(DIAGRAM) --out $(DATASHEET_OUT)
 
 # Size and bench the pair for each DUT range of RANGES, apart from the sizing of the views
-ranges:
+ranges: | $(VENV_STAMP)
 	$(PYTHON) -m obelisk_gauge ranges $(foreach range,$(RANGES),--range $(range)) --report doc/ranges.md
 
-pytest:
+pytest: | $(VENV_STAMP)
 	$(PYTHON) -m pytest
 
 pending:

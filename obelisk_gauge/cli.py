@@ -3,7 +3,8 @@
 import argparse
 import sys
 
-from . import datasheet, design, kit, model, netlist, ranges, readings, ring, ring_readings, ring_size, size, spread
+from . import (datasheet, design, diagram, kit, model, netlist, ranges, readings, ring, ring_readings, ring_size, size,
+               spread)
 from .errors import GaugeError
 
 PAIR_SIZING = "build/design/cbcm_pair.json"
@@ -70,7 +71,11 @@ def _ranges(args):
 
 def _datasheet(args):
     datasheet.generate(run=args.run_dir, config_path=args.config, sizing_path=args.sizing, readme_path=args.readme,
-                       out_dir=args.out, stamp_path=args.stamp, output_path=args.output)
+                       out_dir=args.out, stamp_path=args.stamp, output_path=args.output, diagram_dir=args.diagram)
+
+
+def _diagram(args):
+    diagram.run(args.sizing, args.extracted, args.out)
 
 
 def main(argv=None):
@@ -118,7 +123,14 @@ def main(argv=None):
     sheet_parser.add_argument("--readme", default=datasheet.DEFAULT_README, help="README with the Block ports table")
     sheet_parser.add_argument("--out", default=datasheet.DEFAULT_OUT,
                               help="folder of datasheet.md and its plots folder datasheet/")
+    sheet_parser.add_argument("--diagram", default=diagram.DEFAULT_OUT,
+                              help="folder of the timing diagram's raw file, written by obelisk-gauge diagram")
     sheet_parser.set_defaults(run=_datasheet)
+    diagram_parser = commands.add_parser("diagram", help="simulate one period of the extracted pair for the datasheet")
+    diagram_parser.add_argument("--sizing", default=PAIR_SIZING)
+    diagram_parser.add_argument("--extracted", default=model.DEFAULT_EXTRACTED, help="extracted netlist of the pair")
+    diagram_parser.add_argument("--out", default=diagram.DEFAULT_OUT, help="folder of the deck, raw file and stamp")
+    diagram_parser.set_defaults(run=_diagram)
     ranges_parser = commands.add_parser("ranges", help="size and bench the pair for several DUT ranges")
     ranges_parser.add_argument("--range", dest="ranges", action="append", metavar="MIN:MAX",
                                help=f"a DUT range to size, repeated for more "

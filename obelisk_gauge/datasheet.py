@@ -12,7 +12,7 @@ import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
 
-from . import design, estimate, netlist, post, spread
+from . import design, diagram, estimate, netlist, post, spread
 from .errors import GaugeError
 
 DEFAULT_RUN = "build/signoff/gauge"
@@ -49,6 +49,8 @@ LABELS = {
     "predicted_cl": "Sizing prediction against simulation, C_eff",
     "lead_cancel_10f": "Change of the 10 fF reading with equal 1.7 fF leads on DUT and REF",
     "pair_area": "Area of the layout",
+    "ring_error": "Ring monitor: error of C from the period shifts, 20 to 200 fF",
+    "ring_predicted_frequency": "Ring monitor: sizing prediction against simulation, f_ref, f_X and f_DUT",
 }
 
 
@@ -693,6 +695,36 @@ def plots(curves, zero_row, cal_spec, zero_spec):
     return done
 
 
+def diagram_plot(time, traces, figures):
+    """PNG bytes of the timing diagram: one period in four panels on a shared time axis."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    start = figures["shown_s"][0]
+    shown = (time >= start - 1e-15) & (time <= figures["shown_s"][1] + 1e-15)
+    ns = (time[shown] - start) * 1e9
+    window = [(edge - start) * 1e9 for edge in figures["window_s"]]
+    figure, panels = pyplot.subplots(4, 1, sharex=True, figsize=(6.4, 7.2))
+    figure.suptitle("cbcm_pair, extracted, tt, 27 °C, 3.3 V, 50 fF on DUT", fontsize=10)
+    for axes, roles, unit, scale in (
+            (panels[0], ("php", "phn"), "V", 1.0),
+            (panels[1], ("gp", "gn"), "V", 1.0),
+            (panels[2], ("dut",), "V", 1.0),
+            (panels[3], ("supply",), "µA", -1e6)):
+        for role, colour in zip(roles, ("tab:red", "tab:blue")):
+            axes.plot(ns, traces[role][shown] * scale, color=colour, linewidth=1, label=diagram.LABELS[role])
+        axes.axvspan(*window, color="tab:green", alpha=0.12, linewidth=0)
+        axes.set_ylabel(unit)
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=7, loc="upper right")
+    panels[2].plot([], [], color="tab:green", alpha=0.3, linewidth=6, label="charge window")
+    panels[2].legend(fontsize=7, loc="upper right")
+    panels[-1].set_xlabel(f"time after {start * 1e9:g} ns (ns)")
+    return _png(pyplot, figure)
+
+
 def _process_legend(axes, processes, extra):
     for process in processes:
         axes.plot([], [], color=PROCESS_COLOURS.get(process, "black"), label=process)
@@ -722,7 +754,8 @@ def render(facts):
     vddl = sorted({corner.get("params", {}).get("vddl", sizing["supply"]["vddl"]) for corner in corners.values()})
     point_count = len(corners) * len(temps) * len(vdds)
     netlists = {value.netlist for row in rows for value in row["values"]}
-    on = "the extracted layout" if netlists == {"layout"} else "the netlists named beside each row"
+    on = ("the extracted layout" if netlists <= {"layout"} else
+          "the extracted layout, or on the netlist named beside the row")
     commit = stamp["commit"] + (", with uncommitted changes" if stamp["changes"] == "yes" else "")
     out = []
 
@@ -799,6 +832,7 @@ def render(facts):
         spec = row["spec"]
         label = LABELS.get(spec.name, spec.about or spec.name)
         marks = [word for word, flag in (("stretch", spec.stretch), ("project row", spec.project)) if flag]
+        marks += sorted({value.netlist for value in row["values"]} - {"layout", ""})
         name = f"{label} (`{spec.name}`" + "".join(f", {mark}" for mark in marks) + ")"
         typical_text = value_text(spec, row["typical"]) if row["typical"] is not None else "—"
         worst_text = value_text(spec, row["worst"].value) + (", missed" if row["status"] == "missed" else "")
@@ -843,11 +877,15 @@ def render(facts):
         each = mismatch["row"]
         sample_row = [["samples", f"{mismatch['samples']}, one seed each, at {corner_words(mismatch['corner'], corners)}"],
                       ["mean of the error at 50 fF", f"{mismatch['mean_fF']:+.4f} fF"],
-                      ["σ of the error", f"{mismatch['sigma_fF']:.3g} fF"]]
+                      ["σ of the error", f"{mismatch['sigma_fF']:.3g} fF"],
+                      ["95 % band of σ (chi-square)", f"{mismatch['sigma_low_fF']:.3g} to "
+                                                      f"{mismatch['sigma_high_fF']:.3g} fF"]]
         if "band" in mismatch:
             sample_row.append(["mean − 3σ, mean + 3σ", ", ".join(f"{v:+.4f} fF" for v in mismatch["band"])])
         sample_row += [["worst sample", f"sample {mismatch['worst_sample']}, {mismatch['worst_fF']:+.4f} fF"],
-                       ["σ predicted by the sizing tool", f"{mismatch['predicted_sigma_fF']:.3g} fF"]]
+                       ["σ predicted by the sizing tool", f"{mismatch['predicted_sigma_fF']:.3g} fF"],
+                       ["simulated over predicted σ", f"{mismatch['ratio']:.3f} (95 % band {mismatch['ratio_low']:.3g} "
+                                                      f"to {mismatch['ratio_high']:.3g})"]]
         out += ["### Mismatch", "",
                 "The mismatch bench reads one pair with 50 fF, each run one sample of the kit's threshold mismatch.",
                 "", table(["Figure", "Value"], sample_row), ""]
@@ -880,6 +918,32 @@ def render(facts):
         "The average current into VDD_DUT at each load and point.",
         "",
         "![I_DUT against C](datasheet/i_dut.png)",
+        "",
+    ]
+
+    # Timing diagram
+    shown, chart = facts["diagram_figures"], facts["diagram_stamp"]
+    run_commit = chart["commit"] + (", with uncommitted changes" if chart["changes"] == "yes" else "")
+    window = [(edge - shown["shown_s"][0]) * 1e9 for edge in shown["window_s"]]
+    out += [
+        "### Timing diagram",
+        "",
+        f"One period of the extracted pair at {diagram.POINT[0]}, {diagram.POINT[1]:g} °C, {diagram.POINT[2]:g} V "
+        f"with {diagram.DUT_FF} fF on DUT, driven by the benches' phase model. The lowest panel is the current "
+        "that VDD_DUT delivers. The shaded span is the charge window of the charge bench, "
+        f"{window[0]:.2f} to {window[1]:.2f} ns into the period.",
+        "",
+        "![Timing diagram](datasheet/timing.png)",
+        "",
+        table(["Figure over the charge window", "Value"], [
+            ["swing of DUT", f"{shown['swing_V']:.4f} V, against Vdd {shown['vdd']:g} V"],
+            ["charge from VDD_DUT over Vdd", f"{shown['c_q_fF']:.3f} fF, against {diagram.DUT_FF} fF plus "
+             f"the sizing file's C_eff, {shown['c_expected_fF']:.3f} fF"],
+        ]),
+        "",
+        f"The diagram was made by `obelisk-gauge diagram` (deck `{chart.get('deck', 'unknown')}`) on "
+        f"{chart['date']} from commit {run_commit}, on the extracted netlist `{chart.get('extracted', 'unknown')}` "
+        f"(sha256 {chart['extracted_sha256'][:12]}) of the stamped sizing file.",
         "",
     ]
 
@@ -920,7 +984,8 @@ def write_outputs(out_dir, text, images):
 
 
 def generate(run=DEFAULT_RUN, config_path=DEFAULT_CONFIG, sizing_path=netlist.DEFAULT_SIZING,
-             readme_path=DEFAULT_README, out_dir=DEFAULT_OUT, stamp_path=None, output_path=None, progress=print):
+             readme_path=DEFAULT_README, out_dir=DEFAULT_OUT, stamp_path=None, output_path=None,
+             diagram_dir=diagram.DEFAULT_OUT, progress=print):
     """Read a signoff run and write the datasheet and its plots; return the paths written."""
     run = Path(run)
     stamp_path = Path(stamp_path or f"{run}.run")
@@ -971,6 +1036,9 @@ def generate(run=DEFAULT_RUN, config_path=DEFAULT_CONFIG, sizing_path=netlist.DE
                     if "band" in mismatch else ""))
     faults = fault_rows(config, report, config["corners"])
     progress(f"datasheet: {sum(fault['caught'] for fault in faults)} of {len(faults)} planted faults caught")
+    diagram_stamp, time, traces, diagram_figures = diagram.read(diagram_dir, sizing, sizing_path)
+    progress(f"datasheet: timing diagram from {Path(diagram_dir) / diagram.RAW}, DUT swing "
+             f"{diagram_figures['swing_V']:.4f} V, charge over Vdd {diagram_figures['c_q_fF']:.3f} fF")
     zero_row = next((row for row in rows if row["spec"].figure == "offset.zero_raw"), None)
     if zero_row is None or not zero_row["points"]:
         raise GaugeError("no swept row of the specification reads offset.zero_raw")
@@ -980,9 +1048,11 @@ def generate(run=DEFAULT_RUN, config_path=DEFAULT_CONFIG, sizing_path=netlist.DE
         "rows": rows, "others": others, "corners": config["corners"], "typical_point": typical_point,
         "pins": pins, "curves": curves, "mismatch": mismatch, "faults": faults, "area": area,
         "area_spec": area_row["spec"] if area_row else None, "cal_spec": cal_spec, "zero_spec": zero_row["spec"],
+        "diagram_stamp": diagram_stamp, "diagram_figures": diagram_figures,
     }
     text = render(facts)
     images = plots(curves, zero_row, cal_spec, zero_row["spec"])
+    images["timing.png"] = diagram_plot(time, traces, diagram_figures)
 
     # Write only now that every input is read
     written = write_outputs(out_dir, text, images)

@@ -4,9 +4,10 @@ import shutil
 import subprocess
 import sys
 
+import diagram_raw
 import pytest
 
-from obelisk_gauge import datasheet
+from obelisk_gauge import datasheet, design, diagram
 from obelisk_gauge.errors import GaugeError
 
 RUN_CASE = "datasheet_run"
@@ -69,12 +70,16 @@ def copy_run(cases, folder):
         log.rename(log.with_suffix(".log"))
     for name in ("gauge.run", "gauge.out", "cbcm_pair.json"):
         shutil.copy(source / name, folder / name)
+
+    # Draw the timing diagram's raw file by hand for the case's sizing
+    diagram_raw.write(folder / "diagram", design.load(folder / "cbcm_pair.json"), folder / "cbcm_pair.json")
     return folder
 
 
 def run_datasheet(root, folder, out):
     command = [sys.executable, "-m", "obelisk_gauge", "datasheet", "--run", str(folder / "gauge"),
-               "--sizing", str(folder / "cbcm_pair.json"), "--config", CONFIG, "--out", str(out)]
+               "--sizing", str(folder / "cbcm_pair.json"), "--config", CONFIG, "--out", str(out),
+               "--diagram", str(folder / "diagram")]
     print("running", " ".join(command[1:]))
     result = subprocess.run(command, cwd=root, capture_output=True, text=True)
     print(result.stdout[-3000:])
@@ -138,22 +143,36 @@ def test_end_to_end(root, cases, tmp_path):
     assert table_row(text, "`guard_ring_removed`")[2] == "`make check-guard-ring`"
     assert table_row(text, "REF")[1:3] == ["analog", "0 to Vdd"]
 
+    # Check the timing diagram against the hand waveform: a full 3.3 V swing and 60 fF of charge
+    assert table_row(text, "swing of DUT")[1] == "3.3000 V, against Vdd 3.3 V"
+    assert table_row(text, "charge from VDD_DUT over Vdd")[1] == (
+        "60.000 fF, against 50 fF plus the sizing file's C_eff, 51.640 fF")
+    assert "from commit 0000000000000000000000000000000000000000" in text
+
     # Check the plots
-    for name in ("cal_error.png", "zero_raw.png", "i_dut.png"):
+    for name, size in (("cal_error.png", (640, 400)), ("zero_raw.png", (640, 400)), ("i_dut.png", (640, 400)),
+                       ("timing.png", (640, 720))):
         data = (out / "datasheet" / name).read_bytes()
         width, height = int.from_bytes(data[16:20], "big"), int.from_bytes(data[20:24], "big")
         print(f"{name}: {len(data)} bytes, {width} x {height} px")
         assert data[:8] == b"\x89PNG\r\n\x1a\n"
-        assert (width, height) == (640, 400) and len(data) < 150_000
+        assert (width, height) == size and len(data) < 150_000
         assert f"](datasheet/{name})" in text
     assert sorted(path.name for path in out.rglob("*")) == [
-        "cal_error.png", "datasheet", "datasheet.md", "i_dut.png", "zero_raw.png"]
+        "cal_error.png", "datasheet", "datasheet.md", "i_dut.png", "timing.png", "zero_raw.png"]
 
 
 def replace_in(path, old, new):
     text = path.read_text()
     assert old in text, f"{old!r} is not in {path}"
     path.write_text(text.replace(old, new))
+
+
+def exchange(path, first, second):
+    """Swap two names in a raw file's header, so each trace is read under the other's name."""
+    text = path.read_text()
+    assert first in text and second in text
+    path.write_text(text.replace(first, "\0").replace(second, first).replace("\0", second))
 
 
 def drop_lines(path, start):
@@ -164,6 +183,7 @@ def drop_lines(path, start):
 
 
 VALUES = "gauge/spec/values.csv"
+DIAGRAM_RAW = f"diagram/{diagram.RAW}"
 TABLE = "gauge/spec/table.md"
 REPORT = "gauge/report.json"
 BROKEN = [
@@ -189,6 +209,18 @@ BROKEN = [
     ("output_other_verdict", lambda f: replace_in(f / "gauge.out", "SIGNOFF PASS", "SIGNOFF FAIL"), "not from one run"),
     ("log_missing", lambda f: (f / SS_LOG).unlink(), "does not exist; the deck did not run"),
     ("log_other_currents", lambda f: replace_in(f / TT_LOG, "-1.709400e-06", "-1.809400e-06"), "not from one run"),
+    ("diagram_raw_missing", lambda f: (f / DIAGRAM_RAW).unlink(), "no raw file at"),
+    ("diagram_raw_garbled", lambda f: (f / DIAGRAM_RAW).write_text("not a raw file\n" * 20),
+     "is not a raw file that spicelib can read"),
+    ("diagram_raw_cut", lambda f: (f / DIAGRAM_RAW).write_text((f / DIAGRAM_RAW).read_text()[:5000]),
+     "is not a raw file that spicelib can read"),
+    ("diagram_trace_missing", lambda f: replace_in(f / DIAGRAM_RAW, "\tv(dut_t)\t", "\tv(out_t)\t"),
+     "has no trace v(dut_t) (DUT)"),
+    ("diagram_phases_exchanged", lambda f: exchange(f / DIAGRAM_RAW, "v(php_l)", "v(phn_l)"),
+     "the traces are not the pair's phases as named"),
+    ("diagram_stamp_missing", lambda f: (f / "diagram" / diagram.STAMP).unlink(), "run obelisk-gauge diagram"),
+    ("diagram_other_sizing", lambda f: replace_in(f / "diagram" / diagram.STAMP, '"sizing_sha256": "',
+                                                  '"sizing_sha256": "0'), "from another sizing file"),
 ]
 
 

@@ -17,15 +17,38 @@ schematic; it has no layout in this release.
 
 ## Set-up and use
 
-On a fresh machine with the tools below, two commands do everything:
+You need ngspice, Magic, netgen, KLayout, Icarus Verilog (iverilog and vvp), xschem,
+OpenVAF, GNU make, Python 3.11 or newer with its venv module, and the sign-off command
+`signoff` on the PATH, and the sky130A kit under `$PDK_ROOT`. `signoff` judges what the
+project builds. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends
+in `SIGNOFF OPEN` has failed only on the items listed in `signoff/pending`.
+
+On a fresh clone, either command below does all the set-up itself. Nothing has to run first.
 
 | Command | What it does |
 |---|---|
 | `make run` | sizes the pair and the ring monitor, builds every view into `build/`, runs `signoff run signoff/gauge.toml`, which prints the specification table, and then sets the mismatch spread against the sizing (`obelisk-gauge spread`) |
 | `make test` | runs the pytest suite, the Icarus check of the phase logic and the guard-ring check, then `make run`, writes a datasheet from that run into `build/datasheet/`, then prints `signoff/pending` |
 
-`.ci/run` makes the virtual environment `.venv` with the Python packages and then calls
-`make test`. Run it once on a new clone (`bash .ci/run`); after that `make` uses `.venv`.
+Both first run `.ci/check-setup`, which stops with one line that names a missing tool or a
+`$PDK_ROOT` without sky130A. They then make the virtual environment `.venv` from
+`pyproject.toml` when it is missing or older than `pyproject.toml`, and every Python step
+runs in it, never in the system's python3. The CI script `.ci/run` calls the same check and
+then `make test`.
+
+The Python packages are the ones the tool imports:
+
+| Package | Used for |
+|---|---|
+| numpy | the best-fit line and its residual, the band interpolation of the estimator, the mismatch spread |
+| scipy | the chi-square band of the mismatch σ |
+| jinja2 | the schematic, bench and sizing decks, rendered from `obelisk_gauge/templates/` |
+| spicelib | reading the raw file of the datasheet's timing diagram |
+| matplotlib | the datasheet's plots |
+| pytest | the test suite (the `test` extra) |
+
+### Run time
+
 On a clean clone of commit 49c543d restricted to two cores (`taskset -c 0,1 bash .ci/run`,
 with HOME empty) the whole run took 3302 s (55 min), within the 60 minutes that a two-core
 machine allows but with only 5 minutes to spare. A four-core run of a clean clone of
@@ -62,11 +85,6 @@ than 0.004 fF. The tool's decks read the kit's model section inline instead of t
 460 CPU s, against about 1,200 CPU s before. A six-core run of another clean clone of
 commit 69a5d8d ran at the same time on the other cores and took 633 s.
 
-The project needs ngspice, Magic, netgen, KLayout, Icarus Verilog, xschem, OpenVAF and the
-sign-off command `signoff` on the PATH, and the sky130A kit under `$PDK_ROOT`. `signoff` judges what the project
-builds. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in
-`SIGNOFF OPEN` has failed only on the items listed in `signoff/pending`.
-
 ## Block ports
 
 | Pin | Direction | Level | Function |
@@ -100,8 +118,8 @@ timing below, which `make size` chose and wrote to the sizing file
 Apply at least 24.9 ns and at most 33 ns. A shorter gap eats the 0.13 ns left between the
 gate ramps at ss, 125 °C, 2.97 V (rule 3 in the sizing file), and a longer one eats the
 8.39 ns of settling margin at the same point (rule 2). A gap that closes is not a small
-error: with the phases overlapping by 1 ns, the DUT branch alone reads 22.3 to 94.8 fF at
-zero over the 27 points, against a limit of 2 fF (the phase_overlap fault, under Results).
+error. With the phases overlapping by 1 ns, the DUT branch alone reads far above its 2 fF
+limit at zero at every point (the phase_overlap fault in the datasheet's Planted faults).
 
 The driver paths of the two phases differ in delay, so the gap reaches the 3.3 V branch
 gates less their skew. `tests/test_phases.py` measures it at mid-swing on the schematic pair,
@@ -312,51 +330,23 @@ at 3 MHz, 50f:1p at 1.5 MHz and 100f:2p at 1 MHz, in 601, 733, 1265 and 2365 CPU
 The wiring allowance was refitted after that run, which adds 0.075 fF to every C_eff and
 prediction but changes no choice, and the report's current_gap_pct leaves the allowance out.
 
-## Results
+## Verification
 
-These figures are from `make run` on the extracted layout at the 27 points, in the `.ci/run`
-of a clean clone of commit 69a5d8d on 2026-12-24, whose `signoff run` ended in
-`SIGNOFF PASS`. Parts not built yet are listed in `signoff/pending`.
-
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| zero_offset (DUT branch alone, no DUT) | at most 2 fF | 1.374 fF (1.806 fF with the former sizing) | ff, 125 °C, 3.63 V |
-| zero_offset_pair (calibrated, no DUT) | within ±2 fF | -0.004 fF | ff, 125 °C, 2.97 V |
-| error_10f | within ±1 fF | +0.085 fF | ff, 125 °C, 2.97 V |
-| cal_error (20 to 200 fF) | at most 3 % | 0.49 % | ff, 125 °C, 2.97 V |
-| fit_residual (10 to 200 fF) | at most 1 fF | 0.021 fF | ss, 27 °C, 2.97 V |
-| predicted_currents (I_DUT, 10 to 200 fF) | at most 5 % | 0.84 % | ff, 125 °C, 3.63 V |
-| predicted_cl (C_eff) | at most 10 % | 7.41 % | ff, 125 °C, 3.63 V |
-| charge_check (20 and 200 fF) | at most 3 % | 0.427 % | ff, 125 °C, 2.97 V |
-| mismatch_50f (mean + 3σ at 50 fF, 40 samples) | at most 1.5 fF | 0.076 fF | tt, 27 °C, 3.3 V |
-| mismatch_50f_each (every sample at 50 fF) | within ±1.5 fF | +0.073 fF | tt, 27 °C, 3.3 V, sample 6 |
-| error_5f (stretch) | within ±0.5 fF | +0.066 fF | ff, 125 °C, 2.97 V |
-| lead_cancel_10f (project row) | within ±0.2 fF | -0.038 fF | tt, 125 °C, 2.97 V |
-| pair_area (stretch) | at most 2500 µm² | 2015 µm² | |
+The figures of every row, the readings at tt, 27 °C, 3.3 V, the mismatch spread, the
+timing diagram and the planted faults are in the datasheet, `doc/datasheet.md`, which
+`make datasheet` makes from a signoff run and which names that run. They are not repeated
+here. Parts not built yet are listed in `signoff/pending`.
 
 Eight faults are planted in copies of the project, and `make run` checks that each is caught.
-The figure is the caught row's value at its worst point and, in parentheses, at its least,
-so the margin to the limit can be read at both.
-
-| Fault | What the patch does | Caught by | Figure |
-|---|---|---|---|
-| ref_label_removed | draws the REF pad without its label | lvs | REF is no port of the layout |
-| phase_overlap | removes the latch of the phase model, so the phases overlap by 1 ns | zero_offset | 94.8 fF at ff, 125 °C, 3.63 V (22.3 fF at its least), limit 2 fF |
-| missing_vdd | drops Vdd from the estimator's arithmetic | charge_check | 263.7 % at ff, 125 °C, 3.63 V (197.0 % at its least), limit 3 % |
-| swapped_phase | exchanges PHP_L and PHN_L at the phase model's outputs | charge_check | 200.4 % at ff, 125 °C, 2.97 V (200.0 % at its least) |
-| traded_branches | reads I_ref as I_DUT and I_DUT as I_ref in the estimator | charge_check | 200.4 % at ff, 125 °C, 2.97 V (200.0 % at its least) |
-| nmos_widened | draws and netlists the DUT branch NMOS ten times wider (4.2 µm), so LVS still matches, and runs the VSS rail on to its ring | error_10f | +4.21 fF at ss, 125 °C, 2.97 V (+3.17 fF at its least), limit ±1 fF |
-| dut_metal_run | adds 40 µm of minimum-width metal1 (0.14 µm) to the DUT node, in the layout only | error_10f | +3.52 fF at ff, 125 °C, 2.97 V (+3.44 fF at its least), limit ±1 fF |
-| guard_ring_removed | draws the DUT branch NMOS without its p-tap guard ring | `make check-guard-ring` | `guard-ring: FAIL MND: no p-tap ring` |
-
-The widened NMOS reads more than its device capacitance alone, because the wider device
-also brings more extracted wiring onto the DUT node. A shorter metal run is caught
-too. `layout/metal_run_study.sh` builds the dut_metal_run fault at other lengths and runs
-the offset bench on the extracted pair at ss, 125 °C, 2.97 V. On the former sizing
+The datasheet gives each fault's patch, the check that caught it and the caught row's value
+at its worst point. The widened NMOS reads more than its device capacitance alone, because
+the wider device also brings more extracted wiring onto the DUT node. A shorter metal run is
+caught too. `layout/metal_run_study.sh` builds the dut_metal_run fault at other lengths and
+runs the offset bench on the extracted pair at ss, 125 °C, 2.97 V. On the former sizing
 (0.42/0.84 µm at 9.5 MHz) the shortest run that error_10f caught there was 10 µm
 (1.005 fF), and the reading grew by about 0.086 fF per µm. The study has not been run on the
-present sizing. `doc/metal_run.md` gives the table and the run
-that made it. Any lead that you draw on DUT therefore needs its copy on REF.
+present sizing. `doc/metal_run.md` gives the table and the run that made it. Any lead that
+you draw on DUT therefore needs its copy on REF.
 
 The charge bench checks every estimate against the charge that reaches the DUT node. It
 loads two pairs with 20 and 200 fF, each DUT capacitor returned to ground through a 0 V
@@ -372,9 +362,8 @@ commit 1d554fc).
 
 The linearity bench loads five pairs with 10, 20, 50, 100 and 200 fF, and its post script
 compares each pair with the sizing file's predictions at the run's point
-(`SIGNOFF_PROCESS`, `SIGNOFF_TEMP` and `SIGNOFF_VDD`). The predicted_cl gap grows with
-temperature and is largest at ff, 125 °C, where the extracted pair draws more than the tool's
-timing runs predict.
+(`SIGNOFF_PROCESS`, `SIGNOFF_TEMP` and `SIGNOFF_VDD`). The best-fit line of fit_residual is
+numpy's least-squares line through the readings.
 
 ### Mismatch
 
@@ -386,18 +375,22 @@ calibrated reading minus 50 fF. One run takes about 2 CPU seconds.
 After signoff, `make run` calls `obelisk-gauge spread`, which reads the 40 samples from
 `build/signoff/gauge/spec/values.csv` and sets their spread against σ(Ĉ) at 50 fF, which
 the sizing tool predicts from the kit's mismatch coefficients. It stops with an error when
-the simulated spread is not within 0.5 to 2 times the prediction.
+the simulated spread is not within 0.5 to 2 times the prediction. Beside the ratio it
+prints the 95 % band of σ from the chi-square distribution with 39 degrees of freedom
+(0.82 to 1.28 times the sample σ), which is printed but never judged.
 
-| Figure | Value |
-|---|---|
-| mean of err_50f | +0.0654 fF |
-| σ of err_50f (40 samples) | 0.00359 fF |
-| mean + 3σ (mismatch_50f) | 0.0761 fF |
-| worst sample | sample 6, +0.0735 fF |
-| predicted σ at tt, 27 °C, 3.3 V | 0.00471 fF |
-| simulated over predicted σ | 0.761 |
+### Timing diagram
 
-The mean error at 50 fF, not the spread, sets the margin of both mismatch rows.
+`make datasheet` runs `obelisk-gauge diagram`, which simulates one period of the extracted
+pair (`build/extracted/cbcm_pair.spice`, written by `make extract` with `signoff extract`)
+at tt, 27 °C, 3.3 V with 50 fF on DUT, and writes the raw file
+`build/datasheet/diagram/diagram.raw` with its stamp. The datasheet reads it with
+spicelib and plots PHP_L, PHN_L, both branch gates, the DUT node and the current into
+VDD_DUT. It checks that each phase is high in the middle of its own window and low in the
+other's, and stops without writing anything when the raw file is missing, garbled, or
+lacks a trace. `tests/test_diagram.py` compares the run with hand figures: DUT must swing by
+Vdd within 1 % over the charge window, and the charge drawn from VDD_DUT over it, divided
+by Vdd, must lie within 3 % of 50 fF plus the sizing file's C_eff.
 
 ### Guard rings
 
@@ -537,9 +530,8 @@ ngspice 45 prints no `.meas ac` figure in a deck that also runs `.tran`. signoff
 | ring_error | largest error of C from the shifts at 20, 50, 100 and 200 fF, as a share of C | 5 % |
 | ring_predicted_frequency | sizing file's f_ref, f_X and f_DUT against the bench | 10 % |
 
-In the two-core `.ci/run` of a clean clone of commit 49c543d, ring_error read 3.233 % at
-worst (ss, -40 °C, 3.3 V) and 2.414 % at tt, 27 °C, 3.3 V, and ring_predicted_frequency
-read 3.654 % at worst (ff, 125 °C, 2.97 V). The run of commit 145d717 read the same.
+The figures of both rows are in the datasheet's electrical characteristics, marked
+schematic.
 
 The ring has no layout in this release, so these rows are measured on the schematic, and
 `signoff/pending` keeps `unbuilt:block:ring_monitor:layout`.
@@ -644,17 +636,18 @@ about 45 CPU seconds.
 
 ### Datasheet
 
-`make datasheet` runs `make run` and then `obelisk-gauge datasheet`, which writes
-`doc/datasheet.md` and its plots in `doc/datasheet/`. To remake it from the last run without
-signing off again, use `make -o run datasheet`. Before signoff, `make run` writes
+`make datasheet` runs `make run`, then `obelisk-gauge diagram` on the extracted pair, and then
+`obelisk-gauge datasheet`, which writes `doc/datasheet.md` and its plots in `doc/datasheet/`.
+To remake it from the last run without signing off again, use `make -o run datasheet`. Before signoff, `make run` writes
 `build/signoff/gauge.run` with the commit, whether tracked files had changes, the UTC date
 and the sha256 of the sizing file, and it keeps signoff's output in
 `build/signoff/gauge.out`. The datasheet names that commit, date and signoff's verdict line.
 It reads signoff's `spec/values.csv`, `spec/table.md` and `report.json`, the linearity run
-logs and the sizing file, and never runs signoff itself. Each worst value that it picks is
+logs, the sizing file and the timing diagram's raw file, and never runs signoff itself. Each worst value that it picks is
 checked against `spec/table.md`. The command stops and writes nothing when an input is
 missing or garbled, a row is absent, a value is not a number, a pick disagrees with the
-table, or the sizing file is not the run's. `make test` writes the same files into
+table, the sizing file is not the run's, or the timing diagram's raw file is missing,
+garbled, short of a trace or from another sizing file. `make test` writes the same files into
 `build/datasheet/`, so every CI run exercises the generator. The committed datasheet was
 made with `make -o run datasheet` after the `.ci/run` of a clean clone of commit 69a5d8d,
 whose signoff run ended in `SIGNOFF PASS`.
@@ -663,7 +656,8 @@ whose signoff run ended in `SIGNOFF PASS`.
 
 | Folder | Contains |
 |---|---|
-| `obelisk_gauge/` | the package: sizing tool, sizing file reader, netlist writer, estimator, bench post scripts, range study, command line |
+| `.ci/` | `run`, the CI script, and `check-setup`, the tool and kit check that `make` and `run` share |
+| `obelisk_gauge/` | the package: sizing tool, sizing file reader, netlist writer, estimator, bench post scripts, range study, timing diagram, command line |
 | `obelisk_gauge/templates/` | jinja2 templates of the cell, the benches and the sizing tool's decks |
 | `design/` | `start.json`, the fixed parts, the branch width ladder and the edge-control stages that `obelisk-gauge size` chooses from; `ring_start.json`, the ring monitor's fixed parts and the drive, mux gate, stage and C_X candidates that `make ring` chooses from |
 | `layout/` | the Magic Tcl layout and LEF scripts, the KLayout guard-ring check and the metal-run study |
