@@ -111,10 +111,10 @@ run: all | $(VENV_STAMP)
 	signoff run signoff/gauge.toml | tee $(RUN_OUTPUT)
 	$(PYTHON) -m obelisk_gauge spread
 
-# Extract the laid-out pair with signoff's own extraction
+# Extract the laid-out pair with signoff's own extraction, which reads the schematic too
 extract: $(EXTRACTED)
 
-$(EXTRACTED): build/layout/cbcm_pair.mag
+$(EXTRACTED): build/layout/cbcm_pair.mag build/netlist/cbcm_pair.spice
 	signoff extract signoff/gauge.toml cbcm_pair
 
 # Simulate one period of the extracted pair for the datasheet's timing diagram

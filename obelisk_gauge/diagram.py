@@ -2,7 +2,6 @@
 
 import hashlib
 import json
-import math
 import subprocess
 from datetime import datetime, timezone
 from pathlib import Path
@@ -243,7 +242,3 @@ def read(folder, sizing, sizing_path=None):
         raise GaugeError(f"{folder / STAMP} was made from another sizing file than {sizing_path}")
     time, traces = read_raw(folder / RAW, trace_names(stamp["gates"]))
     return stamp, time, traces, figures(time, traces, sizing)
-
-
-def within(value, target, share):
-    return math.isfinite(value) and abs(value - target) <= share * abs(target)

@@ -1,4 +1,4 @@
-"""Timing-diagram raw files drawn by hand for the tests."""
+"""Timing-diagram raw files of ideal waveforms for the tests."""
 
 import json
 
@@ -6,7 +6,7 @@ import numpy as np
 
 from obelisk_gauge import diagram
 
-# Hand waveform: the charging current is a triangle on the time grid, which the trapezoid rule
+# Ideal waveform: the charging current is a triangle on the time grid, which the trapezoid rule
 # integrates exactly, so the charge over the window is C Vdd
 C_FF = 60.0
 VDD = 3.3
@@ -59,7 +59,7 @@ def waveforms(sizing):
 def raw_text(time, traces):
     """An ngspice ASCII raw file of the traces."""
     names = list(traces)
-    lines = ["Title: hand timing diagram", "Date: none", "Command: ngspice-45", "Plotname: Transient Analysis",
+    lines = ["Title: ideal timing diagram", "Date: none", "Command: ngspice-45", "Plotname: Transient Analysis",
              "Flags: real", f"No. Variables: {len(names) + 1}", f"No. Points: {len(time)}", "Variables:",
              "\t0\ttime\ttime"]
     for index, name in enumerate(names, start=1):
@@ -72,7 +72,7 @@ def raw_text(time, traces):
 
 
 def write(folder, sizing, sizing_path, text=None):
-    """Write a hand raw file and its stamp into folder, as obelisk-gauge diagram would."""
+    """Write an ideal raw file and its stamp into folder, as obelisk-gauge diagram would."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / diagram.RAW).write_text(text if text is not None else raw_text(*waveforms(sizing)))
     stamp = {
@@ -80,7 +80,7 @@ def write(folder, sizing, sizing_path, text=None):
         "commit": "0" * 40,
         "changes": "no",
         "date": "2026-12-24T00:00:00Z",
-        "deck": "none, drawn by hand",
+        "deck": "none, ideal waveforms of tests/diagram_raw.py",
         "sizing": str(sizing_path),
         "sizing_sha256": diagram.sha256(sizing_path),
         "extracted": "none",

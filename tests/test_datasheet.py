@@ -71,7 +71,7 @@ def copy_run(cases, folder):
     for name in ("gauge.run", "gauge.out", "cbcm_pair.json"):
         shutil.copy(source / name, folder / name)
 
-    # Draw the timing diagram's raw file by hand for the case's sizing
+    # Write an ideal timing diagram's raw file for the case's sizing
     diagram_raw.write(folder / "diagram", design.load(folder / "cbcm_pair.json"), folder / "cbcm_pair.json")
     return folder
 
@@ -143,7 +143,7 @@ def test_end_to_end(root, cases, tmp_path):
     assert table_row(text, "`guard_ring_removed`")[2] == "`make check-guard-ring`"
     assert table_row(text, "REF")[1:3] == ["analog", "0 to Vdd"]
 
-    # Check the timing diagram against the hand waveform: a full 3.3 V swing and 60 fF of charge
+    # Check the timing diagram against the ideal waveform: a full 3.3 V swing and 60 fF of charge
     assert table_row(text, "swing of DUT")[1] == "3.3000 V, against Vdd 3.3 V"
     assert table_row(text, "charge from VDD_DUT over Vdd")[1] == (
         "60.000 fF, against 50 fF plus the sizing file's C_eff, 51.640 fF")

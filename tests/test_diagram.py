@@ -94,7 +94,7 @@ def test_other_sizing_file_fails(simulated, cases, sizing_path):
         diagram.read(simulated, design.load(other), other)
 
 
-# Hand waveforms of the case sizing, whose figures are exact
+# Ideal waveforms of the case sizing, whose figures are exact
 
 @pytest.fixture
 def case_sizing(cases):
@@ -102,11 +102,11 @@ def case_sizing(cases):
     return path, design.load(path)
 
 
-def test_hand_waveform_figures(case_sizing, tmp_path):
+def test_ideal_waveform_figures(case_sizing, tmp_path):
     path, sizing = case_sizing
     folder = diagram_raw.write(tmp_path / "diagram", sizing, path)
     _, _, _, figures = diagram.read(folder, sizing, path)
-    print(f"hand waveform: swing {figures['swing_V']:.9f} V, charge over Vdd {figures['c_q_fF']:.9f} fF")
+    print(f"ideal waveform: swing {figures['swing_V']:.9f} V, charge over Vdd {figures['c_q_fF']:.9f} fF")
     assert figures["swing_V"] == pytest.approx(diagram_raw.VDD, abs=1e-9)
     assert figures["c_q_fF"] == pytest.approx(diagram_raw.C_FF, rel=1e-9)
 
