@@ -110,6 +110,8 @@ run: all | $(VENV_STAMP)
 		"$$commit" "$$([ "$$changes" = 0 ] && echo no || echo yes)" "$$(date -u +%Y-%m-%dT%H:%M:%SZ)" "$$sizing" > $(RUN_STAMP)
 	signoff run signoff/gauge.toml | tee $(RUN_OUTPUT)
 	$(PYTHON) -m obelisk_gauge spread
+	@# Repeat signoff's verdict, so that it stays the last line of make run
+	@tail -n 1 $(RUN_OUTPUT)
 
 # Extract the laid-out pair with signoff's own extraction, which reads the schematic too
 extract: $(EXTRACTED)

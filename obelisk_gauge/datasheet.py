@@ -1032,7 +1032,7 @@ def generate(run=DEFAULT_RUN, config_path=DEFAULT_CONFIG, sizing_path=netlist.DE
     mismatch = mismatch_figures(rows, sizing, values_path)
     if mismatch:
         progress(f"datasheet: mismatch mean {mismatch['mean_fF']:.5f} fF, sigma {mismatch['sigma_fF']:.5f} fF "
-                 + (f"band {mismatch['band'][0]:.5f} to {mismatch['band'][1]:.5f} fF, as values.csv"
+                 + (f"mean ± 3 sigma {mismatch['band'][0]:.5f} to {mismatch['band'][1]:.5f} fF, as values.csv"
                     if "band" in mismatch else ""))
     faults = fault_rows(config, report, config["corners"])
     progress(f"datasheet: {sum(fault['caught'] for fault in faults)} of {len(faults)} planted faults caught")

@@ -60,6 +60,7 @@ def test_make_run_plans_the_environment_before_the_sizing(fresh_copy):
     assert check < venv < install < sizing
     assert f"{fresh_copy}/.venv/bin/python -m obelisk_gauge size" in lines[sizing]
     assert not any(line.startswith("python3 -m obelisk_gauge") for line in lines), "a step uses the system python3"
+    assert lines[-1] == "tail -n 1 build/signoff/gauge.out", "signoff's verdict is not the last line of make run"
 
 
 def test_make_test_plans_the_environment_before_pytest(fresh_copy):

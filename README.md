@@ -27,7 +27,7 @@ On a fresh clone, either command below does all the set-up itself. Nothing has t
 
 | Command | What it does |
 |---|---|
-| `make run` | sizes the pair and the ring monitor, builds every view into `build/`, runs `signoff run signoff/gauge.toml`, which prints the specification table, and then sets the mismatch spread against the sizing (`obelisk-gauge spread`) |
+| `make run` | sizes the pair and the ring monitor, builds every view into `build/`, runs `signoff run signoff/gauge.toml`, which prints the specification table, then sets the mismatch spread against the sizing (`obelisk-gauge spread`), and repeats signoff's verdict as its last line |
 | `make test` | runs the pytest suite, the Icarus check of the phase logic and the guard-ring check, then `make run`, writes a datasheet from that run into `build/datasheet/`, then prints `signoff/pending` |
 
 Both first run `.ci/check-setup`, which stops with one line that names a missing tool or a
