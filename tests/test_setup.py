@@ -30,7 +30,9 @@ def fresh_copy(tmp_path):
 
 def make(copy, *arguments, path=None, pdk_root=None):
     """Run make in the copy with the given PATH and PDK_ROOT; return its exit status and output."""
-    environment = dict(os.environ)
+    # Run as a user's shell would, not as a child of the make that runs pytest
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     if path is not None:
         environment["PATH"] = path
     if pdk_root is not None:
