@@ -7,7 +7,6 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 import numpy as np
-from spicelib import RawRead
 
 from . import design, kit, netlist, spice
 from .errors import GaugeError
@@ -156,6 +155,9 @@ def read_stamp(folder):
 
 def read_raw(raw_path, names):
     """{role: numpy array} and the time axis of the raw file; refuse a missing, garbled or short file."""
+    # Load spicelib only where a raw file is read
+    from spicelib import RawRead
+
     raw_path = Path(raw_path)
     if not raw_path.is_file():
         raise GaugeError(f"no raw file at {raw_path}")

@@ -6,7 +6,6 @@ import re
 from pathlib import Path
 
 import numpy as np
-from scipy.stats import chi2
 
 from . import design
 from .errors import GaugeError
@@ -63,6 +62,9 @@ def read_samples(values_path, row=ROW):
 
 def sigma_band(sigma, count):
     """95 % confidence band of a sample sigma from count samples, by chi-square with count - 1 degrees."""
+    # Load scipy here, since its import costs about a second in every command and post script
+    from scipy.stats import chi2
+
     freedom = count - 1
     low_quantile, high_quantile = chi2.ppf(BAND_QUANTILES, freedom)
     return (sigma * math.sqrt(freedom / high_quantile), sigma * math.sqrt(freedom / low_quantile))

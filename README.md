@@ -649,8 +649,8 @@ missing or garbled, a row is absent, a value is not a number, a pick disagrees w
 table, the sizing file is not the run's, or the timing diagram's raw file is missing,
 garbled, short of a trace or from another sizing file. `make test` writes the same files into
 `build/datasheet/`, so every CI run exercises the generator. The committed datasheet was
-made with `make -o run datasheet` after the `.ci/run` of a clean clone of commit 69a5d8d,
-whose signoff run ended in `SIGNOFF PASS`.
+made with `make -o run datasheet` after `make run` on a clean clone of commit 7d2bc3b, whose
+signoff run ended in `SIGNOFF PASS`.
 
 ## Files
 
