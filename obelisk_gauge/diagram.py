@@ -222,6 +222,12 @@ def figures(time, traces, sizing):
             raise GaugeError(f"{LABELS[role]} reads {high:.3f} V in the middle of its own phase and {low:.3f} V in "
                              f"the other, not high then low; the traces are not the pair's phases as named")
 
+    # Check the gates as the window opens, in the gap where the NMOS is off and the PMOS not yet on
+    gp, gn = _at(time, traces["gp"], start), _at(time, traces["gn"], start)
+    if not gn < vdd / 2 < gp:
+        raise GaugeError(f"as the charge window opens the PMOS gate reads {gp:.3f} V and the NMOS gate {gn:.3f} V, "
+                         f"not above and below {vdd / 2:g} V; the gate traces are not the pair's gates as named")
+
     swing = _at(time, traces["dut"], stop) - _at(time, traces["dut"], start)
     # ngspice's source current flows into the + terminal, so the supply delivers -i
     charge = -_window_charge(time, traces["supply"], start, stop)

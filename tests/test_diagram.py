@@ -70,6 +70,20 @@ def test_exchanged_phases_fail(simulated, sizing_path, tmp_path):
     print(f"exchanged phases: {refused.value}")
 
 
+def test_exchanged_gates_fail(simulated, sizing_path, tmp_path):
+    folder = copy_raw(simulated, tmp_path)
+    stamp = diagram.read_stamp(folder)
+    names = diagram.trace_names(stamp["gates"])
+    raw = folder / diagram.RAW
+    header, values = raw.read_bytes().split(b"Binary:\n", 1)
+    gp, gn = names["gp"].encode(), names["gn"].encode()
+    header = header.replace(gp, b"\0").replace(gn, gp).replace(b"\0", gn)
+    raw.write_bytes(header + b"Binary:\n" + values)
+    with pytest.raises(GaugeError, match="not the pair's gates as named") as refused:
+        diagram.read(folder, design.load(sizing_path), sizing_path)
+    print(f"exchanged gates: {refused.value}")
+
+
 BROKEN = [
     ("missing", lambda raw: raw.unlink(), "no raw file at"),
     ("cut", lambda raw: raw.write_bytes(raw.read_bytes()[:len(raw.read_bytes()) // 2]), "spicelib can read"),

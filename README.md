@@ -49,21 +49,30 @@ The Python packages are the ones the tool imports:
 
 ### Run time
 
-On a clean clone of commit 49c543d restricted to two cores (`taskset -c 0,1 bash .ci/run`,
-with HOME empty) the whole run took 3302 s (55 min), within the 60 minutes that a two-core
-machine allows but with only 5 minutes to spare. A four-core run of a clean clone of
-commit 145d717 took 1798 s.
+These times are from clean clones of commit 002ecd8 with HOME empty, run at the same time on
+separate cores of one eight-core machine: `.ci/run` on two cores (`taskset -c 6,7`), `.ci/run`
+on three cores, and `make run` alone, as a new user would run it, on three other cores.
+On two cores the whole CI took 3441 s (57 min), within the 60 minutes that a two-core
+machine allows but with under 3 minutes to spare, so any new bench must first find its time.
 The specification's checks run 148 spec runs (27 offset, 27 linearity, 27 charge, 40
 mismatch samples and 27 ring) and eight faults, each of those on a pair row run at all 27
 points.
 
-| Part | Two cores, commit 49c543d |
-|---|---|
-| virtual environment | 26 s |
-| pytest, with both sizings | 848 s |
-| signoff spec, with the ring bench | 1575 s |
-| signoff faults | 845 s |
-| check-phases, guard ring, spread, datasheet | under 60 s |
+| Part | `.ci/run`, two cores | `.ci/run`, three cores | `make run`, three cores |
+|---|---|---|---|
+| virtual environment | 29 s | 24 s | 25 s |
+| pytest, with both sizings | 1027 s | 826 s | not run |
+| pair and ring sizing | in pytest | in pytest | 424 s and 96 s |
+| signoff spec, with the ring bench | 1476 s | 976 s | 959 s |
+| signoff faults | 896 s | 690 s | 711 s |
+| whole run | 3441 s | 2531 s | 2219 s |
+
+Each post script and command loads numpy with its BLAS on one thread, and loads scipy and
+spicelib only where they are used. On commit ac833a8, before that, the package's import cost
+2.75 CPU s in every command and 0.89 CPU s in every post script (`/usr/bin/time python -c
+"import ..."`). Its two CI runs, set up as above, took 3440 s and 2582 s, and `make run` of
+commit 7d2bc3b took 2140 s. The two-core CI of commit 49c543d took 3302 s (pytest 848 s,
+spec 1575 s, faults 845 s).
 
 Each new bench or sizing carries the CPU time of one run, timed with `/usr/bin/time` on
 commit 145d717 while other runs shared the machine:
@@ -73,9 +82,8 @@ commit 145d717 while other runs shared the machine:
 | ring bench at tt, 27 °C, 3.3 V (six `ring_core` copies) | 68 | 27 |
 | ring sizing (`make ring`, 31 short decks) | 285, 74 s on four jobs | 1 |
 
-The same steps on commit 69a5d8d, before the ring, took 1359 s on two cores. Since then
-pytest has grown by 406 s, the spec by 1231 s, of which the ring bench is about 920 s
-(27 runs of 68 CPU s over two cores), and the faults by 293 s with no new fault.
+The same steps on commit 69a5d8d, before the ring, took 1359 s on two cores. The ring bench
+alone adds about 920 s there (27 runs of 68 CPU s over two cores).
 
 At 5 MHz every bench is a count of periods twice as long as at 9.5 MHz, so the benches now
 run two measured periods after the two skipped ones instead of four. On the offset deck at
@@ -387,8 +395,9 @@ at tt, 27 °C, 3.3 V with 50 fF on DUT, and writes the raw file
 `build/datasheet/diagram/diagram.raw` with its stamp. The datasheet reads it with
 spicelib and plots PHP_L, PHN_L, both branch gates, the DUT node and the current into
 VDD_DUT. It checks that each phase is high in the middle of its own window and low in the
-other's, and stops without writing anything when the raw file is missing, garbled, or
-lacks a trace. `tests/test_diagram.py` compares the run with hand figures: DUT must swing by
+other's, and that the NMOS gate is below Vdd/2 and the PMOS gate above it as the charge
+window opens. It stops without writing anything when a check fails or the raw file is
+missing, garbled, or lacks a trace. `tests/test_diagram.py` compares the run with hand figures: DUT must swing by
 Vdd within 1 % over the charge window, and the charge drawn from VDD_DUT over it, divided
 by Vdd, must lie within 3 % of 50 fF plus the sizing file's C_eff.
 
