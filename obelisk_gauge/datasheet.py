@@ -2,7 +2,6 @@
 
 import csv
 import dataclasses
-import hashlib
 import io
 import json
 import math
@@ -296,13 +295,6 @@ def read_verdict(output_path, report):
         raise GaugeError(f"{output_path} ends in {verdict} but report.json says {report['verdict']}; "
                          "they are not from one run")
     return lines[-1]
-
-
-def sha256(path):
-    try:
-        return hashlib.sha256(Path(path).read_bytes()).hexdigest()
-    except FileNotFoundError:
-        raise GaugeError(f"sizing file {path} does not exist") from None
 
 
 # Rows
@@ -994,7 +986,7 @@ def generate(run=DEFAULT_RUN, config_path=DEFAULT_CONFIG, sizing_path=netlist.DE
 
     # Tie the sizing file to the run
     stamp = read_stamp(stamp_path)
-    found = sha256(sizing_path)
+    found = design.sha256(sizing_path)
     if found != stamp["sizing_sha256"]:
         raise GaugeError(f"sizing file {sizing_path} has sha256 {found[:12]}, but the run in {run} used "
                          f"{stamp['sizing_sha256'][:12]} ({stamp_path}); run make run again")

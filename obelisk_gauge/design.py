@@ -1,5 +1,6 @@
 """Sizing file reader."""
 
+import hashlib
 import json
 import math
 from pathlib import Path
@@ -106,3 +107,11 @@ def prediction_at(sizing, process, temp, vdd):
                 raise GaugeError(f"sizing file: predictions at {process}, {temp:g} C, {vdd:g} V have no edge charges")
             return entry
     raise GaugeError(f"sizing file has no predictions at {process}, {temp:g} C, {vdd:g} V")
+
+
+def sha256(path, what="sizing file"):
+    """Hex sha256 of a file; a missing file stops with what it is."""
+    try:
+        return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    except FileNotFoundError:
+        raise GaugeError(f"{what} {path} does not exist") from None

@@ -1,6 +1,5 @@
 """Timing diagram of the extracted pair."""
 
-import hashlib
 import json
 import subprocess
 from datetime import datetime, timezone
@@ -80,17 +79,11 @@ def render(sizing, source, extracted_path, gates):
     process, temp, vdd = POINT
     standalone = spice.standalone(process, temp, vdd, sizing["supply"]["vddl"], netlist=str(extracted_path),
                                   kit_name=sizing["kit"])
-    period = 1.0 / sizing["timing"]["f_hz"]
-    stop = (sizing["bench"]["skip_periods"] + 1) * period
-    template = netlist._environment.get_template("diagram.sp.j2")
-    step = sizing["bench"]["max_step_ns"] * 1e-9
-    return template.render(source=source, standalone=standalone, phase=netlist.phase_model(sizing["timing"]),
-                           options=netlist.SIM_OPTIONS, step=f"{step / 4:.6g}", max_step=f"{step:.6g}",
-                           stop=f"{stop:.10g}", c=DUT_FF, raw=RAW, names=list(trace_names(gates).values()))
-
-
-def sha256(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    # Stop after the first measured period, the one shown
+    start, _ = netlist.measure_window(sizing)
+    stop = start + 1.0 / sizing["timing"]["f_hz"]
+    return netlist._render_bench("diagram.sp.j2", sizing, source, standalone, stop=f"{stop:.10g}", c=DUT_FF,
+                                 raw=RAW, names=list(trace_names(gates).values()))
 
 
 def _commit():
@@ -127,9 +120,9 @@ def run(sizing_path, extracted_path, out_dir=DEFAULT_OUT, progress=print):
         "date": datetime.now(timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ"),
         "deck": str(out_dir / (DECK + ".sp")),
         "sizing": str(sizing_path),
-        "sizing_sha256": sha256(sizing_path),
+        "sizing_sha256": design.sha256(sizing_path),
         "extracted": str(extracted_path),
-        "extracted_sha256": sha256(extracted_path),
+        "extracted_sha256": design.sha256(extracted_path, "extracted netlist"),
         "gates": gates,
     }
     (out_dir / STAMP).write_text(json.dumps(stamp, indent=2) + "\n")
@@ -246,7 +239,7 @@ def read(folder, sizing, sizing_path=None):
     """Stamp, time, traces and figures of the diagram in folder; refuse a run of another sizing file."""
     folder = Path(folder)
     stamp = read_stamp(folder)
-    if sizing_path is not None and stamp["sizing_sha256"] != sha256(sizing_path):
+    if sizing_path is not None and stamp["sizing_sha256"] != design.sha256(sizing_path):
         raise GaugeError(f"{folder / STAMP} was made from another sizing file than {sizing_path}")
     time, traces = read_raw(folder / RAW, trace_names(stamp["gates"]))
     return stamp, time, traces, figures(time, traces, sizing)

@@ -144,13 +144,15 @@ def measure_window(sizing):
 
 
 def _render_bench(template_name, sizing, source, standalone, **extra):
+    """A bench deck at the sizing file's timing; extra adds template values or replaces the window."""
     bench = sizing["bench"]
     start, stop = measure_window(sizing)
-    template = _environment.get_template(template_name)
-    return template.render(
+    values = dict(
         source=source, standalone=standalone, phase=phase_model(sizing["timing"]), options=SIM_OPTIONS,
         step=_number(bench["max_step_ns"] * 1e-9 / 4), max_step=_number(bench["max_step_ns"] * 1e-9),
-        start=_number(start), stop=_number(stop), **extra)
+        start=_number(start), stop=_number(stop))
+    values.update(extra)
+    return _environment.get_template(template_name).render(**values)
 
 
 def _gate_delays(sizing):

@@ -4,7 +4,7 @@ import json
 
 import numpy as np
 
-from obelisk_gauge import diagram
+from obelisk_gauge import design, diagram
 
 # Ideal waveform: the charging current is a triangle on the time grid, which the trapezoid rule
 # integrates exactly, so the charge over the window is C Vdd
@@ -82,7 +82,7 @@ def write(folder, sizing, sizing_path, text=None):
         "date": "2026-12-24T00:00:00Z",
         "deck": "none, ideal waveforms of tests/diagram_raw.py",
         "sizing": str(sizing_path),
-        "sizing_sha256": diagram.sha256(sizing_path),
+        "sizing_sha256": design.sha256(sizing_path),
         "extracted": "none",
         "extracted_sha256": "0" * 64,
         "gates": {"gp": "gp", "gn": "gn"},

@@ -98,14 +98,12 @@ def analysis_seconds(folder):
 
 @pytest.fixture(scope="module")
 def built(sizing_path):
-    """The compiled model and a fresh extraction of the laid-out pair."""
+    """The compiled model and the extraction of the present layout, made again when it is out of date."""
     for tool in ("make", "openvaf", "ngspice", "magic", "signoff"):
         assert shutil.which(tool), f"{tool} is not on PATH"
-    print("make views layout (the Verilog-A model and the Magic layout)")
-    subprocess.run(["make", "-s", "-o", str(sizing_path), "views", "layout"], cwd=ROOT, check=True)
+    print(f"make views layout extract (the Verilog-A model, the Magic layout and {model.EXTRACT_COMMAND})")
+    subprocess.run(["make", "-s", "-o", str(sizing_path), "views", "layout", "extract"], cwd=ROOT, check=True)
     assert OSDI.is_file(), f"make views wrote no {OSDI}"
-    print(f"extracting cbcm_pair with {model.EXTRACT_COMMAND}")
-    subprocess.run(model.EXTRACT_COMMAND.split(), cwd=ROOT, check=True)
     assert EXTRACTED.is_file(), f"signoff extract wrote no {EXTRACTED}"
     return design.load(sizing_path)
 
