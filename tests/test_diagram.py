@@ -180,3 +180,22 @@ def test_gate_nets_refuse_two_gates_and_none(cases, tmp_path):
         diagram.gate_nets(path)
     with pytest.raises(GaugeError, match="no extracted netlist"):
         diagram.gate_nets(tmp_path / "absent.spice")
+
+
+@pytest.mark.parametrize("gate, share, passes", [
+    ("v(xpair_t.gn)", 0.49, True), ("v(xpair_t.gn)", 0.51, False),
+    ("v(xpair_t.gp)", 0.51, True), ("v(xpair_t.gp)", 0.49, False),
+], ids=["nmos_inside", "nmos_past", "pmos_inside", "pmos_past"])
+def test_gate_level_just_past_half_vdd(case_sizing, tmp_path, gate, share, passes):
+    path, sizing = case_sizing
+    time, traces = diagram_raw.waveforms(sizing)
+    start, _ = diagram.netlist.charge_windows(sizing)[0]
+    # Hold the gate at share of Vdd around the window's opening
+    near = np.abs(time - start) < 1e-9
+    traces[gate] = np.where(near, share * diagram_raw.VDD, traces[gate])
+    folder = diagram_raw.write(tmp_path / "diagram", sizing, path, diagram_raw.raw_text(time, traces))
+    if passes:
+        diagram.read(folder, sizing, path)
+        return
+    with pytest.raises(GaugeError, match="not the pair's gates as named"):
+        diagram.read(folder, sizing, path)

@@ -121,3 +121,23 @@ def test_every_declared_package_is_imported(root):
         imported = re.search(rf"^\s*(import|from)\s+{re.escape(name)}(\.|\s|$)", sources, re.MULTILINE)
         print(f"{name}: {'imported' if imported else 'not imported'} in obelisk_gauge/")
         assert imported, f"pyproject.toml declares {name}, which obelisk_gauge/ never imports"
+
+
+def test_old_python_stops_make_run_before_the_sizing(fresh_copy, tmp_path):
+    # Stand in a python3 that reports 3.10, just below the 3.11 that pyproject.toml requires
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    fake = bin_dir / "python3"
+    fake.write_text(f"""#!/bin/sh
+case "$*" in
+    *version_info*) exit 1 ;;
+    -V) echo "Python 3.10.14"; exit 0 ;;
+esac
+exec {shutil.which("python3")} "$@"
+""")
+    fake.chmod(0o755)
+    status, output = make(fresh_copy, "run", path=f"{bin_dir}:{os.environ['PATH']}")
+    assert status != 0
+    named = [line for line in output.splitlines() if line.startswith("setup: error:")]
+    assert named == ["setup: error: python3 is 3.10.14, older than 3.11"]
+    assert not (fresh_copy / ".venv").exists() and not (fresh_copy / "build").exists()
