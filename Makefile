@@ -23,10 +23,14 @@ DATASHEET_OUT ?= doc
 EXTRACTED := build/extracted/cbcm_pair.spice
 DIAGRAM := build/datasheet/diagram
 RANGES ?= 10f:200f 20f:500f 50f:1p 100f:2p
+REAL_DUT := design/real_dut.json
+REAL_DUT_SIZES := build/real_dut/real_dut_sizes.json
+REAL_DUT_EXTRACTED := build/extracted/real_dut.stamp
+REAL_DUT_NAMES := import json, sys; print(*(cell["name"] for cell in json.load(open(sys.argv[1]))["cells"]))
 
-.PHONY: all setup venv size ring netlist layout lef views extract diagram check-phases check-guard-ring run datasheet ranges test pytest pending clean
+.PHONY: all setup venv size ring netlist layout real-dut lef views extract diagram check-phases check-guard-ring run datasheet ranges test pytest pending clean
 
-all: size netlist ring layout lef views
+all: size netlist ring layout real-dut lef views
 
 # Check the tools and the kit
 setup:
@@ -60,8 +64,8 @@ build/netlist/ring_monitor.spice build/benches/ring.sp &: $(RING_SIZING) $(TEMPL
 # Render the schematic and the benches
 netlist: build/netlist/cbcm_pair.spice
 
-build/netlist/cbcm_pair.spice build/benches/offset.sp build/benches/linearity.sp build/benches/charge.sp build/benches/mismatch.sp build/verilog/phase_timing.vh &: $(SIZING) $(TEMPLATES) | $(VENV_STAMP)
-	$(PYTHON) -m obelisk_gauge netlist --sizing $(SIZING) --out build
+build/netlist/cbcm_pair.spice build/benches/offset.sp build/benches/linearity.sp build/benches/charge.sp build/benches/mismatch.sp build/verilog/phase_timing.vh build/netlist/real_dut.spice build/benches/real_dut.sp &: $(SIZING) $(REAL_DUT) $(TEMPLATES) | $(VENV_STAMP)
+	$(PYTHON) -m obelisk_gauge netlist --sizing $(SIZING) --real-dut $(REAL_DUT) --out build
 
 # Draw the layout in Magic
 layout: build/layout/cbcm_pair.mag
@@ -70,6 +74,19 @@ build/layout/cbcm_pair.mag: $(SIZING) layout/cbcm_pair.tcl
 	@test -f "$(MAGICRC)" || { echo "error: no Magic setup for sky130A under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 	SIZING=$(SIZING) LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/cbcm_pair.tcl </dev/null 2>&1 | tee build/layout.log | grep '^layout:'
 	@grep -q '^layout: drc errors: 0$$' build/layout.log || { echo "error: the layout script did not finish clean, see build/layout.log"; exit 1; }
+
+# Draw the real-DUT test cells around the built pair
+# Magic exits 0 after a Tcl error, so every cell of the design file must report a clean check.
+real-dut: $(REAL_DUT_SIZES)
+
+$(REAL_DUT_SIZES): $(REAL_DUT) layout/real_dut.tcl build/layout/cbcm_pair.mag
+	@test -f "$(MAGICRC)" || { echo "error: no Magic setup for sky130A under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+	REAL_DUT=$(REAL_DUT) REAL_DUT_OUT=build/real_dut LAYOUT_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/real_dut.tcl </dev/null 2>&1 | tee build/real_dut.log | grep '^layout:'
+	@names=$$(python3 -c '$(REAL_DUT_NAMES)' $(REAL_DUT)) || exit 1; \
+	for name in $$names; do \
+		grep -q "^layout: $$name drc errors: 0$$" build/real_dut.log || { rm -f $@; echo "error: $$name did not finish clean, see build/real_dut.log"; exit 1; }; \
+	done; \
+	test -s $@ || { echo "error: the test cell script wrote no $@, see build/real_dut.log"; exit 1; }
 
 # Write the LEF abstract from the built layout
 # Magic exits 0 after a Tcl error, so any error in the log fails the target as well.
@@ -113,11 +130,15 @@ run: all | $(VENV_STAMP)
 	@# Repeat signoff's verdict, so that it stays the last line of make run
 	@tail -n 1 $(RUN_OUTPUT)
 
-# Extract the laid-out pair with signoff's own extraction, which reads the schematic too
-extract: $(EXTRACTED)
+# Extract the laid-out pair and the test cells with signoff's own extraction, which reads the schematics too
+extract: $(EXTRACTED) $(REAL_DUT_EXTRACTED)
 
 $(EXTRACTED): build/layout/cbcm_pair.mag build/netlist/cbcm_pair.spice
 	signoff extract signoff/gauge.toml cbcm_pair
+
+$(REAL_DUT_EXTRACTED): $(REAL_DUT_SIZES) build/netlist/real_dut.spice build/layout/cbcm_pair.mag build/netlist/cbcm_pair.spice
+	names=$$(python3 -c '$(REAL_DUT_NAMES)' $(REAL_DUT)) && signoff extract signoff/gauge.toml $$names
+	touch $@
 
 # Simulate one period of the extracted pair for the datasheet's timing diagram
 diagram: $(EXTRACTED) | $(VENV_STAMP)

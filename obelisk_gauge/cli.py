@@ -3,8 +3,8 @@
 import argparse
 import sys
 
-from . import (datasheet, design, diagram, kit, model, netlist, ranges, readings, ring, ring_readings, ring_size, size,
-               spread)
+from . import (datasheet, design, diagram, kit, model, netlist, ranges, readings, real_dut, ring, ring_readings,
+               ring_size, size, spread)
 from .errors import GaugeError
 
 PAIR_SIZING = "build/design/cbcm_pair.json"
@@ -25,7 +25,8 @@ def _netlist(args):
 
     # Measure every model point before anything is written
     cards = model.cards(args.sizing, args.model_point, args.out, args.extracted) if args.model_point else {}
-    for path in netlist.write_all(args.sizing, args.out):
+    real_dut.load(args.real_dut)
+    for path in netlist.write_all(args.sizing, args.out) + real_dut.write_all(args.sizing, args.real_dut, args.out):
         print(f"wrote {path}")
     for path, text in cards.items():
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -71,7 +72,8 @@ def _ranges(args):
 
 def _datasheet(args):
     datasheet.generate(run=args.run_dir, config_path=args.config, sizing_path=args.sizing, readme_path=args.readme,
-                       out_dir=args.out, stamp_path=args.stamp, output_path=args.output, diagram_dir=args.diagram)
+                       out_dir=args.out, stamp_path=args.stamp, output_path=args.output, diagram_dir=args.diagram,
+                       cells_path=args.real_dut, sizes_path=args.real_dut_sizes)
 
 
 def _diagram(args):
@@ -101,6 +103,8 @@ def main(argv=None):
                                      "(repeat for more points)")
     netlist_parser.add_argument("--extracted", default=model.DEFAULT_EXTRACTED,
                                 help="extracted netlist whose bare pair sets each branch's C_eff")
+    netlist_parser.add_argument("--real-dut", default=real_dut.DEFAULT_CELLS,
+                                help="real-DUT file of the test cells, for their schematic and the real_dut bench")
     netlist_parser.set_defaults(run=_netlist)
     estimate_parser = commands.add_parser("estimate", help="turn tester readings into capacitance")
     estimate_parser.add_argument("readings", help=f"pair CSV with columns {readings.SITE}, "
@@ -125,6 +129,9 @@ def main(argv=None):
                               help="folder of datasheet.md and its plots folder datasheet/")
     sheet_parser.add_argument("--diagram", default=diagram.DEFAULT_OUT,
                               help="folder of the timing diagram's raw file, written by obelisk-gauge diagram")
+    sheet_parser.add_argument("--real-dut", default=real_dut.DEFAULT_CELLS, help="real-DUT file of the test cells")
+    sheet_parser.add_argument("--real-dut-sizes", default=real_dut.DEFAULT_SIZES,
+                              help="drawn sizes of the test cells, written by make real-dut")
     sheet_parser.set_defaults(run=_datasheet)
     diagram_parser = commands.add_parser("diagram", help="simulate one period of the extracted pair for the datasheet")
     diagram_parser.add_argument("--sizing", default=PAIR_SIZING)

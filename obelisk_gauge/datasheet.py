@@ -11,7 +11,7 @@ import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
 
-from . import design, diagram, estimate, netlist, post, spread
+from . import design, diagram, estimate, netlist, post, real_dut, spread
 from .errors import GaugeError
 
 DEFAULT_RUN = "build/signoff/gauge"
@@ -50,6 +50,8 @@ LABELS = {
     "pair_area": "Area of the layout",
     "ring_error": "Ring monitor: error of C from the period shifts, 20 to 200 fF",
     "ring_predicted_frequency": "Ring monitor: sizing prediction against simulation, f_ref, f_X and f_DUT",
+    "real_dut_error": "Kit MIM and metal-finger DUTs: error against C_ref, 20 to 200 fF",
+    "real_dut_10f": "10 fF metal-finger DUT: reading minus C_ref",
 }
 
 
@@ -502,6 +504,72 @@ def linearity_curves(run, sizing, rows, corners, progress):
     return curves
 
 
+def real_dut_readings(run, sizing, rows, cells_path, sizes_path, progress):
+    """{point: {cell: (reading, C_ref)}} from the real_dut logs, checked against the run's values, with
+    the real-DUT file and the drawn sizes; None when no row reads the real_dut bench."""
+    by_figure = {row["spec"].quantity: row for row in rows if row["spec"].source == "real_dut"}
+    if not by_figure:
+        return None
+    if "real_err_pct" not in by_figure:
+        raise GaugeError("no row of the specification reads real_dut.real_err_pct")
+    data = real_dut.load(cells_path)
+    sizes = real_dut.load_sizes(sizes_path, real_dut.bench_cells(data))
+    points = {}
+    for point, value in sorted(by_figure["real_err_pct"]["points"].items()):
+        log = Path(run) / "spec" / "real_dut" / point_folder(value.where) / "run.log"
+        readings, figures = real_dut.bench_figures(log, sizing, data, post.read_measures)
+        for name, row in by_figure.items():
+            judged = row["points"].get(point)
+            if name not in figures or judged is None:
+                raise GaugeError(f"{log}: the run has no {name} at {value.where} to check the log against")
+            if not math.isclose(figures[name], judged.value, rel_tol=PRINTED_TOLERANCE, abs_tol=1e-9):
+                raise GaugeError(f"{log}: the post script gives {name} = {figures[name]:.6g} but the run's "
+                                 f"values say {judged.value:.6g}; the log and the values are not from one run")
+        points[point] = readings
+        progress(f"datasheet: {log}: real_err_pct {figures['real_err_pct']:.6g} %, as the run's values")
+    return {"cells": data["cells"], "sizes": sizes, "points": points}
+
+
+def real_dut_worst(points, cell):
+    """(error share, point) of a cell's largest |reading - C_ref|/C_ref over the points."""
+    worst = None
+    for point, readings in points.items():
+        reading, c_ref = readings[cell]
+        share = (reading - c_ref) / c_ref
+        if worst is None or abs(share) > abs(worst[0]):
+            worst = (share, point)
+    return worst
+
+
+def real_dut_lines(real, corners, typical):
+    """Corner names and table lines of the real-DUT section, each corner at the typical temperature and supply."""
+    names = list(corners)
+    at = {point[0]: point for point in real["points"] if point[1:] == typical[1:]}
+    missing = [name for name in names if name not in at]
+    if missing:
+        raise GaugeError(f"real_dut was not run at {', '.join(missing)}, {typical[1]:g} °C, {typical[2]:g} V")
+
+    def error_text(reading, c_ref):
+        return f"{c_ref:.2f} fF, read {reading:.2f} fF ({reading - c_ref:+.2f} fF, {(reading - c_ref) / c_ref * 100:+.2f} %)"
+
+    lines = []
+    for cell in real["cells"]:
+        name = cell["name"]
+        if cell["kind"] == "open":
+            continue
+        size = real["sizes"][name]
+        kind = (f"MIM, w {cell['w_um']:g} µm, l {cell['l_um']:g} µm" if cell["kind"] == "mim" else
+                "metal1 and metal2 fingers")
+        share, where = real_dut_worst(real["points"], name)
+        reading, worst_ref = real["points"][where][name]
+        lines.append([f"`{name}`", kind, f"{size['cap_w_um']:.2f} × {size['cap_h_um']:.2f} µm",
+                      f"{size['cap_area_um2']:.1f} µm²"]
+                     + [error_text(*real["points"][at[corner]][name]) for corner in names]
+                     + [f"{reading - worst_ref:+.2f} fF ({share * 100:+.2f} %) at "
+                        f"{where[0]}, {where[1]:g} °C, {where[2]:g} V"])
+    return names, lines
+
+
 # Mismatch and faults
 
 def mismatch_figures(rows, sizing, values_path):
@@ -886,6 +954,24 @@ def render(facts):
             out += [f"`{band.name}` is judged at both ends of mean ± 3σ, so the run's values hold two figures "
                     f"for it. The electrical characteristics give the end nearer its limit, {limit_text(band)}.", ""]
 
+    # Real DUTs
+    real = facts["real_dut"]
+    if real:
+        names, lines = real_dut_lines(real, corners, typical)
+        out += [
+            "### Real DUTs",
+            "",
+            "The real_dut bench reads five test cells. Each holds the pair with a kit MIM capacitor or "
+            "metal fingers on DUT, and a copy of the capacitor's lead on REF. A reading is held to "
+            "C_ref = C_AC(DUT) − C_AC(REF), taken at 1 MHz in the same ngspice run on a copy of the cell with "
+            "both phases low, so C_ref follows the capacitor corner of each process. Each corner column gives "
+            f"C_ref and the reading at {typical[1]:g} °C and {typical[2]:g} V. Worst is the largest error as a "
+            f"share of C_ref over all {len(real['points'])} points.",
+            "",
+            table(["Cell", "Capacitor", "Drawn size", "Area"] + [f"At {name}" for name in names] + ["Worst"], lines),
+            "",
+        ]
+
     # Area
     out += ["### Area", "",
             f"The layout of {cell} takes {facts['area']:.0f} µm² (its bounding box)"
@@ -977,7 +1063,8 @@ def write_outputs(out_dir, text, images):
 
 def generate(run=DEFAULT_RUN, config_path=DEFAULT_CONFIG, sizing_path=netlist.DEFAULT_SIZING,
              readme_path=DEFAULT_README, out_dir=DEFAULT_OUT, stamp_path=None, output_path=None,
-             diagram_dir=diagram.DEFAULT_OUT, progress=print):
+             diagram_dir=diagram.DEFAULT_OUT, cells_path=real_dut.DEFAULT_CELLS, sizes_path=real_dut.DEFAULT_SIZES,
+             progress=print):
     """Read a signoff run and write the datasheet and its plots; return the paths written."""
     run = Path(run)
     stamp_path = Path(stamp_path or f"{run}.run")
@@ -1021,6 +1108,7 @@ def generate(run=DEFAULT_RUN, config_path=DEFAULT_CONFIG, sizing_path=netlist.DE
 
     # Read the curves and the other figures
     curves = linearity_curves(run, sizing, rows, config["corners"], progress)
+    real = real_dut_readings(run, sizing, rows, cells_path, sizes_path, progress)
     mismatch = mismatch_figures(rows, sizing, values_path)
     if mismatch:
         progress(f"datasheet: mismatch mean {mismatch['mean_fF']:.5f} fF, sigma {mismatch['sigma_fF']:.5f} fF "
@@ -1040,7 +1128,7 @@ def generate(run=DEFAULT_RUN, config_path=DEFAULT_CONFIG, sizing_path=netlist.DE
         "rows": rows, "others": others, "corners": config["corners"], "typical_point": typical_point,
         "pins": pins, "curves": curves, "mismatch": mismatch, "faults": faults, "area": area,
         "area_spec": area_row["spec"] if area_row else None, "cal_spec": cal_spec, "zero_spec": zero_row["spec"],
-        "diagram_stamp": diagram_stamp, "diagram_figures": diagram_figures,
+        "diagram_stamp": diagram_stamp, "diagram_figures": diagram_figures, "real_dut": real,
     }
     text = render(facts)
     images = plots(curves, zero_row, cal_spec, zero_row["spec"])

@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import characterise, design, estimate, netlist, ring, ring_readings, spice
+from . import characterise, design, estimate, netlist, real_dut, ring, ring_readings, spice
 from .errors import GaugeError, exit_status
 
 MEASURE = re.compile(
@@ -191,13 +191,18 @@ def ring_figures(log_path, sizing, point):
             "c_x_ff": c_x * 1e15}
 
 
+def real_dut_figures(log_path, sizing, cells_path=real_dut.DEFAULT_CELLS):
+    """real_dut bench figures: each test cell's reading against its AC reference."""
+    return real_dut.bench_figures(log_path, sizing, real_dut.load(cells_path), read_measures)[1]
+
+
 BENCHES = {"offset": offset_figures, "linearity": linearity_figures, "charge": charge_figures,
-           "mismatch": mismatch_figures, "ring": ring_figures}
+           "mismatch": mismatch_figures, "ring": ring_figures, "real_dut": real_dut_figures}
 # Benches whose figures depend on the run's point
 AT_POINT = {"linearity", "ring"}
 
 
-def report(bench, log_path, sizing_path, point=None):
+def report(bench, log_path, sizing_path, point=None, cells_path=None):
     """Print a bench's figures from the deck's log."""
     if bench == "ring":
         sizing = ring.load(sizing_path or ring.DEFAULT_SIZING)
@@ -205,6 +210,8 @@ def report(bench, log_path, sizing_path, point=None):
         sizing = design.load(sizing_path or netlist.DEFAULT_SIZING)
     if bench in AT_POINT:
         figures = BENCHES[bench](log_path, sizing, point or run_point())
+    elif bench == "real_dut":
+        figures = real_dut_figures(log_path, sizing, cells_path or real_dut.DEFAULT_CELLS)
     else:
         figures = BENCHES[bench](log_path, sizing)
     for name, value in figures.items():
@@ -220,6 +227,7 @@ def main(argv=None):
     parser.add_argument("--sizing", help=f"sizing file (default: {netlist.DEFAULT_SIZING}, or "
                                           f"{ring.DEFAULT_SIZING} for the ring)")
     parser.add_argument("--point", help="PROCESS,TEMP,VDD (default: $SIGNOFF_PROCESS, _TEMP and _VDD)")
+    parser.add_argument("--cells", help=f"real-DUT file of the real_dut bench (default: {real_dut.DEFAULT_CELLS})")
     args = parser.parse_args(argv)
     log_path = args.log
     if log_path is None:
@@ -231,7 +239,7 @@ def main(argv=None):
 
     def judge():
         point = parse_point(args.point) if args.point else None
-        report(args.bench, log_path, args.sizing, point)
+        report(args.bench, log_path, args.sizing, point, args.cells)
 
     return exit_status(judge)
 

@@ -7,8 +7,8 @@ from collections import defaultdict
 import pytest
 
 # Runs of one sign-off, per bench, and of the fault copies
-BENCH_BUDGET = {"offset": 27, "linearity": 27, "charge": 27, "mismatch": 40, "ring": 27}
-MAIN_BUDGET = 148
+BENCH_BUDGET = {"offset": 27, "linearity": 27, "charge": 27, "mismatch": 40, "ring": 27, "real_dut": 27}
+MAIN_BUDGET = 175
 FAULT_BUDGET = 162
 LIST_TABLES = ("corner", "spec", "bench", "cell", "fault")
 

@@ -412,6 +412,70 @@ device's own supply (VSS, VDD_DUT or VDD_REF). It prints one line for each devic
 its verdict. A missing or unreadable GDS, a missing top cell, or any count of branch
 devices other than four stops it with `guard-ring: FAIL: check could not run`.
 
+### Real DUTs
+
+The pair is also read on the capacitors that the group places: kit MIM capacitors
+(sky130_fd_pr__cap_mim_m3_1) and metal fingers. Each capacitor sits in a test cell of its own,
+which places the pair once, puts the capacitor on DUT through a 3 µm lead, and draws a mirror
+copy of that lead on REF that ends open. The test cells have the pair's ports.
+
+| Cell | Capacitor |
+|---|---|
+| `cbcm_mim20` | MIM, w = l = 3.0 µm, about 20 fF |
+| `cbcm_mim60` | MIM, w = l = 5.3 µm, about 60 fF |
+| `cbcm_mim170` | MIM, w = l = 9.05 µm, about 170 fF |
+| `cbcm_finger10` | four DUT fingers of 4.83 µm, about 10 fF |
+| `cbcm_finger50` | ten DUT fingers of 9.85 µm, about 50 fF |
+
+`design/real_dut.json` gives every cell, and `make real-dut` draws them with
+`layout/real_dut.tcl` into `build/real_dut/`, next to the pair's own layout, which it does not
+change. It also writes `build/real_dut/real_dut_sizes.json`, the drawn size of each
+capacitor. The MIMs come from Magic's device generator. The metal fingers are two combs
+on metal1 and metal2, one on DUT and one on VSS, with 0.14 µm lines and spaces over an li1
+shield on VSS. The largest MIM stays near 170 fF because signoff's ss corner loads the kit's
+high capacitor parameters, which make it about 193 fF, still inside the 200 fF range.
+
+The MIM's top plate goes to DUT and its bottom plate (metal3) to VSS. The bottom plate
+couples to the substrate and to the wiring under it, and on VSS that coupling lies between
+VSS and VSS, so the pair reads the MIM as the kit models it plus the small fringe of the top
+plate. With the plates the other way round, the reading would add the bottom plate's
+parasitics to the MIM. The top plate is contacted over 20 % of its area, on the lead's side.
+Magic counts metal4 over the bottom plate as wiring capacitance, although the top plate
+lies between them. At full contact that adds 1.34, 3.43 and 8.77 fF to the three MIMs in
+the extraction, and at 20 % it adds 0.57, 1.22 and 2.70 fF (DUT to VSS less REF to VSS, from
+`signoff extract` of both drawings).
+
+A test cell's schematic, `build/netlist/real_dut.spice`, holds the pair and, for a MIM cell,
+the MIM. The fingers and the leads are wiring, which the extraction brings in. signoff
+judges all five cells in drc, lvs and pex, and `make extract` writes their extracted
+netlists into `build/extracted/`.
+
+The bench real_dut reads the five extracted cells at all 27 points. Each reading,
+(I_DUT − I_ref)/(Vdd·f), is held to C_ref = C_AC(DUT) − C_AC(REF). The deck takes C_ref in
+the same ngspice run, so under the same corner models, from a second instance of each cell
+with both phases low and DUT and REF held at Vdd/2 by AC sources at 1 MHz. The difference
+removes the lead and the branch drains. The post script prints real_err_pct, the largest
+|reading − C_ref|/C_ref over the cells whose C_ref lies within 20 to 200 fF at that point,
+and real_err_10f, the reading minus C_ref of `cbcm_finger10` in fF. The project rows
+real_dut_error and real_dut_10f hold them to the limits of cal_error (3 %) and error_10f
+(±1 fF). The post script stops with an error when a cell's C_ref is not within half to twice
+its drawn value, because its capacitor is then not on DUT. The datasheet gives each cell's
+reading and C_ref at every corner and its worst point.
+
+The real_dut deck integrates at a 0.2 ns step, four times the step of the other pair
+benches, which keeps one run at about 12 CPU s. On the extracted pair at tt, 27 °C, 3.3 V,
+the coarser step moved the 10 fF reading by −0.011 fF and the 200 fF reading by +0.036 %
+(`tests/test_real_dut.py`, which holds these to 0.05 fF and 0.1 %).
+
+`tests/test_real_dut.py` also checks the references against hand figures. C_ref of
+`cbcm_mim20` is 20.43 fF at tt against 19.85 fF from the kit's formula C = C_a (w + dw)
+(l + dw) with its nominal parameters, and 24.07 fF at ss against 23.48 fF with its high
+parameters, 17.8 % above tt. C_ref of `cbcm_finger10` is 10.07 fF against 10.04 fF, the
+capacitors between DUT and VSS less those between REF and VSS in its extracted netlist. A
+cell drawn with the lead copy on both pins and no capacitor, from `tests/cases/real_dut_open.json`,
+gives a C_ref of 0.0000 fF. These figures are from `pytest -s tests/test_real_dut.py` on a
+scratch copy of this commit's tree before it was committed.
+
 ## Ring-oscillator monitor
 
 `ring_monitor` is the second monitor. It reads a capacitor as the slowing of a ring
@@ -668,8 +732,8 @@ signoff run ended in `SIGNOFF PASS`.
 | `.ci/` | `run`, the CI script, and `check-setup`, the tool and kit check that `make` and `run` share |
 | `obelisk_gauge/` | the package: sizing tool, sizing file reader, netlist writer, estimator, bench post scripts, range study, timing diagram, command line |
 | `obelisk_gauge/templates/` | jinja2 templates of the cell, the benches and the sizing tool's decks |
-| `design/` | `start.json`, the fixed parts, the branch width ladder and the edge-control stages that `obelisk-gauge size` chooses from; `ring_start.json`, the ring monitor's fixed parts and the drive, mux gate, stage and C_X candidates that `make ring` chooses from |
-| `layout/` | the Magic Tcl layout and LEF scripts, the KLayout guard-ring check and the metal-run study |
+| `design/` | `start.json`, the fixed parts, the branch width ladder and the edge-control stages that `obelisk-gauge size` chooses from; `real_dut.json`, the real-DUT test cells; `ring_start.json`, the ring monitor's fixed parts and the drive, mux gate, stage and C_X candidates that `make ring` chooses from |
+| `layout/` | the Magic Tcl layout and LEF scripts, the real-DUT test cell script `real_dut.tcl`, the KLayout guard-ring check and the metal-run study |
 | `verilog/` | the Verilog twin of the phase model and its Icarus testbench |
 | `signoff/` | `gauge.toml`, the locked `gauge.limits.toml` and `pending` |
 | `views/` | the xschem symbol and its example, the committed LEF abstract and the Verilog-A model |
