@@ -70,7 +70,7 @@ build/netlist/cbcm_pair.spice build/benches/offset.sp build/benches/linearity.sp
 # Draw the layout in Magic
 layout: build/layout/cbcm_pair.mag
 
-build/layout/cbcm_pair.mag: $(SIZING) layout/cbcm_pair.tcl
+build/layout/cbcm_pair.mag: $(SIZING) layout/cbcm_pair.tcl layout/mag_shapes.tcl
 	@test -f "$(MAGICRC)" || { echo "error: no Magic setup for sky130A under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 	SIZING=$(SIZING) LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/cbcm_pair.tcl </dev/null 2>&1 | tee build/layout.log | grep '^layout:'
 	@grep -q '^layout: drc errors: 0$$' build/layout.log || { echo "error: the layout script did not finish clean, see build/layout.log"; exit 1; }
@@ -79,7 +79,7 @@ build/layout/cbcm_pair.mag: $(SIZING) layout/cbcm_pair.tcl
 # Magic exits 0 after a Tcl error, so every cell of the design file must report a clean check.
 real-dut: $(REAL_DUT_SIZES)
 
-$(REAL_DUT_SIZES): $(REAL_DUT) layout/real_dut.tcl build/layout/cbcm_pair.mag
+$(REAL_DUT_SIZES): $(REAL_DUT) layout/real_dut.tcl layout/mag_shapes.tcl build/layout/cbcm_pair.mag
 	@test -f "$(MAGICRC)" || { echo "error: no Magic setup for sky130A under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 	REAL_DUT=$(REAL_DUT) REAL_DUT_OUT=build/real_dut LAYOUT_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/real_dut.tcl </dev/null 2>&1 | tee build/real_dut.log | grep '^layout:'
 	@names=$$(python3 -c '$(REAL_DUT_NAMES)' $(REAL_DUT)) || exit 1; \

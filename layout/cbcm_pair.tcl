@@ -2,6 +2,8 @@
 
 package require json
 
+set script_dir [file dirname [file normalize [info script]]]
+
 set sizing_file [expr {[info exists env(SIZING)] ? $env(SIZING) : "build/design/cbcm_pair.json"}]
 set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 set sizing_file [file normalize $sizing_file]
@@ -34,23 +36,7 @@ proc paint_rect {layer x1 y1 x2 y2} {
 
 # ---------------------------------------------------------------- devices
 
-# Read the rectangles of a saved cell by layer
-proc read_mag {cell} {
-    set handle [open $cell.mag]
-    set layer ""
-    set rects [dict create]
-    while {[gets $handle line] >= 0} {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend rects $layer [list $x1 $y1 $x2 $y2]
-        }
-        if {[regexp {FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict set rects fixed_bbox [list $x1 $y1 $x2 $y2]
-        }
-    }
-    close $handle
-    return $rects
-}
+source [file join $script_dir mag_shapes.tcl]
 
 proc layers_matching {rects pattern} {
     set found {}
@@ -58,16 +44,6 @@ proc layers_matching {rects pattern} {
         if {[regexp $pattern $layer]} { lappend found {*}$list }
     }
     return $found
-}
-
-proc bounds {list} {
-    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
-    foreach r $list {
-        lassign $r a b c d
-        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
-        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
-    }
-    return [list $x1 $y1 $x2 $y2]
 }
 
 # Draw one device with its guard ring into its own cell, and find its terminals

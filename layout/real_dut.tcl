@@ -2,6 +2,8 @@
 
 package require json
 
+set script_dir [file dirname [file normalize [info script]]]
+
 set design_file [expr {[info exists env(REAL_DUT)] ? $env(REAL_DUT) : "design/real_dut.json"}]
 set out_dir [expr {[info exists env(REAL_DUT_OUT)] ? $env(REAL_DUT_OUT) : "build/real_dut"}]
 set pair_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
@@ -101,34 +103,7 @@ proc via3_at {x y} {
     square via3 $::via3_size $x $y
 }
 
-# Read the rectangles of a saved cell by layer
-proc read_mag {cell} {
-    set handle [open $cell.mag]
-    set layer ""
-    set rects [dict create]
-    while {[gets $handle line] >= 0} {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend rects $layer [list $x1 $y1 $x2 $y2]
-        }
-        if {[regexp {FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict set rects fixed_bbox [list $x1 $y1 $x2 $y2]
-        }
-    }
-    close $handle
-    return $rects
-}
-
-proc bounds {list} {
-    if {[llength $list] == 0} { fail "no rectangles to bound" }
-    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
-    foreach r $list {
-        lassign $r a b c d
-        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
-        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
-    }
-    return [list $x1 $y1 $x2 $y2]
-}
+source [file join $script_dir mag_shapes.tcl]
 
 # ------------------------------------------------------------------- pair
 

@@ -17,7 +17,7 @@ MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 REFERENCE_HZ = 1e6
 # A reading is judged against C_ref only for references within cal_error's range
 CAL_RANGE_FF = estimate.CAL_RANGE_FF
-# Integrate the bench at 0.2 ns, which read within 0.02 fF of the 0.05 ns step on the pair
+# Step the bench at 0.2 ns; on the pair at 10 fF it read 0.011 fF below the pair benches' 0.05 ns step
 MAX_STEP_NS = 0.2
 # A reference outside half to twice the drawn value means a broken test cell
 ABOUT_SPAN = 2.0

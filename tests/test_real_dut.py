@@ -106,11 +106,11 @@ def test_finger_reference_against_its_extracted_coupling(root, tmp_path, built):
 
 
 @pytest.fixture(scope="module")
-def open_cell(root, built, tmp_path_factory):
-    """A test cell with the lead copy on both pins and no capacitor, drawn and extracted apart."""
+def open_cells(root, built):
+    """Test cells with the lead copy on both pins and no capacitor, drawn and extracted apart."""
     cases = root / "tests" / "cases"
-    name = json.loads((cases / "real_dut_open.json").read_text())["cells"][0]["name"]
-    print(f"drawing {name} into build/real_dut_open with layout/real_dut.tcl")
+    names = [cell["name"] for cell in real_dut.load(cases / "real_dut_open.json")["cells"]]
+    print(f"drawing {', '.join(names)} into build/real_dut_open with layout/real_dut.tcl")
     env = {"REAL_DUT": str(cases / "real_dut_open.json"), "REAL_DUT_OUT": "build/real_dut_open",
            "LAYOUT_DIR": "build/layout"}
     magicrc = kit.kit_root("sky130") / "libs.tech" / "magic" / "sky130A.magicrc"
@@ -118,20 +118,22 @@ def open_cell(root, built, tmp_path_factory):
                             cwd=root, env={**os.environ, **env}, capture_output=True, text=True,
                             stdin=subprocess.DEVNULL)
     print("\n".join(line for line in result.stdout.splitlines() if line.startswith("layout:")))
-    assert re.search(rf"^layout: {name} drc errors: 0$", result.stdout, re.M), "the open cell was not drawn clean"
-    print(f"extracting {name} with signoff extract")
+    for name in names:
+        assert re.search(rf"^layout: {name} drc errors: 0$", result.stdout, re.M), f"{name} was not drawn clean"
+    print(f"extracting {', '.join(names)} with signoff extract")
     (root / "build" / "netlist").mkdir(parents=True, exist_ok=True)
     (root / "build" / "netlist" / "real_dut_open.spice").write_text(real_dut.render_schematic(
         real_dut.load(cases / "real_dut_open.json"), "tests/cases/real_dut_open.json"))
-    subprocess.run(["signoff", "extract", "tests/cases/real_dut_open.toml", name], cwd=root, check=True)
-    return name, root / "build" / "extracted" / f"{name}.spice"
+    subprocess.run(["signoff", "extract", "tests/cases/real_dut_open.toml", *names], cwd=root, check=True)
+    return {name: root / "build" / "extracted" / f"{name}.spice" for name in names}
 
 
-def test_open_cell_reference_is_zero(root, tmp_path, open_cell):
-    name, path = open_cell
-    c_ref = references(root, tmp_path, {"tt": (path, [name], "tt")})["tt"][name]
-    print(f"{name}: C_ref {c_ref:+.4f} fF with the lead copy on both pins")
-    assert abs(c_ref) <= OPEN_LIMIT_FF
+def test_open_cells_reference_is_zero(root, tmp_path, open_cells):
+    found = references(root, tmp_path, {name: (path, [name], "tt") for name, path in open_cells.items()})
+    for name in open_cells:
+        c_ref = found[name][name]
+        print(f"{name}: C_ref {c_ref:+.4f} fF with the lead copy on both pins")
+        assert abs(c_ref) <= OPEN_LIMIT_FF
 
 
 def test_bench_step_against_the_fine_step(root, tmp_path, sizing, sizing_path):

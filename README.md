@@ -463,18 +463,20 @@ its drawn value, because its capacitor is then not on DUT. The datasheet gives e
 reading and C_ref at every corner and its worst point.
 
 The real_dut deck integrates at a 0.2 ns step, four times the step of the other pair
-benches, which keeps one run at about 12 CPU s. On the extracted pair at tt, 27 °C, 3.3 V,
-the coarser step moved the 10 fF reading by −0.011 fF and the 200 fF reading by +0.036 %
-(`tests/test_real_dut.py`, which holds these to 0.05 fF and 0.1 %).
+benches. On the extracted pair at tt, 27 °C, 3.3 V, the coarser step moved the 10 fF
+reading by −0.011 fF and the 200 fF reading by +0.036 %, and `tests/test_real_dut.py`
+holds these to 0.05 fF and 0.1 %. In the CI run of commit e4f9c19 on eight cores, the 27
+real_dut runs took 328 s of ngspice analysis, 12.2 s a run on average and 15.1 s at most.
 
 `tests/test_real_dut.py` also checks the references against hand figures. C_ref of
 `cbcm_mim20` is 20.43 fF at tt against 19.85 fF from the kit's formula C = C_a (w + dw)
 (l + dw) with its nominal parameters, and 24.07 fF at ss against 23.48 fF with its high
 parameters, 17.8 % above tt. C_ref of `cbcm_finger10` is 10.07 fF against 10.04 fF, the
-capacitors between DUT and VSS less those between REF and VSS in its extracted netlist. A
-cell drawn with the lead copy on both pins and no capacitor, from `tests/cases/real_dut_open.json`,
-gives a C_ref of 0.0000 fF. These figures are from `pytest -s tests/test_real_dut.py` on a
-scratch copy of this commit's tree before it was committed.
+capacitors between DUT and VSS less those between REF and VSS in its extracted netlist.
+Two cells drawn from `tests/cases/real_dut_open.json` with the lead copy on both pins and
+no capacitor, one with each lead shape, give a C_ref of 0.0000 fF. These figures are from
+`pytest -s tests/test_real_dut.py` on a built clone of commit e4f9c19, whose test drew only
+the open cell with the MIM's lead, and of the next commit's test for the second open cell.
 
 ## Ring-oscillator monitor
 
@@ -715,15 +717,15 @@ To remake it from the last run without signing off again, use `make -o run datas
 `build/signoff/gauge.run` with the commit, whether tracked files had changes, the UTC date
 and the sha256 of the sizing file, and it keeps signoff's output in
 `build/signoff/gauge.out`. The datasheet names that commit, date and signoff's verdict line.
-It reads signoff's `spec/values.csv`, `spec/table.md` and `report.json`, the linearity run
-logs, the sizing file and the timing diagram's raw file, and never runs signoff itself. Each worst value that it picks is
+It reads signoff's `spec/values.csv`, `spec/table.md` and `report.json`, the linearity and
+real_dut run logs, the sizing file, the test cells' drawn sizes and the timing diagram's raw file, and never runs signoff itself. Each worst value that it picks is
 checked against `spec/table.md`. The command stops and writes nothing when an input is
 missing or garbled, a row is absent, a value is not a number, a pick disagrees with the
 table, the sizing file is not the run's, or the timing diagram's raw file is missing,
 garbled, short of a trace or from another sizing file. `make test` writes the same files into
 `build/datasheet/`, so every CI run exercises the generator. The committed datasheet was
-made with `make -o run datasheet` after `make run` on a clean clone of commit 7d2bc3b, whose
-signoff run ended in `SIGNOFF PASS`.
+made with `make datasheet` on a clean clone of commit e4f9c19, whose signoff run ended in
+`SIGNOFF PASS`.
 
 ## Files
 
