@@ -25,6 +25,8 @@ def _netlist(args):
 
     # Measure every model point before anything is written
     cards = model.cards(args.sizing, args.model_point, args.out, args.extracted) if args.model_point else {}
+
+    # Check the real-DUT file before writing, too
     real_dut.load(args.real_dut)
     for path in netlist.write_all(args.sizing, args.out) + real_dut.write_all(args.sizing, args.real_dut, args.out):
         print(f"wrote {path}")

@@ -49,28 +49,32 @@ The Python packages are the ones the tool imports:
 
 ### Run time
 
-These times are from clean clones of commit 002ecd8 with HOME empty, run at the same time on
-separate cores of one eight-core machine: `.ci/run` on two cores (`taskset -c 6,7`), `.ci/run`
-on three cores, and `make run` alone, as a new user would run it, on three other cores.
-On two cores the whole CI took 3441 s (57 min), within the 60 minutes that a two-core
-machine allows but with under 3 minutes to spare, so any new bench must first find its time.
-The specification's checks run 148 spec runs (27 offset, 27 linearity, 27 charge, 40
-mismatch samples and 27 ring) and eight faults, each of those on a pair row run at all 27
-points.
+The two-core figures below are from a clean clone of commit e4f9c19 with HOME empty, run
+with `taskset -c 6,7` while a `make datasheet` of the same commit used five of the other
+cores and then another CI run used six. The whole CI took 3008 s (50 min), within the 60
+minutes that a two-core machine allows. The specification's checks run 175 spec runs (27
+offset, 27 linearity, 27 charge, 40 mismatch samples, 27 ring and 27 real_dut) and eight
+faults, each of those on a pair row run at all 27 points. The earlier columns are clean
+clones of commit 002ecd8, before the real_dut bench, run at the same time on separate
+cores of one eight-core machine: `.ci/run` on two cores, `.ci/run` on three cores, and
+`make run` alone, as a new user would run it, on three other cores.
 
-| Part | `.ci/run`, two cores | `.ci/run`, three cores | `make run`, three cores |
-|---|---|---|---|
-| virtual environment | 29 s | 24 s | 25 s |
-| pytest, with both sizings | 1027 s | 826 s | not run |
-| pair and ring sizing | in pytest | in pytest | 424 s and 96 s |
-| signoff spec, with the ring bench | 1476 s | 976 s | 959 s |
-| signoff faults | 896 s | 690 s | 711 s |
-| whole run | 3441 s | 2531 s | 2219 s |
+| Part | e4f9c19, `.ci/run`, two cores | 002ecd8, `.ci/run`, two cores | 002ecd8, `.ci/run`, three cores | 002ecd8, `make run`, three cores |
+|---|---|---|---|---|
+| virtual environment | 17 s | 29 s | 24 s | 25 s |
+| pytest, with both sizings | 885 s | 1027 s | 826 s | not run |
+| pair and ring sizing | in pytest | in pytest | in pytest | 424 s and 96 s |
+| signoff spec, with the ring and real_dut benches | 1359 s | 1476 s | 976 s | 959 s |
+| signoff faults | 737 s | 896 s | 690 s | 711 s |
+| whole run | 3008 s | 3441 s | 2531 s | 2219 s |
+
+The runs of 002ecd8 shared the machine with more busy cores, so the two two-core columns
+are not a like-for-like comparison.
 
 Each post script and command loads numpy with its BLAS on one thread, and loads scipy and
 spicelib only where they are used. On commit ac833a8, before that, the package's import cost
 2.75 CPU s in every command and 0.89 CPU s in every post script (`/usr/bin/time python -c
-"import ..."`). Its two CI runs, set up as above, took 3440 s and 2582 s, and `make run` of
+"import ..."`). Its two CI runs, on two and three cores as for 002ecd8, took 3440 s and 2582 s, and `make run` of
 commit 7d2bc3b took 2140 s. The two-core CI of commit 49c543d took 3302 s (pytest 848 s,
 spec 1575 s, faults 845 s).
 
@@ -81,6 +85,11 @@ commit 145d717 while other runs shared the machine:
 |---|---|---|
 | ring bench at tt, 27 °C, 3.3 V (six `ring_core` copies) | 68 | 27 |
 | ring sizing (`make ring`, 31 short decks) | 285, 74 s on four jobs | 1 |
+
+One run of the real_dut bench at tt, 27 °C, 3.3 V (five test cells, each with its copy for
+the reference) took 12.9 CPU s in ngspice and 0.2 CPU s in its post script, timed the same
+way on commit 1161e8a on an otherwise idle core. Its 27 runs add about 175 s to a two-core
+CI.
 
 The same steps on commit 69a5d8d, before the ring, took 1359 s on two cores. The ring bench
 alone adds about 920 s there (27 runs of 68 CPU s over two cores).
