@@ -2,6 +2,7 @@
 
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -26,6 +27,27 @@ def root():
 @pytest.fixture(scope="session")
 def cases():
     return CASES
+
+
+@pytest.fixture
+def predicted_sizing(cases):
+    """A fixed 10 MHz sizing file with one prediction, at tt, 27 C, 3.3 V, for synthetic bench logs."""
+    path = cases / "sizing_predicted.json"
+    assert design.load(path)["timing"]["f_hz"] == 10e6, "the synthetic currents assume 10 MHz"
+    return path
+
+
+@pytest.fixture(scope="session")
+def spec_row(root):
+    """Return a function that reads the [[spec]] row name of a configuration file, checking its figure."""
+
+    def read(relative, name, figure):
+        rows = tomllib.loads((root / relative).read_text())["spec"]
+        found = next((row for row in rows if row["name"] == name), None)
+        assert found is not None and found.get("figure") == figure, f"{relative} has no row {name} for {figure}"
+        return found
+
+    return read
 
 
 @pytest.fixture(scope="session")

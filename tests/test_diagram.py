@@ -125,18 +125,23 @@ def test_ideal_waveform_figures(case_sizing, tmp_path):
     assert figures["c_q_fF"] == pytest.approx(diagram_raw.C_FF, rel=1e-9)
 
 
+def read_or_refuse(tmp_path, sizing, path, time, traces, passes, message):
+    """Write the traces as a diagram and read it, which must pass or stop with message."""
+    folder = diagram_raw.write(tmp_path / "diagram", sizing, path, diagram_raw.raw_text(time, traces))
+    if passes:
+        diagram.read(folder, sizing, path)
+        return
+    with pytest.raises(GaugeError, match=message):
+        diagram.read(folder, sizing, path)
+
+
 @pytest.mark.parametrize("share, passes", [(0.81, True), (0.79, False)], ids=["inside", "past"])
 def test_phase_level_just_past_the_limit(case_sizing, tmp_path, share, passes):
     path, sizing = case_sizing
     time, traces = diagram_raw.waveforms(sizing)
     vddl = sizing["supply"]["vddl"]
     traces["v(php_l)"] = np.minimum(traces["v(php_l)"], share * vddl)
-    folder = diagram_raw.write(tmp_path / "diagram", sizing, path, diagram_raw.raw_text(time, traces))
-    if passes:
-        diagram.read(folder, sizing, path)
-        return
-    with pytest.raises(GaugeError, match="PHP_L reads"):
-        diagram.read(folder, sizing, path)
+    read_or_refuse(tmp_path, sizing, path, time, traces, passes, "PHP_L reads")
 
 
 def test_raw_file_short_of_the_period_fails(case_sizing, tmp_path):
@@ -193,9 +198,4 @@ def test_gate_level_just_past_half_vdd(case_sizing, tmp_path, gate, share, passe
     # Hold the gate at share of Vdd around the window's opening
     near = np.abs(time - start) < 1e-9
     traces[gate] = np.where(near, share * diagram_raw.VDD, traces[gate])
-    folder = diagram_raw.write(tmp_path / "diagram", sizing, path, diagram_raw.raw_text(time, traces))
-    if passes:
-        diagram.read(folder, sizing, path)
-        return
-    with pytest.raises(GaugeError, match="not the pair's gates as named"):
-        diagram.read(folder, sizing, path)
+    read_or_refuse(tmp_path, sizing, path, time, traces, passes, "not the pair's gates as named")

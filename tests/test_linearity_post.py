@@ -5,7 +5,6 @@ import os
 import shutil
 import subprocess
 import sys
-import tomllib
 
 import pytest
 
@@ -29,21 +28,9 @@ ROWS = {"cal_err_pct": "cal_error", "fit_residual": "fit_residual",
         "current_gap_pct": "predicted_currents", "cl_gap_pct": "predicted_cl"}
 
 
-@pytest.fixture
-def predicted_sizing(cases):
-    """A fixed 10 MHz sizing file with one prediction, at tt, 27 C, 3.3 V."""
-    path = cases / "sizing_predicted.json"
-    sizing = design.load(path)
-    assert sizing["timing"]["f_hz"] == F_HZ, f"the synthetic currents assume {F_HZ} Hz"
-    return path
-
-
-def limit(root, figure):
+def limit(spec_row, figure):
     """The max of a figure's row in the locked limits file."""
-    rows = tomllib.loads((root / "signoff" / "gauge.limits.toml").read_text())["spec"]
-    row = next((row for row in rows if row["name"] == ROWS[figure]), None)
-    assert row is not None and row.get("figure") == f"linearity.{figure}", f"no row {ROWS[figure]} for {figure}"
-    return row["max"]
+    return spec_row("signoff/gauge.limits.toml", ROWS[figure], f"linearity.{figure}")["max"]
 
 
 def pairs_from(readings_ff, ref_ff=None, dut_a=None):
@@ -236,8 +223,8 @@ LIMIT_CASES = [(figure, share, past) for figure in ROWS
 
 @pytest.mark.parametrize("figure, share, past", LIMIT_CASES,
                          ids=[f"{case[0]}_{'past' if case[2] else 'inside'}" for case in LIMIT_CASES])
-def test_figure_lands_on_its_side_of_the_limit(root, predicted_sizing, tmp_path, figure, share, past):
-    most = limit(root, figure)
+def test_figure_lands_on_its_side_of_the_limit(root, spec_row, predicted_sizing, tmp_path, figure, share, past):
+    most = limit(spec_row, figure)
     pairs = limit_case(figure, share)
     code, figures, stdout, stderr = run_post(root, predicted_sizing, write_log(tmp_path / "run.log",
                                                                                predicted_sizing, pairs))

@@ -3,7 +3,6 @@
 import json
 import subprocess
 import sys
-import tomllib
 
 import pytest
 
@@ -28,19 +27,13 @@ def cells_data(cases):
 
 
 @pytest.fixture
-def sizing(cases):
-    path = cases / "sizing_predicted.json"
-    sizing = design.load(path)
-    assert sizing["timing"]["f_hz"] == F_HZ, f"the synthetic currents assume {F_HZ} Hz"
-    return sizing
+def sizing(predicted_sizing):
+    return design.load(predicted_sizing)
 
 
-def row(root, figure):
+def row(spec_row, figure):
     """A figure's project row in signoff/gauge.toml."""
-    rows = tomllib.loads((root / "signoff" / "gauge.toml").read_text())["spec"]
-    found = next((entry for entry in rows if entry["name"] == ROWS[figure]), None)
-    assert found is not None and found["figure"] == f"real_dut.{figure}", f"no row {ROWS[figure]} for {figure}"
-    return found
+    return spec_row("signoff/gauge.toml", ROWS[figure], f"real_dut.{figure}")
 
 
 def write_log(path, sizing, readings_ff=None, references_ff=None, drop=(), garble=None):
@@ -81,8 +74,8 @@ def test_exact_readings_give_no_error(tmp_path, sizing, cells_data):
 
 
 @pytest.mark.parametrize("error_pct", [2.99, 3.01])
-def test_real_err_pct_just_either_side_of_the_limit(root, tmp_path, sizing, cells_data, error_pct):
-    limit = row(root, "real_err_pct")["max"]
+def test_real_err_pct_just_either_side_of_the_limit(spec_row, tmp_path, sizing, cells_data, error_pct):
+    limit = row(spec_row, "real_err_pct")["max"]
     reading = REFERENCES_FF["cbcm_mim60"] * (1 + error_pct / 100)
     result = figures(tmp_path, sizing, cells_data, readings_ff={"cbcm_mim60": reading})
     assert result["real_err_pct"] == pytest.approx(error_pct, abs=1e-4)
@@ -90,8 +83,8 @@ def test_real_err_pct_just_either_side_of_the_limit(root, tmp_path, sizing, cell
 
 
 @pytest.mark.parametrize("error_ff", [-1.01, -0.99, 0.99, 1.01])
-def test_real_err_10f_just_either_side_of_its_limits(root, tmp_path, sizing, cells_data, error_ff):
-    limits = row(root, "real_err_10f")
+def test_real_err_10f_just_either_side_of_its_limits(spec_row, tmp_path, sizing, cells_data, error_ff):
+    limits = row(spec_row, "real_err_10f")
     reading = REFERENCES_FF["cbcm_finger10"] + error_ff
     result = figures(tmp_path, sizing, cells_data, readings_ff={"cbcm_finger10": reading})
     assert result["real_err_10f"] == pytest.approx(error_ff, abs=1e-5)
