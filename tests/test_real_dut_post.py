@@ -296,3 +296,17 @@ def test_datasheet_refuses_a_missing_log(tmp_path, cases, sizing, cells_data):
     sizes = write_sizes(tmp_path / "sizes.json", REFERENCES_FF)
     with pytest.raises(GaugeError, match="does not exist; the deck did not run"):
         datasheet.real_dut_readings(run, sizing, rows, cases / "real_dut_cells.json", sizes, print)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("{not json", "is not valid JSON"),
+    (json.dumps({cell: {"cap_w_um": 3.0, "cap_h_um": -3.0, "cap_area_um2": 9.0, "cell_w_um": 97.3, "cell_h_um": 22.3}
+                 for cell in REFERENCES_FF}), "cap_h_um must be a positive number"),
+    (json.dumps({cell: {"cap_w_um": 3.0, "cap_h_um": 3.0, "cap_area_um2": "9", "cell_w_um": 97.3, "cell_h_um": 22.3}
+                 for cell in REFERENCES_FF}), "cap_area_um2 must be a positive number"),
+])
+def test_garbled_drawn_sizes_are_refused(tmp_path, text, message):
+    path = tmp_path / "sizes.json"
+    path.write_text(text)
+    with pytest.raises(GaugeError, match=message):
+        real_dut.load_sizes(path, list(REFERENCES_FF))
