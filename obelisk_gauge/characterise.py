@@ -19,9 +19,11 @@ PROBE_T_NOV_NS = 60.0
 PROBE_SETTLE_SHARE = 2.0
 GRID_UM = 0.005
 STEP_S = 0.1e-9
-# Shift gates far enough that the charge change on 50 fF clears the solver's tolerance
+# Shift gates far enough that the charge change at rule 6's load clears the solver's tolerance
 SHIFT_V = 0.25
-MISMATCH_C_FF = 50.0
+# Take the leakage slope over a small offset either side, where the off current is still exponential
+LEAK_OFFSET_V = 0.01
+LEAK_OFFSETS = (("", 0.0), ("u", LEAK_OFFSET_V), ("d", -LEAK_OFFSET_V), ("s", SHIFT_V))
 SERIES = (1.0, 2.0, 5.0)
 GATE_EDGES = ("gp_fall", "gp_rise", "gn_rise", "gn_fall")
 # Input edge that moves each gate: (phase, way of the input, way of the gate)
@@ -36,7 +38,18 @@ GATE_CAUSE = {
 # rectifies, and Gear at 0.5 ns loses 1 % of the charge. The gate offset sources also
 # stop runs at abstol=1e-15.
 TIMING_OPTIONS = "reltol=1e-4 abstol=1e-14 vntol=1e-6 method=gear"
-TIMING_MAX_STEP_S = 0.05e-9
+
+# Guide the step by the edges, not the period
+# ngspice lands on every corner of the guide source and restarts there with a short step, so the
+# step stays short from each edge until its ramps have ended and grows up to GUIDED_MAX_STEP_S
+# between edges. The charges come from capacitor meters, which ngspice integrates with the circuit:
+# between fixed steps of 0.05 and 0.025 ns, .meas integ of a REF branch's supply current moved by
+# 0.008 fC and its meter by 0.0001 fC.
+GUIDE_SPACING_S = 0.5e-9
+GUIDE_LEAD_S = 0.5e-9
+GUIDE_TAIL_S = 20e-9
+GUIDED_MAX_STEP_S = 10e-9
+METER_F = 1e-15
 
 # Retry a time step too small with these, in order
 # Which setting stalls differs from point to point; each of these finished runs that another stopped.
@@ -158,20 +171,85 @@ def devices_deck(start, point, ladder, lib):
                                (f"i_r{side}{index}", f"find i(vr{side}{index}) at=50n")):
                 measures.append(f".meas tran {name} {body}")
                 names.append(name)
+            for tag, _ in LEAK_OFFSETS:
+                name = f"ioff{tag}_{side}{index}"
+                measures.append(f".meas tran {name} find i(vl{side}{index}{tag}) at=50n")
+                names.append(name)
+    offsets = [{"tag": tag, "v": _n(value)} for tag, value in LEAK_OFFSETS]
     text = _environment.get_template("devices.sp.j2").render(
-        point=point, lib=lib, widths=widths, options=SURVEY_OPTIONS, tstep=_n(0.25e-9), tstop=_n(102e-9),
-        max_step=_n(1e-9), measures=measures)
+        point=point, lib=lib, widths=widths, offsets=offsets, options=SURVEY_OPTIONS, tstep=_n(0.25e-9),
+        tstop=_n(102e-9), max_step=_n(1e-9), measures=measures)
     return text, names
 
 
 def devices_figures(values, point, ladder):
-    """{"vdd", "n": [(w_um, C_L, R_on)], "p": [...]} of one point, in SI units."""
+    """{"vdd", "n": [(w_um, C_L, R_on)], "p": [...], "leak": {"n": [...], "p": [...]}} of one point, in SI units.
+
+    Each leak entry holds the off current with the supply across the device (i_off, A), its slope
+    over a gate offset (slope, A/V) and its change at the confirmation's shift (shift, A).
+    """
     vdd = point["vdd"]
-    result = {"vdd": vdd}
+    result = {"vdd": vdd, "leak": {}}
     for side in ("n", "p"):
         result[side] = [(rung[side]["w_um"], -values[f"q_{side}{index}"] / vdd,
                          0.05 / abs(values[f"i_r{side}{index}"])) for index, rung in enumerate(ladder)]
+
+        # Count current delivered by the supply as positive
+        result["leak"][side] = [{
+            "i_off": -values[f"ioff_{side}{index}"],
+            "slope": (values[f"ioffd_{side}{index}"] - values[f"ioffu_{side}{index}"]) / (2 * LEAK_OFFSET_V),
+            "shift": values[f"ioff_{side}{index}"] - values[f"ioffs_{side}{index}"],
+        } for index in range(len(ladder))]
     return result
+
+
+# Step guide and charge meters of the timing and confirmation runs
+
+def guide_windows(edge_starts, length, stop):
+    """Merged (start, end) windows from GUIDE_LEAD_S before each edge start to length after it, within the run."""
+    windows = []
+    for start in sorted(edge_starts):
+        low, high = max(0.0, start - GUIDE_LEAD_S), min(stop, start + length)
+        if high <= low:
+            continue
+        if windows and low <= windows[-1][1]:
+            windows[-1] = (windows[-1][0], max(windows[-1][1], high))
+        else:
+            windows.append((low, high))
+    return windows
+
+
+def step_guide(windows, marks=()):
+    """Corner times of the guide source: GUIDE_SPACING_S apart inside each window, plus the marks."""
+    times = set()
+    for low, high in windows:
+        count = math.floor((high - low) / GUIDE_SPACING_S + 1e-9)
+        times.update(round(low + k * GUIDE_SPACING_S, 15) for k in range(count + 1))
+    times.update(round(mark, 15) for mark in marks)
+    corners = sorted(time for time in times if time > 0)
+    if not corners:
+        raise GaugeError("the step guide has no corners")
+
+    # Alternate the value so that every corner is a real corner
+    return [(_n(time), "1m" if k % 2 else "0") for k, time in enumerate(corners)]
+
+
+def guide_lines(corners, per_line=8):
+    """The guide's PWL points as continuation lines."""
+    words = [f"{time} {value}" for time, value in corners]
+    return ["+ " + " ".join(words[k:k + per_line]) for k in range(0, len(words), per_line)]
+
+
+def meter_measures(name, node, start, stop):
+    """Measures of the charge a meter gathered from start to stop, in coulombs.
+
+    The meter's capacitor holds the charge in fC as a voltage; the two samples print under names
+    that the tool does not read, and the difference under name.
+    """
+    finds = [f".meas tran {name}_at0 find v({node}) at={_n(start)}",
+             f".meas tran {name}_at1 find v({node}) at={_n(stop)}"]
+    param = f".meas tran {name} param='({name}_at1-{name}_at0)*{METER_F:g}'"
+    return finds, param
 
 
 # Survey: branch statics, settling from a step, driver edges
@@ -282,36 +360,46 @@ def timing_deck(start_file, point, combos, loads_ff, lib):
     """
     extension = start_file["layout"]["sd_extension_um"]
     c_max = max(loads_ff)
-    measures, names, rendered, stop = [], [], [], 0.0
+    measures, params, names, rendered = [], [], [], []
+    stop = max(2.0 / combo["f_hz"] for combo in combos)
+    edge_starts, marks, length = [], [], 0.0
 
-    def meas(name, body):
-        measures.append(f".meas tran {name} {body}")
+    def meter(name, node, start, end):
+        finds, param = meter_measures(name, node, start, end)
+        measures.extend(finds)
+        params.append(param)
         names.append(name)
 
     for index, combo in enumerate(combos):
         period = 1.0 / combo["f_hz"]
         ramps, starts = gate_ramps(combo["f_hz"], combo["t_nov"], combo["edges"], combo["delays"])
-        window = f"from={_n(period)} to={_n(2 * period)}"
         branches = [{"name": f"{index}_{k}", "c_ff": c} for k, c in enumerate(loads_ff)]
         for branch in branches:
-            name = branch["name"]
-            meas(f"qsp{name}", f"integ i(vsp{name}) {window}")
-            meas(f"qsb{name}", f"integ i(vsb{name}) {window}")
-            meas(f"qcb{name}", f"integ v(cb{name}) {window}")
+            meter(f"q{branch['name']}", f"mq{branch['name']}", period, 2 * period)
+            meter(f"qcb{branch['name']}", f"mcb{branch['name']}", period, 2 * period)
         top = f"{index}_{loads_ff.index(c_max)}"
-        meas(f"end_hi{index}", f"find v(nd{top}) at={_n(period + starts['gp_rise'])}")
-        meas(f"end_lo{index}", f"find v(nd{top}) at={_n(period + starts['gn_fall'])}")
+        for name, at in ((f"end_hi{index}", period + starts["gp_rise"]), (f"end_lo{index}", period + starts["gn_fall"])):
+            measures.append(f".meas tran {name} find v(nd{top}) at={_n(at)}")
+            names.append(name)
+            marks.append(at)
+        marks += [period, 2 * period]
+
+        # Guide the step from each gate ramp until it has ended and the node has started to settle
+        cycles = math.ceil(stop / period - 1e-9)
+        edge_starts += [k * period + value for k in range(cycles) for value in starts.values()]
+        length = max(length, max(value / 0.8 for value in combo["edges"].values()) + GUIDE_TAIL_S)
         rendered.append({
             "index": index, "d": _views(combo["devices"], extension), "branches": branches,
             "f_hz": _n(combo["f_hz"]), "t_nov_ns": _n(combo["t_nov"] * 1e9), "period": _n(period),
             "gp": {key: _n(value) for key, value in ramps["gp"].items()},
             "gn": {key: _n(value) for key, value in ramps["gn"].items()},
         })
-        stop = max(stop, 2 * period)
+    tstop = stop * 1.001
+    guide = guide_lines(step_guide(guide_windows(edge_starts, length, tstop), marks))
     text = _environment.get_template("timing.sp.j2").render(
-        point=point, lib=lib, vddl=start_file["supply"]["vddl"], combos=rendered,
-        options=TIMING_OPTIONS, tstep=_n(0.25e-9), tstop=_n(stop * 1.001), max_step=_n(TIMING_MAX_STEP_S),
-        measures=measures)
+        point=point, lib=lib, vddl=start_file["supply"]["vddl"], combos=rendered, guide=guide,
+        meter_f=_n(METER_F), options=TIMING_OPTIONS, tstep=_n(0.25e-9), tstop=_n(tstop),
+        max_step=_n(GUIDED_MAX_STEP_S), measures=measures + params)
     return text, names
 
 
@@ -320,7 +408,7 @@ def timing_figures(values, point, combos, loads_ff):
     vdd = point["vdd"]
     result = []
     for index, _combo in enumerate(combos):
-        q = {c: -(values[f"qsp{index}_{k}"] + values[f"qsb{index}_{k}"]) for k, c in enumerate(loads_ff)}
+        q = {c: values[f"q{index}_{k}"] for k, c in enumerate(loads_ff)}
         result.append({
             "q_period": q,
             "crowbar": max(values[f"qcb{index}_{k}"] for k in range(len(loads_ff))),
@@ -332,16 +420,17 @@ def timing_figures(values, point, combos, loads_ff):
 
 # Confirmation: the chosen pair with its own drivers
 
-def confirm_sets(loads_ff):
+def confirm_sets(loads_ff, mid_ff):
     """Driver sets of the confirmation, a REF and a DUT branch each as in the benches.
 
     The REF branch's edge charge moves with the DUT branch's load through the shared
     gates, so every load gets its own set with an empty REF branch. Sets b and c shift
-    the thresholds of the 50 fF set's branches.
+    the thresholds of the branches of the set at mid_ff, rule 6's load.
     """
-    mid = MISMATCH_C_FF
+    if mid_ff not in loads_ff:
+        raise GaugeError(f"rule 6's load of {mid_ff:g} fF is not among the confirmation's loads")
     sets = [(f"p{index}", ((0.0, ""), (c_ff, ""))) for index, c_ff in enumerate(loads_ff)]
-    sets += [("b", ((0.0, "n"), (mid, "p"))), ("c", ((0.0, "p"), (mid, "n")))]
+    sets += [("b", ((0.0, "n"), (mid_ff, "p"))), ("c", ((0.0, "p"), (mid_ff, "n")))]
     return sets
 
 
@@ -349,53 +438,69 @@ def _branch_name(set_name, slot):
     return f"{set_name}{slot}"
 
 
-def confirm_deck(start, point, sizing, loads_ff, lib):
-    """Deck and measure names of one confirmation run of a whole sizing at one point."""
+def confirm_deck(start, point, sizing, loads_ff, mid_ff, ramps, lib):
+    """Deck and measure names of one confirmation run of a whole sizing at one point.
+
+    ramps holds the survey's gate edges and delays at this point, which set how long the step
+    guide stays on after each input edge.
+    """
     phase = netlist.phase_timing(sizing)
     period = 1.0 / sizing["timing"]["f_hz"]
-    window = f"from={_n(2 * period)} to={_n(3 * period)}"
-    measures, names, sets = [], [], []
+    measures, params, names, sets = [], [], [], []
 
-    def meas(name, body):
-        measures.append(f".meas tran {name} {body}")
-        names.append(name)
-
-    for set_name, branches in confirm_sets(loads_ff):
+    for set_name, branches in confirm_sets(loads_ff, mid_ff):
         rendered = []
         for slot, (c_ff, shift) in enumerate(branches):
             name = _branch_name(set_name, slot)
             rendered.append({"name": name, "c_ff": c_ff, "shift": shift})
-            for kind, probe in (("qsp", f"i(vsp{name})"), ("qsb", f"i(vsb{name})"), ("qcb", f"v(cb{name})")):
-                meas(f"{kind}{name}", f"integ {probe} {window}")
+            for kind, node in (("q", f"mq{name}"), ("qcb", f"mcb{name}")):
+                finds, param = meter_measures(f"{kind}{name}", node, 2 * period, 3 * period)
+                measures.extend(finds)
+                params.append(param)
+                names.append(f"{kind}{name}")
         sets.append({"name": set_name, "branches": rendered})
 
     # Sample the largest load as each input phase starts to end
     top = _branch_name(f"p{loads_ff.index(max(loads_ff))}", 1)
-    php_end = 2 * period + float(phase["php_delay"]) + float(phase["edge"]) + float(phase["width"])
-    phn_end = 2 * period + float(phase["phn_delay"]) + float(phase["edge"]) + float(phase["width"])
-    meas("end_hi", f"find v(nd{top}) at={_n(php_end)}")
-    meas("end_lo", f"find v(nd{top}) at={_n(phn_end)}")
+    edge, width = float(phase["edge"]), float(phase["width"])
+    php_end = 2 * period + float(phase["php_delay"]) + edge + width
+    phn_end = 2 * period + float(phase["phn_delay"]) + edge + width
+    for name, at in (("end_hi", php_end), ("end_lo", phn_end)):
+        measures.append(f".meas tran {name} find v(nd{top}) at={_n(at)}")
+        names.append(name)
+
+    # Guide the step from each input edge through the gate delay, the ramp and the start of settling
+    inputs = [float(phase["php_delay"]), float(phase["php_delay"]) + edge + width,
+              float(phase["phn_delay"]), float(phase["phn_delay"]) + edge + width]
+    length = (edge + max(ramps["delays"].values()) + max(value / 0.8 for value in ramps["edges"].values())
+              + GUIDE_TAIL_S)
+    tstop = 3 * period * 1.001
+    starts = [k * period + value for k in range(3) for value in inputs]
+    guide = guide_lines(step_guide(guide_windows(starts, length, tstop), (2 * period, 3 * period, php_end, phn_end)))
 
     text = _environment.get_template("confirm.sp.j2").render(
         point=point, lib=lib, vddl=start["supply"]["vddl"], phase=phase,
         d=_views(sizing["devices"], start["layout"]["sd_extension_um"]), sets=sets, shift_v=_n(SHIFT_V),
-        options=TIMING_OPTIONS, tstep=_n(0.25e-9), tstop=_n(3 * period * 1.001), max_step=_n(TIMING_MAX_STEP_S),
-        measures=measures)
+        guide=guide, meter_f=_n(METER_F), options=TIMING_OPTIONS, tstep=_n(0.25e-9), tstop=_n(tstop),
+        max_step=_n(GUIDED_MAX_STEP_S), measures=measures + params)
     return text, names
 
 
-def confirm_figures(values, point, loads_ff):
-    """Charge per period of each load, crowbar, phase-end error and threshold sensitivities (C/V)."""
+def confirm_figures(values, point, loads_ff, mid_ff):
+    """Charge per period of each load, crowbar, phase-end error and threshold sensitivities (C/V).
+
+    The sensitivities are raw: (charge shifted - charge nominal) / SHIFT_V, leakage included.
+    """
     charges, crowbar = {}, 0.0
-    for set_name, branches in confirm_sets(loads_ff):
+    for set_name, branches in confirm_sets(loads_ff, mid_ff):
         for slot, (_c_ff, shift) in enumerate(branches):
             name = _branch_name(set_name, slot)
-            charges[set_name, slot] = -(values[f"qsp{name}"] + values[f"qsb{name}"])
+            charges[set_name, slot] = values[f"q{name}"]
             if not shift:
                 crowbar = max(crowbar, values[f"qcb{name}"])
     nominal = {c_ff: charges[f"p{index}", 1] for index, c_ff in enumerate(loads_ff)}
     reference = {c_ff: charges[f"p{index}", 0] for index, c_ff in enumerate(loads_ff)}
-    mid = f"p{loads_ff.index(MISMATCH_C_FF)}"
+    mid = f"p{loads_ff.index(mid_ff)}"
     return {
         "q_period": nominal,
         "q_reference": reference,

@@ -14,12 +14,13 @@ from . import characterise, design, estimate, model, netlist, post, size, spice
 from .errors import GaugeError
 
 FORMAT = "obelisk-gauge ranges 1"
-DEFAULT_RANGES = ("10f:200f", "20f:500f", "50f:1p", "100f:2p")
+DEFAULT_RANGES = ("10f:200f", "20f:500f", "50f:1p", "100f:2p", "1p:10p")
 DEFAULT_OUT = "build/ranges"
 DEFAULT_REPORT = "doc/ranges.md"
 RESULTS_NAME = "ranges.json"
 TYPICAL_POINT = ("tt", 27.0, 3.3)
 SLOWEST_RULE = "settling"
+MISMATCH_RULE = "mismatch"
 STATUSES = ("sized", "not_sized", "failed")
 DEVICE_ROLES = ("branch_n", "branch_p", "edge_n", "edge_p")
 DEVICE_NAMES = {"branch_n": "Branch NMOS", "branch_p": "Branch PMOS", "edge_n": "Edge stage NMOS",
@@ -201,8 +202,8 @@ def sizing_summary(sizing):
     """Devices, timing and rule rows of a sizing, as the report gives them."""
     devices = {role: {"w_um": sizing["devices"][role]["w_um"], "l_um": sizing["devices"][role]["l_um"]}
                for role in DEVICE_ROLES}
-    rows = [{key: row.get(key) for key in ("name", "rule", "worst", "limit", "margin", "unit", "point")}
-            for row in sizing.get("rules", [])]
+    keys = ("name", "rule", "worst", "limit", "margin", "unit", "point", "at_fF")
+    rows = [{key: row[key] for key in keys if key in row} for row in sizing.get("rules", [])]
     return {"devices": devices, "timing": {key: sizing["timing"][key] for key in ("f_hz", "t_nov_ns")},
             "wiring_fF": design.positive(_wiring(sizing), "wiring.branch_node_fF"),
             "rules": rows}
@@ -315,6 +316,8 @@ def _check_entry(entry, where):
         for index, row in enumerate(_need(entry, "rules", where, list)):
             for key in ("name", "worst", "limit", "margin", "point"):
                 _need(row, key, f"{where} rules[{index}]")
+            if row["name"] == MISMATCH_RULE:
+                _need(row, "at_fF", f"{where} rules[{index}]", "number")
     if status == "sized" or "benches" in entry:
         benches = _need(entry, "benches", where, dict)
         for key in ("caps_fF", "cal_range_fF", "fit_range_fF", "points"):
@@ -364,6 +367,11 @@ def _table(header, rows):
     return lines
 
 
+def _mismatch_row(entry):
+    rows = [row for row in entry.get("rules", []) if row["name"] == MISMATCH_RULE]
+    return rows[0] if rows else None
+
+
 def _summary(entries):
     rows = []
     for entry in entries:
@@ -373,10 +381,13 @@ def _summary(entries):
         cal = "-"
         if "benches" in entry:
             cal = f"{max(point['cal_err_pct'] for point in entry['benches']['points']):.3g}"
-        rows.append([entry["range"], _result_text(entry), f_mhz, t_nov, cal, f"{entry['sizing']['cpu_s']:.0f}",
-                     _run_text(entry["run"])])
-    return _table(["Range", "Result", "f (MHz)", "t_nov (ns)", "Worst cal_err_pct (%)", "Sizing CPU s", "Run"],
-                  rows)
+        mismatch = _mismatch_row(entry)
+        rule_6 = "-" if mismatch is None else (f"{_value(mismatch['worst'])} of {_value(mismatch['limit'])} at "
+                                               f"{_value(mismatch['at_fF'])}")
+        rows.append([entry["range"], _result_text(entry), f_mhz, t_nov, cal, rule_6,
+                     f"{entry['sizing']['cpu_s']:.0f}", _run_text(entry["run"])])
+    return _table(["Range", "Result", "f (MHz)", "t_nov (ns)", "Worst cal_err_pct (%)",
+                   "Rule 6, 3σ of limit at load (fF)", "Sizing CPU s", "Run"], rows)
 
 
 def _section(entry):
@@ -403,6 +414,10 @@ def _section(entry):
                         [[f"`{row['name']}`", _value(row["worst"]), _value(row["limit"]), _value(row["margin"]),
                           _value(row.get("unit", "")), _value(row["point"])] for row in entry["rules"]])
         lines.append("")
+        mismatch = _mismatch_row(entry)
+        if mismatch is not None:
+            lines += [f"Rule 6 (`mismatch`) holds three sigma of the reading at {_value(mismatch['at_fF'])} fF, "
+                      f"5·C_min, within {_value(mismatch['limit'])} fF, 3 % of that load.", ""]
 
     # Linearity bench
     if "benches" in entry:

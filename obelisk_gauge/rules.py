@@ -9,7 +9,8 @@ CROWBAR_SHARE = 0.01           # rule 3: under 1 % of C_min Vdd
 C_EFF_MAX_F = 2e-15            # rule 4: the zero-DUT limit
 C_EFF_SHARE_OF_MIN = 0.2       # rule 4: a fifth of C_min
 C_EFF_AIM_F = 1.6e-15
-MISMATCH_3SIGMA_MAX_F = 1.5e-15  # rule 6, at 50 fF
+MISMATCH_LOAD_FACTOR = 5       # rule 6: the reading is judged at 5 C_min
+MISMATCH_SHARE = 0.03          # rule 6: three sigma within 3 % of that reading
 INJECTION_SHARE = 0.01         # finding 5: a third of the 3 % calibrated-error limit
 TESTER_RESOLUTION_A = 0.1e-9   # rule 5 floor: a tester resolves each current to a fraction of a nA
 RESOLUTION_SHARE = 0.01        # rule 5 floor: both currents' resolution is at most 1 % of C_min's reading
@@ -288,9 +289,13 @@ def effective_load_row(points, c_min):
                 round(limit * 1e15, 6), values, margins, 1e15)
 
 
-def static_load_row(points, c_wire, c_min):
-    """Rule 4 before the timing runs: device and wiring load alone, without edge charge."""
-    return effective_load_row({key: {"c_eff": data["c_l"] + c_wire} for key, data in points.items()}, c_min)
+def static_load_row(points, c_wire, c_min, c_leak):
+    """Rule 4 before the timing runs: device, wiring and leakage load, without edge charge.
+
+    c_leak holds the leakage term at each point, in farads.
+    """
+    return effective_load_row({key: {"c_eff": data["c_l"] + c_wire + c_leak[key]} for key, data in points.items()},
+                              c_min)
 
 
 def frequency_row(f_max, f_hz):
@@ -309,12 +314,23 @@ def floor_row(f_hz, points, c_min):
                 "floor", values, margins, 1e-6)
 
 
-def mismatch_row(points):
-    """Rule 6: three sigma of the reading at 50 fF."""
+def mismatch_load(c_min):
+    """Rule 6's load and its three-sigma limit, in farads: 5 C_min and 3 % of it."""
+    if not c_min > 0:
+        raise GaugeError(f"rule 6: no mismatch load for C_min {c_min!r} F")
+    load = MISMATCH_LOAD_FACTOR * c_min
+    return load, MISMATCH_SHARE * load
+
+
+def mismatch_row(points, c_min, part="the kit's threshold mismatch"):
+    """Rule 6: three sigma of the reading at 5 C_min, within 3 % of it."""
+    load, limit = mismatch_load(c_min)
     values = {key: 3 * data["sigma"] for key, data in points.items()}
-    margins = {key: MISMATCH_3SIGMA_MAX_F - value for key, value in values.items()}
-    return _row("mismatch", 6, "three sigma of the reading at 50 fF from the kit's threshold mismatch", "fF",
-                MISMATCH_3SIGMA_MAX_F * 1e15, values, margins, 1e15)
+    margins = {key: limit - value for key, value in values.items()}
+    row = _row("mismatch", 6, f"three sigma of the reading at {load * 1e15:g} fF (5 C_min) from {part}", "fF",
+               round(limit * 1e15, 6), values, margins, 1e15)
+    row["at_fF"] = round(load * 1e15, 6)
+    return row
 
 
 def injection_row(points):
@@ -323,6 +339,50 @@ def injection_row(points):
     margins = {key: INJECTION_SHARE - value for key, value in values.items()}
     return _row("injection", "finding 5", "largest |Q_e(C) - Q_e(0)| / (C Vdd) at C_min and C_max", "%",
                 INJECTION_SHARE * 100, values, margins, 100)
+
+
+# Branch leakage: the off device leaks while the other one holds the node at its rail
+
+def exposures(f_hz, t_nov, delays):
+    """Time a period that each branch device leaks with the full supply across it, in seconds.
+
+    The NMOS leaks while the PMOS conducts, and the PMOS while the NMOS conducts, each from its
+    turn-on to its turn-off at mid-swing. Leakage while both are off only moves the floating node,
+    which the next phase restores, so it draws no supply charge.
+    """
+    if not (f_hz > 0 and t_nov >= 0):
+        raise GaugeError(f"no leakage exposure at f {f_hz!r} Hz and gap {t_nov!r} s")
+    half = 0.5 / f_hz
+    return {
+        "n": half - t_nov + delays["gp_rise"] - delays["gp_fall"],
+        "p": half - t_nov + delays["gn_fall"] - delays["gn_rise"],
+    }
+
+
+def leakage_charge(leak, exposure):
+    """Supply charge a period from both off devices of one branch, in coulombs."""
+    return leak["n"]["i_off"] * exposure["n"] + leak["p"]["i_off"] * exposure["p"]
+
+
+def leakage_sensitivities(leak, exposure):
+    """Charge a period per volt of gate offset, from each device's leakage slope (C/V)."""
+    return {f"{branch}_{side}": leak[side]["slope"] * exposure[side]
+            for branch in ("dut", "ref") for side in ("n", "p")}
+
+
+def with_leakage(raw, leak, exposure, shift_v):
+    """Sensitivities of a confirmation run with the leakage of its large shift replaced by the slope.
+
+    raw holds (charge shifted - charge nominal) / shift_v of each device. A threshold shift of
+    shift_v moves subthreshold leakage by a large factor, so the leakage part of raw is the change
+    of the off current over the shift, which is taken out, and the small-signal slope goes in.
+    """
+    result = {}
+    for name, value in raw.items():
+        side = name.split("_")[1]
+        dynamic = value - leak[side]["shift"] * exposure[side] / shift_v
+        result[name] = dynamic + leak[side]["slope"] * exposure[side]
+    return result
 
 
 def sigma_reading(sensitivities, sigmas, vdd):

@@ -111,8 +111,35 @@ def wiring_allowance(start, devices):
     return (start["wiring"]["fixed_fF"] + start["wiring"]["per_um_width_fF"] * width) * 1e-15
 
 
-def _point_figures(start, combo, branch_data, drive, timing, point, loads, c_min_ff):
-    """Everything the rules and predictions need at one point for one candidate."""
+def threshold_sigmas(devices, coefficients):
+    """Threshold sigma of each branch device from the kit's coefficient and its area, in volts."""
+    sigmas = {}
+    for side, role in (("n", "branch_n"), ("p", "branch_p")):
+        device = devices[role]
+        sigma = coefficients[device["model"]] / math.sqrt(device["w_um"] * device["l_um"])
+        sigmas[f"dut_{side}"] = sigmas[f"ref_{side}"] = sigma
+    return sigmas
+
+
+def leakage_figures(combo, drive, leak, sigmas, vdd):
+    """Leakage term of C_eff and the leakage part of sigma(C) at one point, before any timing run."""
+    exposure = rules.exposures(combo["f_hz"], combo["t_nov"], drive["delays"])
+    sensitivities = rules.leakage_sensitivities(leak, exposure)
+    return {
+        "exposure": exposure,
+        "leak": leak,
+        "c_leak": rules.leakage_charge(leak, exposure) / vdd,
+        "sensitivities": sensitivities,
+        "sigma": rules.sigma_reading(sensitivities, sigmas, vdd),
+    }
+
+
+def _point_figures(start, combo, branch_data, drive, timing, point, loads, c_min_ff, leakage):
+    """Everything the rules and predictions need at one point for one candidate.
+
+    C_eff comes from the run's charge a period, which holds the leakage already; sigma is the
+    leakage part alone until the confirmation adds the edges.
+    """
     vdd, f_hz = point["vdd"], combo["f_hz"]
     c_l = branch_data["c_l"]
     c_wire = wiring_allowance(start, combo["devices"])
@@ -143,25 +170,23 @@ def _point_figures(start, combo, branch_data, drive, timing, point, loads, c_min
         "end_lo_error": timing["end_lo_error"],
         "injection": injection,
         "f_hz": f_hz,
+        **leakage,
     }
 
 
-def _confirmed(start, combo, branch_data, drive, confirm, point, loads, coefficients, c_min_ff):
+def _confirmed(start, combo, branch_data, drive, confirm, point, loads, c_min_ff, leakage, sigmas):
     """One point's figures from the confirmation run, with the survey's edges and statics."""
-    figures = _point_figures(start, combo, branch_data, drive, confirm, point, loads, c_min_ff)
-    sigmas = {}
-    for side, role in (("n", "branch_n"), ("p", "branch_p")):
-        device = combo["devices"][role]
-        sigma = coefficients[device["model"]] / math.sqrt(device["w_um"] * device["l_um"])
-        sigmas[f"dut_{side}"] = sigmas[f"ref_{side}"] = sigma
-    figures["sigma"] = rules.sigma_reading(confirm["sensitivities"], sigmas, figures["vdd"])
-    figures["sensitivities"] = confirm["sensitivities"]
+    figures = _point_figures(start, combo, branch_data, drive, confirm, point, loads, c_min_ff, leakage)
+    figures["sensitivities"] = rules.with_leakage(confirm["sensitivities"], leakage["leak"], leakage["exposure"],
+                                                  characterise.SHIFT_V)
+    figures["sigma"] = rules.sigma_reading(figures["sensitivities"], sigmas, figures["vdd"])
     return figures
 
 
 def _rows(combo, figures, c_min, confirmed=False):
-    """Rule rows; mismatch waits for the confirmation run."""
-    rows = [
+    """Rule rows; before the confirmation, mismatch holds the leakage part alone."""
+    part = "the kit's threshold mismatch" if confirmed else "the leakage part of the kit's threshold mismatch"
+    return [
         rules.settling_row(figures, combo["f_hz"], combo["t_nov"]),
         rules.settled_row(figures),
         rules.gate_gap_row(figures, combo["t_nov"]),
@@ -169,11 +194,28 @@ def _rows(combo, figures, c_min, confirmed=False):
         rules.effective_load_row(figures, c_min),
         rules.frequency_row(combo["f_max"], combo["f_hz"]),
         rules.floor_row(combo["f_hz"], figures, c_min),
+        rules.mismatch_row(figures, c_min, part),
         rules.injection_row(figures),
     ]
-    if confirmed:
-        rows.insert(7, rules.mismatch_row(figures))
-    return rows
+
+
+SHARED_RULES = (4, 6)
+
+
+def shared_failures(batch, order, slot):
+    """Later candidates that a confirmation failure of batch[slot] also fails, in order.
+
+    Rules 4 and 6 do not depend on the edge stage, so a failure of either drops every later
+    candidate of order, not yet failed, with the same branch pair and f. A failure of any other
+    rule, or a missing measure, drops none.
+    """
+    failure = batch[slot]["failure"]
+    if failure is None or failure.get("rule") not in SHARED_RULES:
+        return []
+    later = order[order.index(slot) + 1:]
+    return [other for other in later
+            if batch[other]["failure"] is None and batch[other]["branch"] == batch[slot]["branch"]
+            and batch[other]["f_hz"] == batch[slot]["f_hz"]]
 
 
 def _prediction(point, data, loads, c_max):
@@ -203,7 +245,10 @@ def _prediction(point, data, loads, c_max):
         "gate_delays_ns": {edge: value * 1e9 for edge, value in data["delays"].items()},
         "crowbar_fC": data["crowbar"] * 1e15,
         "injection_pct": data["injection"] * 100,
-        **({"sigma_50f_fF": data["sigma"] * 1e15} if "sigma" in data else {}),
+        "c_leak_fF": data["c_leak"] * 1e15,
+        "i_off_n_nA": data["leak"]["n"]["i_off"] * 1e9,
+        "i_off_p_nA": data["leak"]["p"]["i_off"] * 1e9,
+        "sigma_fF": data["sigma"] * 1e15,
     })
     return prediction
 
@@ -234,6 +279,11 @@ MEASURE_NAMES = {
          lambda m, c: f"rule 1, device data: the {'charge' if m[1] == 'q_' else 'on-current'} of the "
                       f"{m[2].upper()}MOS of ladder width {c['ladder'][int(m[3])]} um has no value",
          lambda m, c: None),
+        (re.compile(r"^ioff([uds]?)_([np])(\d+)$"),
+         lambda m, c: f"rule 4, effective_load, and rule 6, mismatch: the off current of the {m[2].upper()}MOS "
+                      f"of ladder width {c['ladder'][int(m[3])]} um at gate offset "
+                      f"{dict(characterise.LEAK_OFFSETS)[m[1]]:g} V has no value",
+         lambda m, c: None),
     ],
     "survey": [
         (re.compile(r"^settle_(rise|fall)(\d+)$"),
@@ -249,7 +299,7 @@ MEASURE_NAMES = {
          _branch_owner),
     ],
     "timing": [
-        (re.compile(r"^(qsp|qsb)(\d+)_(\d+)$"),
+        (re.compile(r"^(q)(\d+)_(\d+)$"),
          lambda m, c: f"rule 4, effective_load: the charge of the {c['loads'][int(m[3])]:g} fF branch of "
                       f"candidate {c['first'] + c['slots'][int(m[2])]} has no value",
          lambda m, c: [c["slots"][int(m[2])]]),
@@ -264,11 +314,11 @@ MEASURE_NAMES = {
          lambda m, c: [c["slots"][int(m[2])]]),
     ],
     "confirm": [
-        (re.compile(r"^(qsp|qsb)([bc])([01])$"),
+        (re.compile(r"^(q)([bc])([01])$"),
          lambda m, c: f"rule 6, mismatch: the charge of the threshold-shifted {('REF', 'DUT')[int(m[3])]} branch "
                       f"of candidate {c['candidate']} has no value",
          lambda m, c: None),
-        (re.compile(r"^(qsp|qsb)p(\d+)([01])$"),
+        (re.compile(r"^(q)p(\d+)([01])$"),
          lambda m, c: f"rule 4, effective_load: the charge of the {('REF', 'DUT')[int(m[3])]} branch of the "
                       f"{c['loads'][int(m[2])]:g} fF set of candidate {c['candidate']} has no value",
          lambda m, c: None),
@@ -389,7 +439,8 @@ def _size(start, c_min, c_max, range_text, out, work, kit_name, lib, jobs, start
     coefficients = kit.mismatch_coefficients(kit_name, sorted({branch["n_model"], branch["p_model"]}))
     c_min_ff, c_max_ff = round(c_min * 1e15, 6), round(c_max * 1e15, 6)
     grid = characterise.load_grid(c_min_ff, c_max_ff)
-    loads = sorted({0.0, characterise.MISMATCH_C_FF, *grid})
+    mid_ff = round(rules.mismatch_load(c_min)[0] * 1e15, 6)
+    loads = sorted({0.0, mid_ff, *grid})
     points = characterise.points(start["supply"])
     floor = rules.frequency_floor(c_min, min(start["supply"]["vdd_points"]))
     progress(f"size: range {c_min_ff:g} to {c_max_ff:g} fF, kit {kit_name}, {len(points)} points, {jobs} jobs; "
@@ -421,9 +472,11 @@ def _size(start, c_min, c_max, range_text, out, work, kit_name, lib, jobs, start
                      f"P {ladder[pair['p']]['p']['w_um']} um, static load {pair['static'] * 1e15:.4g} fF at "
                      f"{pair['static_point']}, settling equation {pair['settle'] * 1e9:.4g} ns at "
                      f"{pair['settle_point']}")
+        leaks = [{key: {"n": data["leak"]["n"][pair["n"]], "p": data["leak"]["p"][pair["p"]]}
+                  for key, data in ladder_data.items()} for pair in pairs[first:first + batch]]
         settle = max(pair["settle"] for pair in pairs[first:first + batch]) * rules.SETTLE_EQUATION_FACTOR
-        chosen = _try_batch(start, branches, settle, combos, c_min, c_min_ff, c_max_ff, loads, points, lib, work,
-                            jobs, coefficients, progress)
+        chosen = _try_batch(start, branches, leaks, settle, combos, c_min, c_min_ff, c_max_ff, loads, mid_ff,
+                            points, lib, work, jobs, coefficients, progress)
         if chosen is not None:
             break
         progress(f"size: no candidate of branches {first} to {first + len(branches) - 1} meets every rule")
@@ -461,8 +514,8 @@ def _fail(combo, index, row_or_text, progress):
     progress(f"size: candidate {index} {_failed(combo['failure'])}; not run further")
 
 
-def _try_batch(start, branches, settle, combos, c_min, c_min_ff, c_max_ff, loads, points, lib, work, jobs,
-               coefficients, progress):
+def _try_batch(start, branches, leaks, settle, combos, c_min, c_min_ff, c_max_ff, loads, mid_ff, points, lib,
+               work, jobs, coefficients, progress):
     """Survey, time, judge and confirm the candidates of a batch of branch pairs; return the chosen one or None.
 
     The batch's candidates are appended to combos, numbered after those already there.
@@ -512,14 +565,20 @@ def _try_batch(start, branches, settle, combos, c_min, c_min_ff, c_max_ff, loads
         progress(f"size: candidate {first + slot} ({_describe(combo)}): gap {combo['t_nov'] * 1e9:g} ns, "
                  f"f {combo['f_hz'] * 1e-6:g} MHz")
 
-    # Drop candidates below the floor or whose static load already breaks rule 4
+    # Drop candidates below the floor, or whose static load and leakage already break rule 4 or 6
     for slot, combo in enumerate(batch):
         if combo["failure"] is not None:
             continue
+        combo["sigmas"] = threshold_sigmas(combo["devices"], coefficients)
+        combo["leakage"] = {key: leakage_figures(combo, combo["survey"][key], leaks[combo["branch"]][key],
+                                                 combo["sigmas"], combo["survey"][key]["vdd"])
+                            for key in combo["survey"]}
         floor_row = rules.floor_row(combo["f_hz"], combo["survey"], c_min)
-        row = rules.static_load_row(combo["survey"], wiring_allowance(start, combo["devices"]), c_min)
+        row = rules.static_load_row(combo["survey"], wiring_allowance(start, combo["devices"]), c_min,
+                                    {key: data["c_leak"] for key, data in combo["leakage"].items()})
+        leak_row = rules.mismatch_row(combo["leakage"], c_min, "the leakage part of the kit's threshold mismatch")
         combo["c_eff_worst"] = row["worst"] * 1e-15
-        for check in (floor_row, row):
+        for check in (floor_row, row, leak_row):
             if not check["met"]:
                 _fail(combo, first + slot, check, progress)
                 break
@@ -553,7 +612,7 @@ def _try_batch(start, branches, settle, combos, c_min, c_min_ff, c_max_ff, loads
             key = characterise.point_key(point)
             branch_data = survey[key][0][combo["branch"]]
             figures[key] = _point_figures(start, combo, branch_data, combo["survey"][key], timings[key][position],
-                                          point, loads, c_min_ff)
+                                          point, loads, c_min_ff, combo["leakage"][key])
         combo["figures"] = figures
         combo["rows"] = _rows(combo, figures, c_min)
         combo["failure"] = rules.first_failure(combo["rows"])
@@ -563,11 +622,15 @@ def _try_batch(start, branches, settle, combos, c_min, c_min_ff, c_max_ff, loads
 
     # Confirm each in turn with its own drivers, least C_eff first, then highest f
     order = _choice_order(batch)
-    for slot in [slot for slot in order if batch[slot]["failure"] is None]:
+    for slot in order:
         combo, index = batch[slot], first + slot
+        if combo["failure"] is not None:
+            continue
         trial = {"timing": _timing(start, combo), "devices": combo["devices"]}
-        decks = {characterise.point_key(point): characterise.confirm_deck(start, point, trial, loads, lib)
-                 for point in points}
+        decks = {}
+        for point in points:
+            key = characterise.point_key(point)
+            decks[key] = characterise.confirm_deck(start, point, trial, loads, mid_ff, combo["survey"][key], lib)
         context = {"loads": loads, "candidate": index}
         try:
             values, _ = _run_stage("confirm", context, decks, work / f"confirm{index}", jobs, progress)
@@ -579,9 +642,9 @@ def _try_batch(start, branches, settle, combos, c_min, c_min_ff, c_max_ff, loads
         figures = {}
         for point in points:
             key = characterise.point_key(point)
-            confirm = characterise.confirm_figures(values[key], point, loads)
+            confirm = characterise.confirm_figures(values[key], point, loads, mid_ff)
             figures[key] = _confirmed(start, combo, survey[key][0][combo["branch"]], combo["survey"][key], confirm,
-                                      point, loads, coefficients, c_min_ff)
+                                      point, loads, c_min_ff, combo["leakage"][key], combo["sigmas"])
         combo["figures"] = figures
         combo["rows"] = _rows(combo, combo["figures"], c_min, confirmed=True)
         combo["failure"] = rules.first_failure(combo["rows"])
@@ -590,6 +653,15 @@ def _try_batch(start, branches, settle, combos, c_min, c_min_ff, c_max_ff, loads
                      f"gap {combo['t_nov'] * 1e9:g} ns")
             return combo
         progress(f"size: candidate {index} with its own drivers {_failed(combo['failure'])}")
+        dropped = shared_failures(batch, order, slot)
+        for other in dropped:
+            batch[other]["failure"] = {"message": f"{combo['failure']['name']} (rule {combo['failure']['rule']}) "
+                                                  f"in the confirmation of candidate {index}, whose branch pair "
+                                                  f"and f it shares"}
+        if dropped:
+            progress(f"size: candidates {', '.join(str(first + other) for other in dropped)} share the branch pair "
+                     f"and f {combo['f_hz'] * 1e-6:g} MHz of candidate {index}, and rule {combo['failure']['rule']} "
+                     f"does not depend on the edge stage; not run")
     return None
 
 

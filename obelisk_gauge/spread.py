@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import design
+from . import design, netlist
 from .errors import GaugeError
 
 ROW = "mismatch_50f_each"
@@ -71,7 +71,7 @@ def sigma_band(sigma, count):
 
 
 def spread(samples, sizing):
-    """Figures of the simulated spread and its ratio to the sizing file's sigma at 50 fF."""
+    """Figures of the simulated spread and its ratio to the sizing file's sigma at the bench's load."""
     if len(samples) < 2:
         raise GaugeError(f"{len(samples)} mismatch samples, too few for a spread")
     for sample, value in samples.items():
@@ -82,8 +82,15 @@ def spread(samples, sizing):
     sigma = float(np.std(values, ddof=1))
     worst = max(samples, key=lambda sample: (abs(samples[sample]), -sample))
     prediction = design.prediction_at(sizing, *POINT)
-    predicted = prediction.get("sigma_50f_fF")
-    design.positive(predicted, f"predictions at {POINT[0]}, {POINT[1]:g} C, {POINT[2]:g} V: sigma_50f_fF")
+    predicted = prediction.get("sigma_fF")
+    design.positive(predicted, f"predictions at {POINT[0]}, {POINT[1]:g} C, {POINT[2]:g} V: sigma_fF")
+
+    # Compare only a sigma taken at the bench's own load
+    rows = [row for row in sizing.get("rules", []) if isinstance(row, dict) and row.get("name") == "mismatch"]
+    at = rows[0].get("at_fF") if len(rows) == 1 else None
+    if at != netlist.MISMATCH_CAP_FF:
+        raise GaugeError(f"the sizing file's mismatch rule is taken at {at!r} fF, not at the mismatch bench's "
+                         f"{netlist.MISMATCH_CAP_FF} fF; size the pair for a range whose 5 C_min is that load")
 
     # Compare the samples, not sigma, because rounding leaves numpy a sigma near 1e-17 for equal samples
     if values.min() == values.max():

@@ -15,7 +15,7 @@ def main():
     parser = argparse.ArgumentParser(description="size a start file and keep every stage's measured values")
     parser.add_argument("--start", default=str(ROOT / "tests" / "cases" / "start_one.json"))
     parser.add_argument("--range", default="10f:200f")
-    parser.add_argument("--out", default=str(ROOT / "tests" / "cases" / "size_values_one.json"))
+    parser.add_argument("--out", default=str(ROOT / "tests" / "cases" / "size_values_guided.json"))
     parser.add_argument("--work", default="/tmp/record_size_values/cbcm_pair.json")
     args = parser.parse_args()
     recorded = {}

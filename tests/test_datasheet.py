@@ -203,7 +203,7 @@ BROKEN = [
     ("stamp_missing", lambda f: (f / "gauge.run").unlink(), "gauge.run does not exist"),
     ("stamp_garbled_date", lambda f: replace_in(f / "gauge.run", "2000-01-01T00:00:00Z", "yesterday"), "date"),
     ("stamp_without_sizing", lambda f: drop_lines(f / "gauge.run", "sizing_sha256"), "lacks sizing_sha256"),
-    ("sizing_not_the_run", lambda f: replace_in(f / "cbcm_pair.json", '"sigma_50f_fF": 0.01', '"sigma_50f_fF": 0.02'),
+    ("sizing_not_the_run", lambda f: replace_in(f / "cbcm_pair.json", '"sigma_fF": 0.01', '"sigma_fF": 0.02'),
      "but the run in"),
     ("output_missing", lambda f: (f / "gauge.out").unlink(), "gauge.out does not exist"),
     ("output_other_verdict", lambda f: replace_in(f / "gauge.out", "SIGNOFF PASS", "SIGNOFF FAIL"), "not from one run"),

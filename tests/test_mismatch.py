@@ -1,5 +1,6 @@
 """Mismatch post script and the spread against the sizing."""
 
+import json
 import subprocess
 import sys
 
@@ -192,9 +193,22 @@ def test_band_past_a_limit_never_moves_the_verdict(spread_sizing, sigma, met):
 
 def test_sizing_without_a_sigma_is_refused(cases):
     sizing = design.load(cases / "sizing_predicted.json")
-    with pytest.raises(GaugeError, match="sigma_50f_fF") as refused:
+    with pytest.raises(GaugeError, match="sigma_fF") as refused:
         spread.spread({1: 0.07, 2: 0.08}, sizing)
     print(f"no sigma in the sizing: {refused.value}")
+
+
+@pytest.mark.parametrize("at_ff", [500.0, None], ids=["other_load", "no_load"])
+def test_sigma_at_another_load_is_refused(spread_sizing, at_ff):
+    """A sizing of another range takes sigma at its own 5 C_min, which the 50 fF bench does not read."""
+    sizing = json.loads(json.dumps(spread_sizing))
+    if at_ff is None:
+        del sizing["rules"][0]["at_fF"]
+    else:
+        sizing["rules"][0]["at_fF"] = at_ff
+    with pytest.raises(GaugeError, match="not at the mismatch bench's 50 fF") as refused:
+        spread.spread({1: 0.07, 2: 0.08}, sizing)
+    print(f"sigma at {at_ff} fF: {refused.value}")
 
 
 def test_command_prints_the_ratio_and_fails_past_it(root, cases, tmp_path):

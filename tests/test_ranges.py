@@ -189,9 +189,9 @@ def test_report_from_results(cases, tmp_path):
     assert "`make ranges`" in report and "build/design/cbcm_pair.json" in report
 
     # Name the run of each range
-    assert table_row("10f:200f", "sized", "9.5", "16", "0.618", "1234",
+    assert table_row("10f:200f", "sized", "9.5", "16", "0.618", "0.0327 of 1.5 at 50", "1234",
                      "commit 1908a5faa1ca, with uncommitted changes, 2026-12-24T10:00:00Z") in lines
-    assert table_row("100f:2p", "not sized, stopped by `frequency_floor`", "-", "-", "-", "988",
+    assert table_row("100f:2p", "not sized, stopped by `frequency_floor`", "-", "-", "-", "-", "988",
                      "commit 2a0b3c4d5e6f, 2026-12-24T11:30:00Z") in lines
 
     # Give every figure of the sized range in its place
@@ -200,9 +200,10 @@ def test_report_from_results(cases, tmp_path):
                 ("`settling`", "21.0342", "conduction window", "0.230492", "ns", "ss/125/2.97"),
                 ("`crowbar`", "0.651542", "1", "0.348458", "%", "ff/125/2.97"),
                 ("`frequency_floor`", "9.5", "5", "4.5", "MHz", "ss/125/2.97"),
+                ("`mismatch`", "0.0327", "1.5", "1.4673", "fF", "ff/125/2.97"),
                 ("tt/27/3.3", "0.618", "6.62", "11.5"), ("ss/125/2.97", "0.477", "5.93", "12.2")):
         assert table_row(*row) in lines, f"no row {table_row(*row)}"
-    for words in ("f = 9.5 MHz", "t_nov of 16 ns", "20 to 200 fF", "23.7 CPU s", "took 1234 CPU s",
+    for words in ("f = 9.5 MHz", "t_nov of 16 ns", "reading at 50 fF, 5·C_min, within 1.5 fF", "20 to 200 fF", "23.7 CPU s", "took 1234 CPU s",
                   "pairs at 10, 20, 50, 100, 200 fF"):
         assert words in report, f"the report lacks {words!r}"
 
@@ -239,6 +240,7 @@ BROKEN = [
     ("no_rule", drop("ranges", 1, "sizing", "rule"), "'rule'"),
     ("no_commit", drop("ranges", 1, "run", "commit"), "'commit'"),
     ("no_margin", drop("ranges", 0, "rules", 2, "margin"), "rules[2] lacks 'margin'"),
+    ("no_mismatch_load", drop("ranges", 0, "rules", 3, "at_fF"), "rules[3] lacks 'at_fF'"),
     ("status", lambda data: data["ranges"][1].update(status="skipped"), "status 'skipped'"),
 ]
 

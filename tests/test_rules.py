@@ -179,13 +179,40 @@ def test_frequency_row_limit(share, met):
     assert row["point"] == "ss/125/2.97", f"the lowest f_max is at ss/125/2.97, the row names {row['point']}"
 
 
+# Rule 6's load and limit of each range: 5 C_min and 3 % of it
+MISMATCH_RANGES = [(10.0, 50.0, 1.5), (100.0, 500.0, 15.0), (1000.0, 5000.0, 150.0)]
+
+
+@pytest.mark.parametrize("c_min_ff, at_ff, limit_ff", MISMATCH_RANGES, ids=["10f_200f", "100f_2p", "1p_10p"])
+def test_mismatch_load_of_each_range(c_min_ff, at_ff, limit_ff):
+    at, limit = rules.mismatch_load(c_min_ff * FF)
+    print(f"C_min {c_min_ff:g} fF: rule 6 at {at * 1e15:g} fF, three sigma within {limit * 1e15:g} fF")
+    assert at == pytest.approx(at_ff * FF) and limit == pytest.approx(limit_ff * FF)
+
+
+@pytest.mark.parametrize("c_min_ff, at_ff, limit_ff", MISMATCH_RANGES, ids=["10f_200f", "100f_2p", "1p_10p"])
 @pytest.mark.parametrize("share, met", [(1 + SHARE, False), (1 - SHARE, True)], ids=["past", "inside"])
-def test_mismatch_row_limit(share, met):
-    sigma = 0.5 * FF * share
-    row = rules.mismatch_row({"tt/27/3.3": {"sigma": sigma}})
-    print(f"three sigma {3 * sigma * 1e15:.6f} fF against 1.5 fF:")
+def test_mismatch_row_limit(c_min_ff, at_ff, limit_ff, share, met):
+    sigma = limit_ff / 3 * FF * share
+    row = rules.mismatch_row({"tt/27/3.3": {"sigma": sigma}}, c_min_ff * FF)
+    print(f"C_min {c_min_ff:g} fF, three sigma {3 * sigma * 1e15:.6f} fF against {limit_ff:g} fF:")
     report(row)
     assert row["met"] is met, f"three sigma {share} of the limit gave met {row['met']}"
+    assert row["limit"] == limit_ff and row["at_fF"] == at_ff, f"row at {row['at_fF']} fF, limit {row['limit']}"
+
+
+@pytest.mark.parametrize("points", both_orders({"tt/27/3.3": {"sigma": 0.1 * FF}, "ff/125/3.63": {"sigma": 0.2 * FF}}),
+                         ids=["worst_last", "worst_first"])
+def test_mismatch_row_takes_the_widest_point(points):
+    row = rules.mismatch_row(points, 10 * FF)
+    report(row)
+    assert row["point"] == "ff/125/3.63" and row["worst"] == pytest.approx(0.6), f"row names {row['point']}"
+
+
+@pytest.mark.parametrize("c_min", [0.0, -10 * FF, math.nan], ids=["zero", "negative", "nan"])
+def test_mismatch_load_refuses_no_range(c_min):
+    with pytest.raises(GaugeError, match="rule 6"):
+        rules.mismatch_load(c_min)
 
 
 @pytest.mark.parametrize("share, met", [(1 + SHARE, False), (1 - SHARE, True)], ids=["past", "inside"])
@@ -325,7 +352,8 @@ def test_first_failure():
 def test_static_load_row(c_min_ff, limit_ff, share, past):
     # Split the load between device and wiring
     total = limit_ff * FF * share
-    row = rules.static_load_row({"ss/125/2.97": {"c_l": 0.6 * total}}, 0.4 * total, c_min_ff * FF)
+    row = rules.static_load_row({"ss/125/2.97": {"c_l": 0.5 * total}}, 0.4 * total, c_min_ff * FF,
+                                {"ss/125/2.97": 0.1 * total})
     print(f"C_min {c_min_ff} fF, load {total * 1e15:.6f} fF against {limit_ff} fF")
     report(row)
     assert row["met"] is not past, f"load {share} of the limit gave met {row['met']}"

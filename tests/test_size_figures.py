@@ -328,5 +328,5 @@ def test_mismatch_sigma_against_cell_offsets(tmp_path, sizing, cell_text, run_de
         print(f"{device}: reading moves {shift * 1e15:+.4f} fF/V, threshold sigma {sigma * 1e3:.2f} mV")
         total += (shift * sigma) ** 2
     sigma_cell = math.sqrt(total) * 1e15
-    print(f"sigma of the reading at {c_ff} fF: cell {sigma_cell:.5f} fF, tool {tool['sigma_50f_fF']:.5f} fF")
-    assert close(tool["sigma_50f_fF"], sigma_cell, 0.3)
+    print(f"sigma of the reading at {c_ff} fF: cell {sigma_cell:.5f} fF, tool {tool['sigma_fF']:.5f} fF")
+    assert close(tool["sigma_fF"], sigma_cell, 0.3)

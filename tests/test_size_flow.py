@@ -11,7 +11,7 @@ from obelisk_gauge.errors import GaugeError
 
 @pytest.fixture(scope="module")
 def recorded(cases):
-    return json.loads((cases / "size_values_one.json").read_text())
+    return json.loads((cases / "size_values_guided.json").read_text())
 
 
 def replay(monkeypatch, recorded, drop=None):
@@ -50,9 +50,10 @@ MISSING = [
     ("devices", "ss/125/2.97", "q_p0", "rule 1, device data"),
     ("survey", "ss/125/2.97", "settle_rise0", "rule 2, settling: 200 fF has not settled"),
     ("survey", "ff/-40/3.63", "gp_fall_edge0", "rule 3, gate_gap"),
-    ("timing", "tt/27/3.3", "qsp0_3", "rule 4, effective_load"),
+    ("devices", "ff/125/3.63", "ioffs_n0", "rule 4, effective_load, and rule 6, mismatch: the off current"),
+    ("timing", "tt/27/3.3", "q0_3", "rule 4, effective_load"),
     ("timing", "ss/125/2.97", "end_hi0", "rule 2, settled_at_phase_end"),
-    ("confirm", "ff/125/3.63", "qspb1", "rule 6, mismatch"),
+    ("confirm", "ff/125/3.63", "qb1", "rule 6, mismatch"),
     ("confirm", "ss/125/2.97", "end_lo", "rule 2, settled_at_phase_end"),
 ]
 

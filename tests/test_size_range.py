@@ -257,7 +257,8 @@ def stage_decks(root):
         "devices": characterise.devices_deck(start, point, ladder, LIB)[1],
         "survey": characterise.survey_deck(start, point, branches, combos, 200.0, LIB)[1],
         "timing": characterise.timing_deck(start, point, timed, loads, LIB)[1],
-        "confirm": characterise.confirm_deck(start, point, trial, loads, LIB)[1],
+        "confirm": characterise.confirm_deck(start, point, trial, loads, 50.0, {"edges": edges, "delays": delays},
+                                             LIB)[1],
     }, context
 
 
@@ -311,11 +312,14 @@ def test_choice_ties_to_the_least_remaining():
     ("survey", "settle_rise1", list(range(7, 14))),
     ("survey", "q_bare0", list(range(0, 7))),
     ("survey", "gn_fall_delay7", [7]),
-    ("timing", "qsp2_3", [2]),
+    ("timing", "q2_3", [2]),
+    ("timing", "qcb5_0", [5]),
     ("timing", "end_lo4", [4]),
     ("confirm", "end_hi", None),
     ("devices", "q_n3", None),
-], ids=["survey_settle", "survey_statics", "survey_edge", "timing_charge", "timing_end", "confirm", "devices"])
+    ("devices", "ioffs_p2", None),
+], ids=["survey_settle", "survey_statics", "survey_edge", "timing_charge", "timing_crowbar", "timing_end", "confirm",
+        "devices", "devices_leakage"])
 def test_missing_measure_fails_its_own_candidates(root, stage, name, owners):
     """A measure owned by some candidates fails only those; None fails the stage."""
     _, context = stage_decks(root)
