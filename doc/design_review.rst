@@ -820,3 +820,113 @@ These came from runs and tests of this change, not from a reviewer.
        (L 2 µm), chosen from a scan of the reading's linearity against the stage
        lengths.
      - The ring sizing's R5 and R6 rows, and signoff's ring_error row at 27 points.
+
+Findings while sizing the picofarad ranges
+------------------------------------------
+
+These came from runs and tests of this change, not from a reviewer. Rule 6 at 5·C_min and
+the leakage before the confirmation are in the plan already, so the change had no review of
+its own. The 1p:10p and 100f:2p figures are from ``obelisk-gauge size --jobs 8`` on the
+working tree of this change, on an eight-core machine with nothing else running.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 1
+     - Rule 6 held three sigma at 50 fF to 1.5 fF for every range, below C_min for 100f:2p
+       and 1p:10p.
+     - serious
+     - Fixed. Rule 6 takes the reading at 5·C_min and holds three sigma within 3 % of it:
+       50 fF and 1.5 fF for 10f:200f, the specification's row, 500 fF and 15 fF for
+       100f:2p, 5 pF and 150 fF for 1p:10p. The rule row gives the load as ``at_fF``.
+     - ``tests/test_rules.py``: the load and limit of the three ranges, a case just past
+       each limit, the widest point in both orders.
+   * - 2
+     - The confirmation shifts each branch threshold by 0.25 V to find the reading's
+       sensitivity. Subthreshold leakage grows about 150 times over that shift at
+       125 °C, so the finite difference overstated the leakage part of σ(Ĉ) by about
+       6.5 times (the off current of the 0.42/0.5 µm NMOS at ff, 125 °C, 3.63 V: 0.94 nA,
+       slope 11.3 nA/V, 19.3 nA at the shift). At 0.2 MHz this alone read 3σ of 3.83 fF
+       at 50 fF.
+     - serious
+     - Fixed. The devices stage measures each width's off current at gate offsets of 0,
+       ±10 mV and the shift. The confirmation's sensitivities lose the off current's
+       change over the shift, times the time it flows, and gain its slope at ±10 mV. The
+       mismatch figure of 10f:200f fell from 0.1227 fF to 0.0327 fF.
+     - ``tests/test_leakage.py``: the swap by hand. The leakage change found in the
+       confirmation at 0.2 and 5 MHz (tt, 27 °C, 3.3 V: 0.226 nA; ff, 125 °C, 2.97 V:
+       15.1 nA) matched the devices stage's 0.2265 and 15.1 nA.
+   * - 3
+     - Leakage was not judged before the confirmation, the costliest stage.
+     - serious
+     - Fixed. From the devices stage, the tool adds I_leak/(Vdd·f) to the device and
+       wiring load before the timing run, and judges rule 6 on the leakage part of σ(Ĉ)
+       there and in the timing stage. The timing run's own charge a period held the
+       leakage already, so it is not added to C_eff a second time.
+     - ``tests/test_leakage.py``: C_leak against a DC operating point of the branch (2.8 %
+       apart) and against two timing runs at f and f/5 (0.10875 fF both ways).
+   * - 4
+     - The timing stage's σ(Ĉ) is the leakage part alone, and the edge part often has the
+       other sign: in 42 of 61 device-points of the 1p:10p confirmation, and 18 of 25 of
+       10f:200f, where leakage is over a tenth of the edge part. A candidate dropped before
+       its confirmation might then have met rule 6 with its own drivers.
+     - minor
+     - None. The largest edge part against a leakage part was the DUT NMOS at 5 pF, ff,
+       125 °C, 3.63 V: -15.7 fC/V against +28.0 fC/V. Most of it is the leakage change at
+       the 0.25 V shift that flows for a shorter time on a large load than the exposure
+       gives (-8.6 % at 5 pF, -5.5 % at 500 fF), while the REF branch's edge part is
+       +1.03 fC/V at both loads, as at 5 MHz. The 1p:10p and 100f:2p sizings meet rule 6
+       with 320 and 140 times margin.
+     - Not covered by a test. The figures are from the confirmation and devices logs of
+       the 1p:10p, 100f:2p and 10f:200f sizings above.
+   * - 5
+     - A confirmation failure of rule 4 or 6 was found again for every later candidate
+       with the same branch pair and f.
+     - minor
+     - Fixed. Such a failure drops those candidates with one line. A failure of any other
+       rule, or a missing measure, drops none.
+     - ``tests/test_size_shared.py`` on the rows of a recorded sizing, in both orders.
+       Rule 4's C_eff moves a little with the edge stage (1.953 to 1.996 fF over the seven
+       stages at 1p:10p), so a dropped twin with less C_eff could have passed; later
+       candidates have at least the timing C_eff of the failed one.
+   * - 6
+     - Every timing and confirmation deck held its step at 0.05 ns, so a run cost grew with
+       the period: about 110 CPU s a confirmation run at 0.2 MHz.
+     - serious
+     - Fixed. A step guide, a PWL source with a corner every 0.5 ns from each input or
+       gate edge until the ramps have ended and 20 ns more, keeps the step short there,
+       and the step grows to 10 ns between edges. A confirmation at 0.2 MHz takes 6215
+       time points against 4571 at 5 MHz, 8.9 against 6.4 CPU s.
+     - ``tests/test_step_guide.py``. 1p:10p now sizes in 135 s on eight jobs, 933 CPU s;
+       100f:2p in 77 s, 524 CPU s; 10f:200f in 58 s, 399 CPU s.
+   * - 7
+     - ``.meas integ`` of a Gear current is not the charge that ngspice integrated. On the
+       confirmation deck of 10f:200f at ff, 125 °C, 3.63 V, the REF branch's charge moved
+       by 0.008 fC between fixed steps of 0.05 and 0.025 ns, and by 0.06 fC at 0.1 ns.
+     - serious
+     - Fixed. Each branch has charge meters: a capacitor that a B source charges with the
+       supply current, so ngspice integrates the charge with the circuit. On the same deck
+       the meters moved by 0.0001 fC between 0.05 and 0.025 ns. The guided confirmation of
+       start_one at ss, -40 °C, 2.97 V read the REF branch's C_eff 0.00023 fF from a fixed
+       0.025 ns step.
+     - ``tests/test_step_guide.py`` against a fixed 0.025 ns step.
+   * - 8
+     - The issue asked that no figure of the 10f:200f sizing move by more than 0.1 % of
+       its limit. Several do: effective_load by 0.0077 fF (0.4 %), crowbar by up to
+       0.013 % of C_min·Vdd, injection by up to 0.014 %, and the phase-end error, which
+       sits at the solver's tolerance of about 0.3 mV, by up to 0.0099 % of Vdd. The
+       chosen devices, f and gap did not change.
+     - minor
+     - None. The recorded 0.05 ns run is further from a 0.025 ns run than the guided run
+       is (effective_load 0.0075 fF against 0.0002 fF, injection 0.013 % against 0.0014 %,
+       crowbar 0.008 % against 0.004 % at ss, -40 °C, 2.97 V), so the recorded figures
+       carry the larger step error. Crowbar and injection still move past 0.1 % of their
+       limits against the 0.025 ns run.
+     - ``tests/test_step_guide.py`` lists each move past 0.1 % as a miss, 16 against the
+       recorded run and 2 against the 0.025 ns run.

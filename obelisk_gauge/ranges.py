@@ -382,12 +382,12 @@ def _summary(entries):
         if "benches" in entry:
             cal = f"{max(point['cal_err_pct'] for point in entry['benches']['points']):.3g}"
         mismatch = _mismatch_row(entry)
-        rule_6 = "-" if mismatch is None else (f"{_value(mismatch['worst'])} of {_value(mismatch['limit'])} at "
+        rule_6 = "-" if mismatch is None else (f"{_value(mismatch['worst'])} / {_value(mismatch['limit'])} at "
                                                f"{_value(mismatch['at_fF'])}")
         rows.append([entry["range"], _result_text(entry), f_mhz, t_nov, cal, rule_6,
                      f"{entry['sizing']['cpu_s']:.0f}", _run_text(entry["run"])])
     return _table(["Range", "Result", "f (MHz)", "t_nov (ns)", "Worst cal_err_pct (%)",
-                   "Rule 6, 3σ of limit at load (fF)", "Sizing CPU s", "Run"], rows)
+                   "Rule 6: 3σ / limit at load (fF)", "Sizing CPU s", "Run"], rows)
 
 
 def _section(entry):

@@ -189,7 +189,7 @@ def test_report_from_results(cases, tmp_path):
     assert "`make ranges`" in report and "build/design/cbcm_pair.json" in report
 
     # Name the run of each range
-    assert table_row("10f:200f", "sized", "9.5", "16", "0.618", "0.0327 of 1.5 at 50", "1234",
+    assert table_row("10f:200f", "sized", "9.5", "16", "0.618", "0.0327 / 1.5 at 50", "1234",
                      "commit 1908a5faa1ca, with uncommitted changes, 2026-12-24T10:00:00Z") in lines
     assert table_row("100f:2p", "not sized, stopped by `frequency_floor`", "-", "-", "-", "-", "988",
                      "commit 2a0b3c4d5e6f, 2026-12-24T11:30:00Z") in lines

@@ -7,6 +7,7 @@ import pytest
 
 import pair_benches
 from obelisk_gauge import characterise, size, spice
+from obelisk_gauge.errors import GaugeError
 
 # A 0.05 ns run of start_one for 10f:200f at 5 MHz, recorded before the step guide
 RECORDED = "size_values_one.json"
@@ -191,3 +192,50 @@ def test_a_slow_confirmation_costs_little_more(tmp_path, candidate):
         counts[f_hz] = int(TIMEPOINTS.search(log).group(1))
         print(f"confirmation at {f_hz * 1e-6:g} MHz, {key}: {counts[f_hz]} time points, {seconds:.2f} CPU s")
     assert counts[0.2e6] <= 3 * counts[5e6]
+
+
+# The guide's windows and corners
+
+NS = 1e-9
+
+
+def test_guide_windows_merge_and_clip():
+    windows = characterise.guide_windows([30 * NS, 10 * NS, 200 * NS, 330 * NS], 25 * NS, 210 * NS)
+    print(f"windows (ns): {[(round(low / NS, 3), round(high / NS, 3)) for low, high in windows]}")
+    # 10 and 30 ns overlap; 200 ns is clipped at the stop; 330 ns is past it
+    assert windows == [(pytest.approx(9.5 * NS), pytest.approx(55 * NS)), (pytest.approx(199.5 * NS), 210 * NS)]
+
+
+def test_step_guide_corners_and_marks():
+    corners = characterise.step_guide([(10 * NS, 12 * NS)], marks=(50 * NS,))
+    times = [float(time) for time, _ in corners]
+    print(f"corners: {corners}")
+    assert times == pytest.approx([10 * NS, 10.5 * NS, 11 * NS, 11.5 * NS, 12 * NS, 50 * NS])
+    assert [value for _, value in corners] == ["0", "1m", "0", "1m", "0", "1m"], "the values do not alternate"
+
+
+def test_step_guide_refuses_no_corners():
+    with pytest.raises(GaugeError, match="no corners"):
+        characterise.step_guide([], marks=())
+
+
+@pytest.mark.parametrize("stage", ["timing", "confirm"])
+def test_every_edge_starts_inside_the_guide(candidate, stage):
+    """A guide corner lies within GUIDE_SPACING_S after the start of every input or gate edge of the deck."""
+    key = POINTS[2]
+    text, _ = decks(candidate, key, spice.standalone("tt", 27, 3.3)["lib"])[stage]
+    block = re.search(r"vguide guide 0 pwl\(\n(.*?)\+ \)", text, flags=re.S).group(1)
+    corners = sorted(float(word) for word in " ".join(line[2:] for line in block.splitlines()).split()[0::2])
+    stop = float(re.search(r"^\.tran \S+ (\S+)", text, flags=re.M).group(1))
+    starts = []
+    for source in re.finditer(r"^v\w+ \w+ 0 pulse\((\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\)", text, flags=re.M):
+        delay, rise, fall, width, period = (float(value) for value in source.groups()[2:])
+        cycle = 0
+        while delay + cycle * period < stop:
+            starts += [delay + cycle * period, delay + rise + width + cycle * period]
+            cycle += 1
+    assert starts, "the deck has no pulse sources"
+    unguided = [start for start in starts
+                if start < stop and not any(0 <= corner - start <= characterise.GUIDE_SPACING_S for corner in corners)]
+    print(f"{stage} at {key}: {len(starts)} edge starts, {len(corners)} corners, unguided {unguided}")
+    assert not unguided

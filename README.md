@@ -98,8 +98,9 @@ At 5 MHz every bench is a count of periods twice as long as at 9.5 MHz, so the b
 run two measured periods after the two skipped ones instead of four. On the offset deck at
 two points the pair was periodic after one period, and shorter windows moved err_10f by less
 than 0.004 fF. The tool's decks read the kit's model section inline instead of through
-`.lib`, which saves about 3 CPU s on every ngspice run. The sizing inside pytest costs about
-460 CPU s, against about 1,200 CPU s before. A six-core run of another clean clone of
+`.lib`, which saves about 3 CPU s on every ngspice run. The pair's sizing costs about
+450 CPU s (the 10f:200f run of `make ranges` on commit 3fc0f5d), against about 1,200 CPU s
+before. A six-core run of another clean clone of
 commit 69a5d8d ran at the same time on the other cores and took 633 s.
 
 ## Block ports
@@ -239,10 +240,10 @@ while it runs, so a second call on the same output is refused.
 
 | Stage | Circuit | What it measures |
 |---|---|---|
-| devices | every width of the ladder, NMOS and PMOS alone | device load (junction and overlap) and on-resistance at 50 mV |
+| devices | every width of the ladder, NMOS and PMOS alone | device load (junction and overlap), on-resistance at 50 mV, and the off current with the supply across the device at gate offsets of 0, ±10 mV and 0.25 V |
 | survey | the chosen branch pairs and every edge-control stage's driver chain | device load, on-resistance, settling of C_max from a full-swing step, gate edge times and delays |
-| timing | every candidate's branch, gates driven by ramps rebuilt from the survey, at its own f and gap | edge charge at each load, crowbar charge, node at the end of each phase |
-| confirmation | one candidate's drivers, each loading a REF branch and a DUT branch as in the cell | the predictions: edge charge at each load, crowbar charge, phase-end error, threshold sensitivities |
+| timing | every candidate's branch, gates driven by ramps rebuilt from the survey, at its own f and gap | charge a period at each load, crowbar charge, node at the end of each phase |
+| confirmation | one candidate's drivers, each loading a REF branch and a DUT branch as in the cell | the predictions: charge a period at each load, crowbar charge, phase-end error, threshold sensitivities at rule 6's load |
 
 The branch candidates come from the range. The ladder holds seven widths from 0.42 µm, each
 √2 times the last (L 0.5 µm). A pair of an NMOS and a PMOS at least as wide is kept when its
@@ -256,6 +257,25 @@ upper settling figure of C_max, and never run faster than 2.5 MHz, so a slow C_m
 measured and not lost. The timing and confirmation runs are counts of the candidate's own
 period.
 
+A run's cost follows the edges, not the period. Each timing and confirmation deck carries a
+step guide, a PWL source with a corner every 0.5 ns from each input or gate edge until its
+ramps have ended and 20 ns more. ngspice lands on every corner, so the step stays short
+through the edges, and between them it grows up to 10 ns. A confirmation at 0.2 MHz takes
+6215 time points against 4571 at 5 MHz (`tests/test_step_guide.py`). The charges come from
+meters: each branch has a capacitor that a B source charges with its supply current, so
+ngspice integrates the charge with the circuit. `.meas integ` of the same current moved by
+0.008 fC between fixed steps of 0.05 and 0.025 ns, and the meter by 0.0001 fC.
+
+Leakage enters before any timing run. The off device of a branch leaks while the other one
+holds the node, from its turn-on to its turn-off at mid-swing, so the tool adds
+I_leak/(Vdd·f) to the device and wiring load and judges rule 4 on it before the timing run.
+It also judges rule 6 there on the leakage part of σ(Ĉ), from each device's off-current slope
+against its gate offset. The timing run's charge a period holds the leakage already, so
+C_eff from that run is not given it twice. The confirmation shifts each branch threshold by
+0.25 V to find the edge part of σ(Ĉ). Over that shift the off current grows about 150 times
+at 125 °C, so the tool takes the off current's change over the shift out of each
+sensitivity and puts its slope in.
+
 The frequency floor is where the tester's resolution starts to matter. A tester reads each
 supply current to about 0.1 nA, and the reading is the difference of the two, so f must be
 high enough that 0.2 nA is at most 1 % of the current of C_min (a third of the 3 % cal_error
@@ -268,9 +288,15 @@ the gate ramps, and f, the highest frequency that settles C_max, on a grid of ha
 (0.5 MHz steps from 1 to 10 MHz, 50 kHz steps from 100 kHz to 1 MHz). It then keeps the
 candidates that meet every rule, takes the least C_eff, because C_eff sets zero_offset, and
 only among C_eff within 0.001 fF of each other the highest f. The chosen candidate must also
-meet every rule in the confirmation run with its own drivers, or the next one is tried. The
-tool reads the mismatch coefficients (sw_mm_vth0 times mismatch_factor) from the kit's model
-files.
+meet every rule in the confirmation run with its own drivers, or the next one is tried. A
+failure of rule 4 or rule 6 there, which the edge stage does not set, also drops every later
+candidate with the same branch pair and f, with one progress line. The tool reads the mismatch
+coefficients (sw_mm_vth0 times mismatch_factor) from the kit's model files.
+
+Rule 6 judges three sigma of the reading at 5·C_min within 3 % of that load: 1.5 fF at 50 fF
+for 10f:200f, the specification's mismatch row, 15 fF at 500 fF for 100f:2p and 150 fF at
+5 pF for 1p:10p. The sizing file's mismatch row gives the load as `at_fF`, and
+`obelisk-gauge spread` refuses a sizing whose load is not the mismatch bench's 50 fF.
 
 A sizing that cannot meet a rule fails with the rule and the point. A measure that ngspice
 did not print is reported as the rule that it serves, with the candidate, the point and the
@@ -281,8 +307,8 @@ only the candidates that own it. A failed call leaves an earlier sizing file as 
 A run can stop on a time step too small. The tool then runs it again with `trtol=1`, and then
 with `gmin=1e-13`, and says so in its progress lines.
 
-The sizing that `make size` chose for 10 to 200 fF (`make size` on commit 1d554fc, 458 CPU
-seconds of user and system time on eight cores):
+The sizing that `make size` chose for 10 to 200 fF (the 10f:200f sizing of `make ranges` on
+commit 3fc0f5d, 450 CPU seconds of user and system time on eight cores, the same as `make size`):
 
 | Item | Value |
 |---|---|
@@ -296,7 +322,7 @@ The seven edge-control stages of the narrowest pair, L 5 to 20 µm, all came bef
 pair. L 5 to 10 µm break the injection budget in the timing run. L 12.5, 15 and 17.5 µm meet
 every rule there but not with their own drivers, where injection at ss, -40 °C, 2.97 V reads
 1.35, 1.11 and 1.006 % against 1 %. The tool took L 20 µm at 5 MHz, which has the least C_eff
-of all (1.371 fF at its worst point). The former sizing (0.42/0.84 µm, L 15 µm, 9.5 MHz) had
+of all (1.372 fF at its worst point in the timing run). The former sizing (0.42/0.84 µm, L 15 µm, 9.5 MHz) had
 1.70 fF.
 
 Rule 1 of the plan is the source of the data above, not a limit. Every other rule is judged
@@ -305,23 +331,24 @@ at all 27 points, and the table gives the worst point of each.
 | Rule | Figure | Worst | Limit | Where |
 |---|---|---|---|---|
 | 2, settling | step settling of 200 fF to 0.1 % | 42.96 ns, 8.39 ns inside the conduction window | conduction window | ss, 125 °C, 2.97 V |
-| 2, settling | node's distance from its rail at phase end | 0.010 % | 0.1 % | ss, 125 °C, 2.97 V |
+| 2, settling | node's distance from its rail at phase end | 0.0053 % | 0.1 % | ss, 125 °C, 2.97 V |
 | 3, crowbar | gate gap less the two half ramps | 0.13 ns | at least 0 | ss, 125 °C, 2.97 V |
-| 3, crowbar | charge through both devices, share of C_min·Vdd | 0.52 % | 1 % | ff, 125 °C, 2.97 V |
-| 4, effective load | C_eff with wiring | 1.377 fF | 2 fF | ss, -40 °C, 2.97 V |
+| 3, crowbar | charge through both devices, share of C_min·Vdd | 0.53 % | 1 % | ff, 125 °C, 2.97 V |
+| 4, effective load | C_eff with wiring | 1.369 fF | 2 fF | ss, -40 °C, 2.97 V |
 | 5, frequency | highest f that settles | 5.46 MHz | at least f | ss, 125 °C, 2.97 V |
 | 5, frequency floor | chosen f against the floor | 5 MHz | at least 0.673 MHz | every point at 2.97 V |
-| 6, mismatch | 3σ of the reading at 50 fF | 0.123 fF | 1.5 fF | ff, 125 °C, 3.63 V |
-| finding 5, injection | calibrated error at 10 and 200 fF, share of C | 0.91 % | 1 % | ss, -40 °C, 2.97 V |
+| 6, mismatch | 3σ of the reading at 5·C_min, 50 fF | 0.0327 fF | 1.5 fF | ff, 125 °C, 2.97 V |
+| finding 5, injection | calibrated error at 10 and 200 fF, share of C | 0.90 % | 1 % | ss, -40 °C, 2.97 V |
 
 The injection budget is the project's own. It is a third of the 3 % cal_error limit, and it
 is the rule that sets the edge-control stage's length.
 
 The sizing file holds, at every point, the device load, the wiring allowance, C_eff, the edge
 charge at 0, 10, 20, 50, 100 and 200 fF, I_ref, I_DUT at each load, the current per fF, the
-settling time, the gate edges and delays, the crowbar charge, the injection and σ(Ĉ) at
-50 fF. The wiring allowance is 0.417 fF plus 0.312 fF for each µm of branch device width. It
-is a straight line through two extracted layouts, with branch widths of 0.42 and 0.84 µm and
+settling time, the gate edges and delays, the crowbar charge, the injection, the leakage term
+C_leak with both devices' off currents, and σ(Ĉ) at rule 6's load. The wiring allowance is
+0.417 fF plus 0.312 fF for each µm of branch device width. It is a straight line through two
+extracted layouts, with branch widths of 0.42 and 0.84 µm and
 of 0.42 and 0.42 µm: at tt, 27 °C, 3.3 V, each gives the branch's C_eff from the supply
 current of the extracted pair without a DUT, less the tool's device part. That is more than
 the capacitance that the extraction puts on the node (0.628 fF for the present layout,
@@ -332,20 +359,23 @@ layout failed predicted_cl at 12.9 % at ff, 125 °C, 3.63 V.
 ### Other ranges
 
 `make ranges` sizes the pair for each DUT range in `RANGES` (by default 10f:200f, 20f:500f,
-50f:1p and 100f:2p) into `build/ranges/<range>/`, apart from the sizing of the views, and
-writes `doc/ranges.md`. The linearity bench then runs on the schematic of each sizing, with
-one pair at each load of its grid, at tt, 27 °C, 3.3 V and at the point of its settling
+50f:1p, 100f:2p and 1p:10p) into `build/ranges/<range>/`, apart from the sizing of the views,
+and writes `doc/ranges.md`. The linearity bench then runs on the schematic of each sizing,
+with one pair at each load of its grid, at tt, 27 °C, 3.3 V and at the point of its settling
 rule. cal_err_pct is taken over 2·C_min to C_max, and current_gap_pct compares each pair with
-the sizing's prediction less the wiring allowance, because the schematic has no wiring. A
-range that cannot be sized is listed with the rule that stops it. Every range costs a whole
-sizing, so the target is not part of `make all` or `make test`. The views always use the
-10f:200f sizing.
+the sizing's prediction less the wiring allowance, because the schematic has no wiring. The
+report gives each range's rule 6 load and limit. A range that cannot be sized is listed with
+the rule that stops it. Every range costs a whole sizing, so the target is not part of
+`make all` or `make test`. The views always use the 10f:200f sizing.
 
-The committed `doc/ranges.md` is from `make ranges` on commit 1d554fc. All four ranges sized,
-each with 0.42/0.42 µm branch devices and the L 20 µm edge stage: 10f:200f at 5 MHz, 20f:500f
-at 3 MHz, 50f:1p at 1.5 MHz and 100f:2p at 1 MHz, in 601, 733, 1265 and 2365 CPU seconds.
-The wiring allowance was refitted after that run, which adds 0.075 fF to every C_eff and
-prediction but changes no choice, and the report's current_gap_pct leaves the allowance out.
+The committed `doc/ranges.md` is from `make ranges` on commit 3fc0f5d, on eight cores. All five
+ranges sized, each with 0.42/0.42 µm branch devices and the L 20 µm edge stage: 10f:200f at
+5 MHz, 20f:500f at 3 MHz, 50f:1p at 1.5 MHz, 100f:2p at 1 MHz and 1p:10p at 0.2 MHz, in 450,
+436, 489, 531 and 917 CPU seconds. The whole target took 11 min 17 s. Before the step guide
+and the leakage terms (commit 1d554fc) the first four took 601, 733, 1265 and 2365 CPU
+seconds. `obelisk-gauge size --range 1p:10p --jobs 8` alone took 135 s and 933 CPU seconds,
+and 100f:2p 77 s and 524 CPU seconds, with nothing else running, on the working tree just
+before that commit, which differed from it in two messages and a comment.
 
 ## Verification
 

@@ -11,16 +11,17 @@ You can make this report again with `make ranges`, which is not part of `make al
 
 ## Summary
 
-| Range | Result | f (MHz) | t_nov (ns) | Worst cal_err_pct (%) | Sizing CPU s | Run |
-|---|---|---|---|---|---|---|
-| 10f:200f | sized | 5 | 25 | 0.496 | 601 | commit 1d554fc269ce, 2026-12-24T10:42:27Z |
-| 20f:500f | sized | 3 | 25 | 0.387 | 733 | commit 1d554fc269ce, 2026-12-24T10:45:03Z |
-| 50f:1p | sized | 1.5 | 25 | 0.298 | 1265 | commit 1d554fc269ce, 2026-12-24T10:47:19Z |
-| 100f:2p | sized | 1 | 25 | 0.205 | 2365 | commit 1d554fc269ce, 2026-12-24T10:50:48Z |
+| Range | Result | f (MHz) | t_nov (ns) | Worst cal_err_pct (%) | Rule 6: 3σ / limit at load (fF) | Sizing CPU s | Run |
+|---|---|---|---|---|---|---|---|
+| 10f:200f | sized | 5 | 25 | 0.496 | 0.032745 / 1.5 at 50 | 450 | commit 3fc0f5d38c30, 2026-12-25T07:36:03Z |
+| 20f:500f | sized | 3 | 25 | 0.387 | 0.043399 / 3 at 100 | 436 | commit 3fc0f5d38c30, 2026-12-25T07:37:20Z |
+| 50f:1p | sized | 1.5 | 25 | 0.298 | 0.074907 / 7.5 at 250 | 489 | commit 3fc0f5d38c30, 2026-12-25T07:38:46Z |
+| 100f:2p | sized | 1 | 25 | 0.205 | 0.107761 / 15 at 500 | 531 | commit 3fc0f5d38c30, 2026-12-25T07:40:29Z |
+| 1p:10p | sized | 0.2 | 25 | 0.0277 | 0.469248 / 150 at 5000 | 917 | commit 3fc0f5d38c30, 2026-12-25T07:42:35Z |
 
 ## 10f:200f
 
-Run of commit 1d554fc269ce, 2026-12-24T10:42:27Z, in build/ranges/10f_200f. The sizing took 601 CPU s (log in build/ranges/10f_200f/size.log).
+Run of commit 3fc0f5d38c30, 2026-12-25T07:36:03Z, in build/ranges/10f_200f. The sizing took 450 CPU s (log in build/ranges/10f_200f/size.log).
 
 | Device | W (µm) | L (µm) |
 |---|---|---|
@@ -34,25 +35,27 @@ The phases run at f = 5 MHz with a non-overlap gap t_nov of 25 ns.
 | Rule | Worst | Limit | Margin | Unit | Point |
 |---|---|---|---|---|---|
 | `settling` | 42.9587 | conduction window | 8.38874 | ns | ss/125/2.97 |
-| `settled_at_phase_end` | 0.01 | 0.1 | 0.09 | % | ss/125/2.97 |
+| `settled_at_phase_end` | 0.005253 | 0.1 | 0.094747 | % | ss/125/2.97 |
 | `gate_gap` | 24.9001 | half ramps | 0.131666 | ns | ss/125/2.97 |
-| `crowbar` | 0.520889 | 1 | 0.479111 | % | ff/125/2.97 |
-| `effective_load` | 1.3013 | 2 | 0.698695 | fF | ss/-40/2.97 |
+| `crowbar` | 0.52567 | 1 | 0.47433 | % | ff/125/2.97 |
+| `effective_load` | 1.36908 | 2 | 0.630923 | fF | ss/-40/2.97 |
 | `frequency` | 5.45784 | 5 | 0.457844 | MHz | ss/125/2.97 |
 | `frequency_floor` | 5 | floor | 4.3266 | MHz | tt/-40/2.97 |
-| `mismatch` | 0.122683 | 1.5 | 1.37732 | fF | ff/125/3.63 |
-| `injection` | 0.910925 | 1 | 0.089075 | % | ss/-40/2.97 |
+| `mismatch` | 0.032745 | 1.5 | 1.46725 | fF | ff/125/2.97 |
+| `injection` | 0.896667 | 1 | 0.103333 | % | ss/-40/2.97 |
 
-The linearity bench ran on the schematic with pairs at 10, 20, 50, 100, 200 fF. cal_err_pct is taken over 20 to 200 fF, and current_gap_pct compares every pair's I_DUT with the sizing's prediction less the branch-node wiring allowance (0.6036 fF here). The benches took 19.5 CPU s.
+Rule 6 (`mismatch`) holds three sigma of the reading at 50 fF, 5·C_min, within 1.5 fF, 3 % of that load.
+
+The linearity bench ran on the schematic with pairs at 10, 20, 50, 100, 200 fF. cal_err_pct is taken over 20 to 200 fF, and current_gap_pct compares every pair's I_DUT with the sizing's prediction less the branch-node wiring allowance (0.67908 fF here). The benches took 22.9 CPU s.
 
 | Point | cal_err_pct (%) | current_gap_pct (%) | CPU s |
 |---|---|---|---|
-| tt/27/3.3 | 0.457 | 0.00974 | 9.7 |
-| ss/125/2.97 | 0.496 | 0.00966 | 9.9 |
+| tt/27/3.3 | 0.457 | 0.0107 | 11.8 |
+| ss/125/2.97 | 0.496 | 0.0158 | 11.1 |
 
 ## 20f:500f
 
-Run of commit 1d554fc269ce, 2026-12-24T10:45:03Z, in build/ranges/20f_500f. The sizing took 733 CPU s (log in build/ranges/20f_500f/size.log).
+Run of commit 3fc0f5d38c30, 2026-12-25T07:37:20Z, in build/ranges/20f_500f. The sizing took 436 CPU s (log in build/ranges/20f_500f/size.log).
 
 | Device | W (µm) | L (µm) |
 |---|---|---|
@@ -66,25 +69,27 @@ The phases run at f = 3 MHz with a non-overlap gap t_nov of 25 ns.
 | Rule | Worst | Limit | Margin | Unit | Point |
 |---|---|---|---|---|---|
 | `settling` | 107.671 | conduction window | 10.3785 | ns | ss/125/2.97 |
-| `settled_at_phase_end` | 0.03431 | 0.1 | 0.06569 | % | ss/125/2.97 |
+| `settled_at_phase_end` | 0.000697 | 0.1 | 0.099303 | % | ss/-40/3.3 |
 | `gate_gap` | 24.8982 | half ramps | 0.215283 | ns | ss/125/2.97 |
-| `crowbar` | 0.35082 | 1 | 0.64918 | % | ff/125/2.97 |
-| `effective_load` | 1.30143 | 2 | 0.698569 | fF | ss/-40/2.97 |
+| `crowbar` | 0.351774 | 1 | 0.648226 | % | ff/125/2.97 |
+| `effective_load` | 1.36921 | 2 | 0.630789 | fF | ss/-40/2.97 |
 | `frequency` | 3.19922 | 3 | 0.199219 | MHz | ss/125/2.97 |
 | `frequency_floor` | 3 | floor | 2.6633 | MHz | tt/-40/2.97 |
-| `mismatch` | 0.224662 | 1.5 | 1.27534 | fF | ff/125/3.63 |
-| `injection` | 0.731504 | 1 | 0.268496 | % | ss/-40/2.97 |
+| `mismatch` | 0.043399 | 3 | 2.9566 | fF | ff/125/3.63 |
+| `injection` | 0.722912 | 1 | 0.277088 | % | ss/-40/2.97 |
 
-The linearity bench ran on the schematic with pairs at 20, 50, 100, 200, 500 fF. cal_err_pct is taken over 40 to 500 fF, and current_gap_pct compares every pair's I_DUT with the sizing's prediction less the branch-node wiring allowance (0.6036 fF here). The benches took 30.9 CPU s.
+Rule 6 (`mismatch`) holds three sigma of the reading at 100 fF, 5·C_min, within 3 fF, 3 % of that load.
+
+The linearity bench ran on the schematic with pairs at 20, 50, 100, 200, 500 fF. cal_err_pct is taken over 40 to 500 fF, and current_gap_pct compares every pair's I_DUT with the sizing's prediction less the branch-node wiring allowance (0.67908 fF here). The benches took 31.1 CPU s.
 
 | Point | cal_err_pct (%) | current_gap_pct (%) | CPU s |
 |---|---|---|---|
-| tt/27/3.3 | 0.382 | 0.00718 | 14.2 |
-| ss/125/2.97 | 0.387 | 0.00762 | 16.7 |
+| tt/27/3.3 | 0.382 | 0.00781 | 15.3 |
+| ss/125/2.97 | 0.387 | 0.0203 | 15.8 |
 
 ## 50f:1p
 
-Run of commit 1d554fc269ce, 2026-12-24T10:47:19Z, in build/ranges/50f_1p. The sizing took 1265 CPU s (log in build/ranges/50f_1p/size.log).
+Run of commit 3fc0f5d38c30, 2026-12-25T07:38:46Z, in build/ranges/50f_1p. The sizing took 489 CPU s (log in build/ranges/50f_1p/size.log).
 
 | Device | W (µm) | L (µm) |
 |---|---|---|
@@ -98,25 +103,27 @@ The phases run at f = 1.5 MHz with a non-overlap gap t_nov of 25 ns.
 | Rule | Worst | Limit | Margin | Unit | Point |
 |---|---|---|---|---|---|
 | `settling` | 215.297 | conduction window | 69.4368 | ns | ss/125/2.97 |
-| `settled_at_phase_end` | 0.006431 | 0.1 | 0.093569 | % | ss/125/2.97 |
+| `settled_at_phase_end` | 0.003805 | 0.1 | 0.096195 | % | ss/125/2.97 |
 | `gate_gap` | 24.8973 | half ramps | 0.286879 | ns | ss/125/2.97 |
-| `crowbar` | 0.230642 | 1 | 0.769358 | % | ff/125/2.97 |
-| `effective_load` | 1.30178 | 2 | 0.698224 | fF | ss/-40/2.97 |
+| `crowbar` | 0.230397 | 1 | 0.769603 | % | ff/125/2.97 |
+| `effective_load` | 1.36955 | 2 | 0.630455 | fF | ss/-40/2.97 |
 | `frequency` | 1.89468 | 1.5 | 0.394682 | MHz | ss/125/2.97 |
 | `frequency_floor` | 1.5 | floor | 1.36532 | MHz | tt/-40/2.97 |
-| `mismatch` | 0.480567 | 1.5 | 1.01943 | fF | ff/125/2.97 |
-| `injection` | 0.495105 | 1 | 0.504895 | % | ss/-40/2.97 |
+| `mismatch` | 0.074907 | 7.5 | 7.42509 | fF | ff/125/3.63 |
+| `injection` | 0.491185 | 1 | 0.508815 | % | ss/-40/2.97 |
 
-The linearity bench ran on the schematic with pairs at 50, 100, 200, 500, 1000 fF. cal_err_pct is taken over 100 to 1000 fF, and current_gap_pct compares every pair's I_DUT with the sizing's prediction less the branch-node wiring allowance (0.6036 fF here). The benches took 45.5 CPU s.
+Rule 6 (`mismatch`) holds three sigma of the reading at 250 fF, 5·C_min, within 7.5 fF, 3 % of that load.
+
+The linearity bench ran on the schematic with pairs at 50, 100, 200, 500, 1000 fF. cal_err_pct is taken over 100 to 1000 fF, and current_gap_pct compares every pair's I_DUT with the sizing's prediction less the branch-node wiring allowance (0.67908 fF here). The benches took 60.9 CPU s.
 
 | Point | cal_err_pct (%) | current_gap_pct (%) | CPU s |
 |---|---|---|---|
-| tt/27/3.3 | 0.298 | 0.00282 | 22.2 |
-| ss/125/2.97 | 0.296 | 0.00219 | 23.3 |
+| tt/27/3.3 | 0.298 | 0.00322 | 29.5 |
+| ss/125/2.97 | 0.296 | 0.00181 | 31.4 |
 
 ## 100f:2p
 
-Run of commit 1d554fc269ce, 2026-12-24T10:50:48Z, in build/ranges/100f_2p. The sizing took 2365 CPU s (log in build/ranges/100f_2p/size.log).
+Run of commit 3fc0f5d38c30, 2026-12-25T07:40:29Z, in build/ranges/100f_2p. The sizing took 531 CPU s (log in build/ranges/100f_2p/size.log).
 
 | Device | W (µm) | L (µm) |
 |---|---|---|
@@ -130,18 +137,54 @@ The phases run at f = 1 MHz with a non-overlap gap t_nov of 25 ns.
 | Rule | Worst | Limit | Margin | Unit | Point |
 |---|---|---|---|---|---|
 | `settling` | 430.453 | conduction window | 20.9487 | ns | ss/125/2.97 |
-| `settled_at_phase_end` | 0.062694 | 0.1 | 0.037306 | % | ss/125/2.97 |
+| `settled_at_phase_end` | 0.058754 | 0.1 | 0.041246 | % | ss/125/2.97 |
 | `gate_gap` | 24.8972 | half ramps | 0.316473 | ns | ss/125/2.97 |
-| `crowbar` | 0.16048 | 1 | 0.83952 | % | ff/125/2.97 |
-| `effective_load` | 1.32458 | 2 | 0.675417 | fF | ff/125/2.97 |
+| `crowbar` | 0.160611 | 1 | 0.839389 | % | ff/125/2.97 |
+| `effective_load` | 1.40259 | 2 | 0.597408 | fF | ff/125/2.97 |
 | `frequency` | 1.04373 | 1 | 0.043729 | MHz | ss/125/2.97 |
 | `frequency_floor` | 1 | floor | 0.93266 | MHz | tt/-40/2.97 |
-| `mismatch` | 0.737796 | 1.5 | 0.762204 | fF | ff/125/2.97 |
-| `injection` | 0.339672 | 1 | 0.660328 | % | ss/-40/2.97 |
+| `mismatch` | 0.107761 | 15 | 14.8922 | fF | ff/125/3.63 |
+| `injection` | 0.337182 | 1 | 0.662818 | % | ss/-40/2.97 |
 
-The linearity bench ran on the schematic with pairs at 100, 200, 500, 1000, 2000 fF. cal_err_pct is taken over 200 to 2000 fF, and current_gap_pct compares every pair's I_DUT with the sizing's prediction less the branch-node wiring allowance (0.6036 fF here). The benches took 75.2 CPU s.
+Rule 6 (`mismatch`) holds three sigma of the reading at 500 fF, 5·C_min, within 15 fF, 3 % of that load.
+
+The linearity bench ran on the schematic with pairs at 100, 200, 500, 1000, 2000 fF. cal_err_pct is taken over 200 to 2000 fF, and current_gap_pct compares every pair's I_DUT with the sizing's prediction less the branch-node wiring allowance (0.67908 fF here). The benches took 91.1 CPU s.
 
 | Point | cal_err_pct (%) | current_gap_pct (%) | CPU s |
 |---|---|---|---|
-| tt/27/3.3 | 0.205 | 0.00219 | 36.7 |
-| ss/125/2.97 | 0.199 | 0.00126 | 38.5 |
+| tt/27/3.3 | 0.205 | 0.00254 | 47.4 |
+| ss/125/2.97 | 0.199 | 0.00239 | 43.7 |
+
+## 1p:10p
+
+Run of commit 3fc0f5d38c30, 2026-12-25T07:42:35Z, in build/ranges/1p_10p. The sizing took 917 CPU s (log in build/ranges/1p_10p/size.log).
+
+| Device | W (µm) | L (µm) |
+|---|---|---|
+| Branch NMOS | 0.42 | 0.5 |
+| Branch PMOS | 0.42 | 0.5 |
+| Edge stage NMOS | 0.42 | 20 |
+| Edge stage PMOS | 1.5 | 20 |
+
+The phases run at f = 0.2 MHz with a non-overlap gap t_nov of 25 ns.
+
+| Rule | Worst | Limit | Margin | Unit | Point |
+|---|---|---|---|---|---|
+| `settling` | 2151.51 | conduction window | 299.904 | ns | ss/125/2.97 |
+| `settled_at_phase_end` | 0.031852 | 0.1 | 0.068148 | % | ss/125/2.97 |
+| `gate_gap` | 24.8969 | half ramps | 0.339911 | ns | ss/125/2.97 |
+| `crowbar` | 0.070318 | 1 | 0.929682 | % | ff/125/2.97 |
+| `effective_load` | 1.95109 | 2 | 0.04891 | fF | ff/125/2.97 |
+| `frequency` | 0.227263 | 0.2 | 0.027263 | MHz | ss/125/2.97 |
+| `frequency_floor` | 0.2 | floor | 0.193266 | MHz | tt/-40/2.97 |
+| `mismatch` | 0.469248 | 150 | 149.531 | fF | ff/125/3.63 |
+| `injection` | 0.054902 | 1 | 0.945098 | % | ff/27/3.63 |
+
+Rule 6 (`mismatch`) holds three sigma of the reading at 5000 fF, 5·C_min, within 150 fF, 3 % of that load.
+
+The linearity bench ran on the schematic with pairs at 1000, 2000, 5000, 10000 fF. cal_err_pct is taken over 2000 to 10000 fF, and current_gap_pct compares every pair's I_DUT with the sizing's prediction less the branch-node wiring allowance (0.67908 fF here). The benches took 304.0 CPU s.
+
+| Point | cal_err_pct (%) | current_gap_pct (%) | CPU s |
+|---|---|---|---|
+| tt/27/3.3 | 0.0277 | 0.00168 | 152.0 |
+| ss/125/2.97 | 0.0269 | 0.00168 | 152.0 |
