@@ -49,24 +49,26 @@ The Python packages are the ones the tool imports:
 
 ### Run time
 
-The two-core figures below are from a clean clone of commit e4f9c19 with HOME empty, run
-with `taskset -c 6,7` while a `make datasheet` of the same commit used five of the other
-cores and then another CI run used six. The whole CI took 3008 s (50 min), within the 60
-minutes that a two-core machine allows. The specification's checks run 175 spec runs (27
-offset, 27 linearity, 27 charge, 40 mismatch samples, 27 ring and 27 real_dut) and eight
-faults, each of those on a pair row run at all 27 points. The earlier columns are clean
-clones of commit 002ecd8, before the real_dut bench, run at the same time on separate
+The newest two-core figures are from a clean clone of commit 1271ff7 with HOME empty, run
+with `taskset -c 6,7` while the `.ci/run` of two other clones used the other six cores for
+28 of its 41 minutes. The whole CI took 2458 s (41 min), within the 60 minutes that a
+two-core machine allows. Its pytest holds the pair's sizing, which the step guide of
+commit 3fc0f5d made shorter. The specification's checks run 175 spec runs (27 offset, 27
+linearity, 27 charge, 40 mismatch samples, 27 ring and 27 real_dut) and eight faults, each
+of those on a pair row run at all 27 points. Commit e4f9c19 ran the same way while a
+`make datasheet` used five of the other cores and then another CI run used six. The
+columns of commit 002ecd8, before the real_dut bench, ran at the same time on separate
 cores of one eight-core machine: `.ci/run` on two cores, `.ci/run` on three cores, and
 `make run` alone, as a new user would run it, on three other cores.
 
-| Part | e4f9c19, `.ci/run`, two cores | 002ecd8, `.ci/run`, two cores | 002ecd8, `.ci/run`, three cores | 002ecd8, `make run`, three cores |
-|---|---|---|---|---|
-| virtual environment | 17 s | 29 s | 24 s | 25 s |
-| pytest, with both sizings | 885 s | 1027 s | 826 s | not run |
-| pair and ring sizing | in pytest | in pytest | in pytest | 424 s and 96 s |
-| signoff spec, with the ring and real_dut benches | 1359 s | 1476 s | 976 s | 959 s |
-| signoff faults | 737 s | 896 s | 690 s | 711 s |
-| whole run | 3008 s | 3441 s | 2531 s | 2219 s |
+| Part | 1271ff7, `.ci/run`, two cores | e4f9c19, `.ci/run`, two cores | 002ecd8, `.ci/run`, two cores | 002ecd8, `.ci/run`, three cores | 002ecd8, `make run`, three cores |
+|---|---|---|---|---|---|
+| virtual environment | 17 s | 17 s | 29 s | 24 s | 25 s |
+| pytest, with both sizings | 615 s | 885 s | 1027 s | 826 s | not run |
+| pair and ring sizing | in pytest | in pytest | in pytest | in pytest | 424 s and 96 s |
+| signoff spec, with the ring and real_dut benches | 1177 s | 1359 s | 1476 s | 976 s | 959 s |
+| signoff faults | 640 s | 737 s | 896 s | 690 s | 711 s |
+| whole run | 2458 s | 3008 s | 3441 s | 2531 s | 2219 s |
 
 The runs of 002ecd8 shared the machine with more busy cores, so the two two-core columns
 are not a like-for-like comparison.
