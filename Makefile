@@ -29,7 +29,7 @@ REAL_DUT_SIZES := build/real_dut/real_dut_sizes.json
 REAL_DUT_EXTRACTED := build/extracted/real_dut.stamp
 REAL_DUT_NAMES := import json, sys; print(*(cell["name"] for cell in json.load(open(sys.argv[1]))["cells"]))
 
-.PHONY: all setup venv size ring netlist layout real-dut lef views extract diagram check-phases check-guard-ring prove run datasheet ranges test pytest pending clean
+.PHONY: all setup venv size ring netlist layout real-dut lef views extract diagram crossings check-phases check-guard-ring prove run datasheet ranges test pytest pending clean
 
 all: size netlist ring layout real-dut lef views
 
@@ -157,6 +157,10 @@ datasheet: run diagram
 # Size and bench the pair for each DUT range of RANGES, apart from the sizing of the views
 ranges: | $(VENV_STAMP)
 	$(PYTHON) -m obelisk_gauge ranges $(foreach range,$(RANGES),--range $(range)) --report doc/ranges.md
+
+# Run every block at the crossings outside signoff's corners, and the resolution study, apart from make test
+crossings: $(EXTRACTED) $(REAL_DUT_EXTRACTED) build/netlist/ring_monitor.spice | $(VENV_STAMP)
+	$(PYTHON) -m obelisk_gauge crossings --sizing $(SIZING) --ring-sizing $(RING_SIZING)
 
 pytest: | $(VENV_STAMP)
 	$(PYTHON) -m pytest

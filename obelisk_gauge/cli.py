@@ -2,8 +2,9 @@
 
 import argparse
 import sys
+from pathlib import Path
 
-from . import (datasheet, design, diagram, kit, model, netlist, prove, ranges, readings, real_dut, ring,
+from . import (crossings, datasheet, design, diagram, kit, model, netlist, prove, ranges, readings, real_dut, ring,
                ring_readings, ring_size, size, spread)
 from .errors import GaugeError
 
@@ -74,6 +75,14 @@ def _spread(args):
 
 def _ranges(args):
     ranges.study(args.ranges or ranges.DEFAULT_RANGES, args.out, args.report, jobs=args.jobs, start=args.start)
+
+
+def _crossings(args):
+    if args.report_only:
+        return crossings.report(Path(args.out) / crossings.VALUES, args.doc, args.table)
+    groups = tuple(args.groups.split(",")) if args.groups else crossings.GROUPS
+    return crossings.study(args.sizing, args.ring_sizing, args.ring_netlist, args.extracted, args.real_dut,
+                           args.config, args.out, args.doc, args.table, groups, args.jobs)
 
 
 def _datasheet(args):
@@ -159,6 +168,29 @@ def main(argv=None):
     diagram_parser.add_argument("--extracted", default=model.DEFAULT_EXTRACTED, help="extracted netlist of the pair")
     diagram_parser.add_argument("--out", default=diagram.DEFAULT_OUT, help="folder of the deck, raw file and stamp")
     diagram_parser.set_defaults(run=_diagram)
+    crossings_parser = commands.add_parser(
+        "crossings", help="run every block at the crossings outside signoff's corners, and the resolution study",
+        description="Exit 0 when every crossing holds its binding rows, 1 on a miss, 2 when the study is refused "
+                    "or a values file cannot be read; the report is written in both of the first two cases.")
+    crossings_parser.add_argument("--sizing", default=PAIR_SIZING)
+    crossings_parser.add_argument("--ring-sizing", default=RING_SIZING)
+    crossings_parser.add_argument("--ring-netlist", default=crossings.DEFAULT_RING_NETLIST,
+                                  help="ring monitor schematic with ring_core")
+    crossings_parser.add_argument("--extracted", default=crossings.DEFAULT_EXTRACTED,
+                                  help="folder of the extracted pair and test cells, written by make extract")
+    crossings_parser.add_argument("--real-dut", default=real_dut.DEFAULT_CELLS, help="real-DUT file of the test cells")
+    crossings_parser.add_argument("--config", default=crossings.DEFAULT_CONFIG, help="signoff configuration, for the "
+                                                                                     "rows and their limits")
+    crossings_parser.add_argument("--groups", metavar="GROUP,...",
+                                  help=f"run only these groups (default: {','.join(crossings.GROUPS)})")
+    crossings_parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: every core)")
+    crossings_parser.add_argument("--out", default=crossings.DEFAULT_OUT, help="folder of values.csv and the runs")
+    crossings_parser.add_argument("--doc", default=crossings.DEFAULT_DOC, help="report to write")
+    crossings_parser.add_argument("--table", default=crossings.DEFAULT_TABLE,
+                                  help="committed copy of the values, which the datasheet reads")
+    crossings_parser.add_argument("--report-only", action="store_true",
+                                  help="write the report and the copy from OUT/values.csv, and run nothing")
+    crossings_parser.set_defaults(run=_crossings, error_status=2)
     ranges_parser = commands.add_parser("ranges", help="size and bench the pair for several DUT ranges")
     ranges_parser.add_argument("--range", dest="ranges", action="append", metavar="MIN:MAX",
                                help=f"a DUT range to size, repeated for more "

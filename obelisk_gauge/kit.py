@@ -106,6 +106,7 @@ def corner_models(lib, section):
 
 # Passive corner that signoff pairs with each device corner
 PASSIVE_CORNER = {"tt": None, "ss": "high", "ff": "low"}
+PASSIVE_LEVELS = ("high", "low")
 
 
 @functools.lru_cache(maxsize=None)
@@ -117,10 +118,24 @@ def signoff_corner_models(lib, process):
     """
     if process not in PASSIVE_CORNER:
         raise GaugeError(f"process '{process}' has no passive corner that signoff pairs with it")
-    text = corner_models(lib, process)
     level = PASSIVE_CORNER[process]
     if level is None:
-        return text
+        return corner_models(lib, process)
+    text = passive_corner_models(lib, process, level)
+    return text.replace(f", with {level} resistors and capacitors", f", with {level} resistors and capacitors as "
+                                                                       f"signoff runs it", 1)
+
+
+@functools.lru_cache(maxsize=None)
+def passive_corner_models(lib, section, level):
+    """A device section of the kit with its resistor and capacitor files swapped for level's, as deck lines.
+
+    The section keeps its own device parameters, then reads the level's parameter files and
+    the same model files, as the kit's own passive corners do around typical devices.
+    """
+    if level not in PASSIVE_LEVELS:
+        raise GaugeError(f"passive corner {level!r} is not one of {', '.join(PASSIVE_LEVELS)}")
+    text = corner_models(lib, section)
     swaps = {
         "parameters_res_nom.spice": f"parameters_res_{level}.spice",
         "parameters_cap_nom.spice": f"parameters_cap_{level}.spice",
@@ -138,6 +153,6 @@ def signoff_corner_models(lib, process):
             line = f".include {path}"
         lines.append(line)
     if swaps:
-        raise GaugeError(f"model library {lib}: section {process} has no {', '.join(sorted(swaps))} to swap")
-    lines[0] += f", with {level} resistors and capacitors as signoff runs it"
+        raise GaugeError(f"model library {lib}: section {section} has no {', '.join(sorted(swaps))} to swap")
+    lines[0] += f", with {level} resistors and capacitors"
     return "\n".join(lines)

@@ -223,7 +223,12 @@ def bench_caps(caps):
 
 def render_linearity(sizing, source=DEFAULT_SIZING, standalone=None, caps=LINEARITY_CAPS_FF):
     """Linearity bench, the offset bench's timing with one pair for each of caps in fF."""
-    return _render_bench("linearity.sp.j2", sizing, source, standalone, caps=bench_caps(caps))
+    return render_pairs(sizing, [(c, c) for c in bench_caps(caps)], source, standalone)
+
+
+def render_pairs(sizing, pairs, source=DEFAULT_SIZING, standalone=None):
+    """The linearity deck with one pair for each (tag, C in fF) of pairs; a C of 0 leaves DUT bare."""
+    return _render_bench("linearity.sp.j2", sizing, source, standalone, pairs=pairs)
 
 
 def render_mismatch(sizing, source=DEFAULT_SIZING, standalone=None):

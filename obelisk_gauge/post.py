@@ -167,26 +167,34 @@ def ring_frequencies(log_path, sizing):
     return frequencies, -values["cx_charge"] / values["cx_volts"]
 
 
-def ring_figures(log_path, sizing, point):
-    """Ring bench figures: the reading's error over the range and the gap to the predicted frequencies."""
-    prediction = ring.prediction_at(sizing, *point)
-    frequencies, c_x = ring_frequencies(log_path, sizing)
+def ring_error_pct(frequencies, c_x, sizing):
+    """Largest error of the ring's reading as a share of C over the bench loads within the sizing's range."""
     limits = sizing["range"]
-    errors, gaps = [], []
+    errors = []
     for c in netlist.bench_caps(sizing["bench"]["loads_fF"]):
         reading = {"f_ref": frequencies["ref"], "f_x": frequencies["x"], "f_dut": frequencies[str(c)],
                    "c_x": c_x * 1e15}
         if limits["c_min_fF"] <= c <= limits["c_max_fF"]:
             errors.append(abs(ring_readings.estimate(reading, sizing)["c_dut_fF"] - c) / c)
+    if not errors:
+        raise GaugeError("the ring bench has no DUT within the sizing's range")
+    return max(errors) * 100
+
+
+def ring_figures(log_path, sizing, point):
+    """Ring bench figures: the reading's error over the range and the gap to the predicted frequencies."""
+    prediction = ring.prediction_at(sizing, *point)
+    frequencies, c_x = ring_frequencies(log_path, sizing)
+    err_pct = ring_error_pct(frequencies, c_x, sizing)
+    gaps = []
+    for c in netlist.bench_caps(sizing["bench"]["loads_fF"]):
         predicted = prediction["f_dut_hz"].get(f"{c:g}")
         if predicted is None:
             raise GaugeError(f"ring sizing file: no predicted f_dut at {c} fF at {point}")
         gaps.append(abs(frequencies[str(c)] - predicted) / predicted)
-    if not errors:
-        raise GaugeError("the ring bench has no DUT within the sizing's range")
     for tag, key in (("ref", "f_ref_hz"), ("x", "f_x_hz")):
         gaps.append(abs(frequencies[tag] - prediction[key]) / prediction[key])
-    return {"err_pct": max(errors) * 100, "freq_gap_pct": max(gaps) * 100, "f_ref_mhz": frequencies["ref"] * 1e-6,
+    return {"err_pct": err_pct, "freq_gap_pct": max(gaps) * 100, "f_ref_mhz": frequencies["ref"] * 1e-6,
             "c_x_ff": c_x * 1e15}
 
 

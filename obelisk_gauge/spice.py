@@ -25,8 +25,15 @@ def measured_number(word, name, where, line):
     return value
 
 
-def standalone(process, temp, vdd, vddl=1.8, netlist="build/netlist/cbcm_pair.spice", kit_name="sky130"):
-    """Models, cells and corner that signoff would otherwise supply."""
+def standalone(process, temp, vdd, vddl=1.8, netlist="build/netlist/cbcm_pair.spice", kit_name="sky130",
+               models=None, seed=None):
+    """Models, cells and corner that signoff would otherwise supply.
+
+    models replaces the kit's section of process with deck lines of its own, and a seed draws
+    one mismatch sample of a mismatch section, as signoff's .option seed does.
+    """
+    if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 1):
+        raise GaugeError(f"mismatch seed {seed!r} is not a whole number of 1 or more")
     return {
         "lib": str(kit.model_library(kit_name)),
         "process": process,
@@ -34,6 +41,8 @@ def standalone(process, temp, vdd, vddl=1.8, netlist="build/netlist/cbcm_pair.sp
         "vdd": vdd,
         "vddl": vddl,
         "netlist": str(Path(netlist).resolve()),
+        "models": models,
+        "seed": seed,
     }
 
 

@@ -1,6 +1,9 @@
 {%- if standalone %}
 * own run: models, cells and corner that signoff would supply
-{{ models(standalone.lib, standalone.process) }}
+{{ standalone.models or models(standalone.lib, standalone.process) }}
+{%- if standalone.seed %}
+.option seed={{ standalone.seed }}
+{%- endif %}
 .include {{ standalone.netlist }}
 .param vdd={{ standalone.vdd }} vddl={{ standalone.vddl }}
 .temp {{ standalone.temp }}
