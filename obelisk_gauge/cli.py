@@ -88,7 +88,7 @@ def _crossings(args):
 def _datasheet(args):
     datasheet.generate(run=args.run_dir, config_path=args.config, sizing_path=args.sizing, readme_path=args.readme,
                        out_dir=args.out, stamp_path=args.stamp, output_path=args.output, diagram_dir=args.diagram,
-                       cells_path=args.real_dut, sizes_path=args.real_dut_sizes)
+                       cells_path=args.real_dut, sizes_path=args.real_dut_sizes, crossings_path=args.crossings)
 
 
 def _diagram(args):
@@ -162,6 +162,8 @@ def main(argv=None):
     sheet_parser.add_argument("--real-dut", default=real_dut.DEFAULT_CELLS, help="real-DUT file of the test cells")
     sheet_parser.add_argument("--real-dut-sizes", default=real_dut.DEFAULT_SIZES,
                               help="drawn sizes of the test cells, written by make real-dut")
+    sheet_parser.add_argument("--crossings", default=datasheet.DEFAULT_CROSSINGS,
+                              help="committed values of the crossings study, written by make crossings")
     sheet_parser.set_defaults(run=_datasheet)
     diagram_parser = commands.add_parser("diagram", help="simulate one period of the extracted pair for the datasheet")
     diagram_parser.add_argument("--sizing", default=PAIR_SIZING)

@@ -1,11 +1,14 @@
 """Crossings and resolution study."""
 
+import contextlib
 import copy
 import csv
 import dataclasses
+import functools
 import math
 import os
 import statistics
+import threading
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
@@ -20,6 +23,8 @@ VALUES = "values.csv"
 DEFAULT_CONFIG = "signoff/gauge.toml"
 DEFAULT_EXTRACTED = "build/extracted"
 DEFAULT_RING_NETLIST = "build/netlist/ring_monitor.spice"
+# Print each line as it comes, since the study runs for minutes with its output in a file
+PROGRESS = functools.partial(print, flush=True)
 
 # Crossings outside signoff's corners
 SKEWED = ("sf", "fs")
@@ -34,12 +39,18 @@ VDDL_POINTS = (("ss", 125, 2.97), ("ff", -40, 3.63))
 # Tester timing: each series steps away from the sizing file's timing to a fixed count
 TIMING_POINTS = (("ss", 125, 2.97), ("ff", 125, 2.97))
 GAP_STEP_NS = 0.5
-GAP_DOWN_STEPS = 12
-GAP_UP_STEPS = 30
+# Step the gap down to 1 ns, above the phase model's 0.1 ns gate, and up while each phase stays 3 ns wide
+# At 5 MHz, a 25 ns gap and 2 ns edges, the counts reach 1 ns and 95 ns.
+GAP_DOWN_STEPS = 48
+GAP_UP_STEPS = 140
+MIN_GAP_NS = 1.0
+MIN_WIDTH_NS = 3.0
 F_STEP_SHARE = 0.1
 F_STEPS = 5
 EDGES_DOWN_NS = (1.0,)
 EDGES_UP_NS = (3.0, 5.0)
+# Steps of a series run at once, ahead of a miss that they may pass
+SERIES_WIDTH = 4
 SERIES = ("gap_down", "gap_up", "f_down", "edge_down", "edge_up")
 TIMING_BENCHES = ("offset", "charge")
 
@@ -99,6 +110,7 @@ class Inputs:
     cells_path: str
     lib: str
     rows: dict
+    slots: threading.Semaphore = None
 
 
 def binding_rows(config_path):
@@ -160,9 +172,12 @@ def crossing_runs(sizing):
 def series_steps(timing, series):
     """The timing overrides of a series' steps, in the order they are run."""
     if series == "gap_down":
-        return [(("t_nov_ns", timing["t_nov_ns"] - GAP_STEP_NS * k),) for k in range(1, GAP_DOWN_STEPS + 1)]
+        gaps = [timing["t_nov_ns"] - GAP_STEP_NS * k for k in range(1, GAP_DOWN_STEPS + 1)]
+        return [(("t_nov_ns", gap),) for gap in gaps if gap >= MIN_GAP_NS]
     if series == "gap_up":
-        return [(("t_nov_ns", timing["t_nov_ns"] + GAP_STEP_NS * k),) for k in range(1, GAP_UP_STEPS + 1)]
+        widest = 0.5e9 / timing["f_hz"] - timing["t_input_edge_ns"] - MIN_WIDTH_NS
+        gaps = [timing["t_nov_ns"] + GAP_STEP_NS * k for k in range(1, GAP_UP_STEPS + 1)]
+        return [(("t_nov_ns", gap),) for gap in gaps if gap <= widest + 1e-9]
     if series == "f_down":
         return [(("f_hz", round(timing["f_hz"] * (1 - F_STEP_SHARE * k))),) for k in range(1, F_STEPS + 1)]
     if series == "edge_down":
@@ -197,13 +212,14 @@ def resolution_runs(sizing):
 
 def scale_wiring(text, scale):
     """The netlist with the value of every capacitor line multiplied by scale."""
-    lines, scaled, after_capacitor = [], 0, False
-    for number, line in enumerate(text.splitlines(), 1):
+    lines, scaled = [], 0
+    source = text.splitlines()
+    for number, line in enumerate(source, 1):
         words = line.split()
-        if words and words[0].startswith("+") and after_capacitor:
-            raise GaugeError(f"line {number}: a capacitor continues on the next line, which the scaling does not read")
-        after_capacitor = bool(words) and words[0][0] in "cC"
-        if after_capacitor:
+        if words and words[0][0] in "cC":
+            if number < len(source) and source[number].lstrip().startswith("+"):
+                raise GaugeError(f"line {number}: a capacitor continues on the next line, which the scaling does "
+                                 "not read")
             if len(words) != 4:
                 raise GaugeError(f"line {number}: capacitor line {line.strip()!r} is not NAME NODE NODE VALUE")
             words[3] = f"{extracted.spice_number(words[3]) * scale:.6g}"
@@ -318,7 +334,8 @@ def measure(inputs, run, out_dir, progress):
     """Figures of one run; a failed run gives one figure with its reason and no value."""
     folder = Path(out_dir) / "runs" / run.slug
     try:
-        figures = run_bench(inputs, run, folder)
+        with inputs.slots or contextlib.nullcontext():
+            figures = run_bench(inputs, run, folder)
     except GaugeError as error:
         figures = [_figure(run, "failed", None, note=f"failed: {error}")]
     judged = [judge(figure, inputs.rows) for figure in figures]
@@ -366,33 +383,38 @@ def step_holds(records):
 
 # Timing search
 
-def search(steps, held):
-    """Take each step in order until one misses; return [(step number, step, held)] of the steps taken.
+def search(steps, held, width=1):
+    """Take the steps in order until one misses; return [(step number, step, held)] up to the first miss.
 
-    held(number, step) runs or looks up one step. The steps after a miss are never taken.
+    held(number, step) runs or looks up one step. The steps go in batches of width at once, and
+    a step after the miss in the miss's batch is run but not returned; no later batch is started.
     """
+    numbered = list(enumerate(steps, 1))
     taken = []
-    for number, step in enumerate(steps, 1):
-        result = bool(held(number, step))
-        taken.append((number, step, result))
-        if not result:
-            break
+    with ThreadPoolExecutor(max_workers=width) as pool:
+        for start in range(0, len(numbered), width):
+            batch = numbered[start:start + width]
+            results = list(pool.map(lambda item: bool(held(*item)), batch))
+            for (number, step), result in zip(batch, results):
+                taken.append((number, step, result))
+                if not result:
+                    return taken
     return taken
 
 
 def run_series(inputs, point, series, out_dir, progress):
-    """Step one timing series at one point until a binding row misses."""
-    records = []
+    """Step one timing series at one point until a binding row misses; return the records of the steps taken."""
+    by_step = {}
 
     def held(number, overrides):
         step_records = []
         for run in timing_runs(inputs.sizing, point, series, number, overrides):
             step_records += measure(inputs, run, out_dir, progress)
-        records.extend(step_records)
+        by_step[number] = step_records
         return step_holds(step_records)
 
-    search(series_steps(inputs.sizing["timing"], series), held)
-    return records
+    taken = search(series_steps(inputs.sizing["timing"], series), held, SERIES_WIDTH)
+    return [record for number, _, _ in taken for record in by_step[number]]
 
 
 def run_baseline(inputs, point, out_dir, progress):
@@ -426,7 +448,7 @@ def tasks(inputs, groups, out_dir, progress):
 def study(sizing_path=netlist.DEFAULT_SIZING, ring_path=ring.DEFAULT_SIZING, ring_netlist=DEFAULT_RING_NETLIST,
           extracted_dir=DEFAULT_EXTRACTED, cells_path=real_dut.DEFAULT_CELLS, config_path=DEFAULT_CONFIG,
           out_dir=DEFAULT_OUT, doc_path=DEFAULT_DOC, table_path=DEFAULT_TABLE, groups=GROUPS, jobs=None,
-          progress=print):
+          progress=PROGRESS):
     """Run the crossings and the resolution study, write the values and the report; return 0, or 1 on a miss."""
     unknown = [group for group in groups if group not in GROUPS]
     if unknown:
@@ -439,7 +461,11 @@ def study(sizing_path=netlist.DEFAULT_SIZING, ring_path=ring.DEFAULT_SIZING, rin
     jobs = jobs or os.cpu_count() or 1
     progress(f"crossings: {len(work)} tasks on {jobs} jobs, groups {', '.join(groups)}")
     records = []
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
+
+    # Hold ngspice to jobs runs at once, while each timing series waits on its own batch
+    inputs.slots = threading.BoundedSemaphore(jobs)
+    series_tasks = len(TIMING_POINTS) * len(SERIES) if "timing" in groups else 0
+    with ThreadPoolExecutor(max_workers=jobs + series_tasks) as pool:
         futures = [pool.submit(task) for task in work]
         try:
             for future in as_completed(futures):
@@ -696,7 +722,7 @@ def _slope(pairs):
 
 # Report
 
-def report(values_path, doc_path=DEFAULT_DOC, table_path=DEFAULT_TABLE, progress=print):
+def report(values_path, doc_path=DEFAULT_DOC, table_path=DEFAULT_TABLE, progress=PROGRESS):
     """Write the report and the committed copy of the values from a values file; return 0, or 1 on a miss."""
     meta, records = read_values(values_path)
     text, missed = render(meta, records, values_path)
@@ -803,7 +829,7 @@ def _timing_lines(records, meta):
         for edge in found["at"]:
             where = f"{edge['point'][0]}, {edge['point'][1]:g} °C, {edge['point'][2]:g} V"
             if edge["missed"] is None:
-                first = f"none in {edge['steps']} steps"
+                first = f"none in {edge['steps']} step{'' if edge['steps'] == 1 else 's'}"
             else:
                 rows = ", ".join(f"`{record['row']}` {_value_text(record)}" for record in edge["misses"])
                 first = f"{edge['missed'] * scale:g} {unit}: {rows}"

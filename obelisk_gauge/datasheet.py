@@ -11,13 +11,15 @@ import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
 
-from . import design, diagram, estimate, netlist, post, real_dut, spread
+from . import crossings, design, diagram, estimate, netlist, post, real_dut, spread
 from .errors import GaugeError
 
 DEFAULT_RUN = "build/signoff/gauge"
 DEFAULT_CONFIG = "signoff/gauge.toml"
 DEFAULT_README = "README.md"
 DEFAULT_OUT = "doc"
+# The committed values of the crossings study, named here because crossings reads this module
+DEFAULT_CROSSINGS = "doc/crossings.csv"
 NAME = "datasheet"
 COMMAND = "make datasheet"
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -596,6 +598,26 @@ def mismatch_figures(rows, sizing, values_path):
     return figures
 
 
+def crossings_figures(path, sizing, stamp):
+    """Timing window and resolution of the committed crossings values, which must share the sizing's timing."""
+    meta, records = crossings.read_values(path)
+    timing = sizing["timing"]
+    for key, name in (("f_hz", "f_hz"), ("t_nov_ns", "t_nov_ns"), ("edge_ns", "t_input_edge_ns")):
+        if not math.isclose(float(meta[key]), timing[name], rel_tol=1e-9):
+            raise GaugeError(f"crossings values {path} were run with {key} = {meta[key]}, but the sizing file has "
+                             f"{timing[name]:g}; run make crossings again")
+    return {"meta": meta, "path": str(path), "window": crossings.timing_window(records, meta),
+            "resolution": crossings.resolution(records, meta),
+            "same_sizing": meta["pair_sizing"] == stamp["sizing_sha256"]}
+
+
+def crossings_run_text(study):
+    meta = study["meta"]
+    changes = ", with uncommitted changes" if meta["changes"] == "yes" else ""
+    sizing = "" if study["same_sizing"] else f", on sizing sha256 {meta['pair_sizing'][:12]}"
+    return f"crossings run of commit {meta['commit'][:12]}{changes} on {meta['date']}{sizing}"
+
+
 def patch_summary(patch_path):
     """First sentence of a fault patch's description."""
     text = read_text(patch_path, "it is the patch of a [[fault]]")
@@ -817,6 +839,10 @@ def render(facts):
     on = ("the extracted layout" if netlists <= {"layout"} else
           "the extracted layout, or on the netlist named beside the row")
     commit = stamp["commit"] + (", with uncommitted changes" if stamp["changes"] == "yes" else "")
+    study = facts["crossings"]
+    series = study["window"]["series"]
+    gap_window = f"{series['gap_down']['edge']:g} to {series['gap_up']['edge']:g} ns"
+    window_points = " and ".join(f"{p}, {t:g} °C, {v:g} V" for p, t, v in study["window"]["points"])
     out = []
 
     # Head
@@ -873,15 +899,18 @@ def render(facts):
         f"Every swept figure below was simulated on {on} at each process, at {', '.join(f'{t:g}' for t in temps)} °C "
         f"and at {', '.join(f'{v:g}' for v in vdds)} V ({point_count} points).",
         "",
-        "Nothing on the die generates the phases. Drive PHP_L and PHN_L with the timing below, which is the "
-        "only timing that was simulated.",
+        "Nothing on the die generates the phases. Drive PHP_L and PHN_L with the timing below. Every row of the "
+        "specification was simulated at the sizing file's timing. The window is where the offset and charge "
+        f"benches held every binding row at {window_points}, with one figure stepped at a time and the others at "
+        f"the sizing file's values ({crossings_run_text(study)}, `{crossings.DEFAULT_DOC}`).",
         "",
-        table(["Phase timing", "Value"], [
-            ["frequency f", f"{f_mhz:g} MHz"],
-            ["gap from PHP_L falling to PHN_L rising, at mid-swing", f"{timing['t_nov_ns']:g} ns"],
-            ["gap from PHN_L falling to PHP_L rising, at mid-swing", f"{timing['t_nov_ns']:g} ns"],
-            ["input edge time, 0 to 100 %", f"{timing['t_input_edge_ns']:g} ns"],
-            ["levels", "0 V and VDDL"],
+        table(["Phase timing", "Value", "Window"], [
+            ["frequency f", f"{f_mhz:g} MHz", f"{series['f_down']['edge'] / 1e6:g} to {f_mhz:g} MHz"],
+            ["gap from PHP_L falling to PHN_L rising, at mid-swing", f"{timing['t_nov_ns']:g} ns", gap_window],
+            ["gap from PHN_L falling to PHP_L rising, at mid-swing", f"{timing['t_nov_ns']:g} ns", gap_window],
+            ["input edge time, 0 to 100 %", f"{timing['t_input_edge_ns']:g} ns",
+             f"{series['edge_down']['edge']:g} to {series['edge_up']['edge']:g} ns"],
+            ["levels", "0 V and VDDL", ""],
         ]),
         "",
     ]
@@ -971,6 +1000,27 @@ def render(facts):
             table(["Cell", "Capacitor", "Drawn size", "Area"] + [f"At {name}" for name in names] + ["Worst"], lines),
             "",
         ]
+
+    # Resolution
+    found = study["resolution"]
+    smallest = f"{found['smallest_fF']:g} fF" if found["smallest_fF"] is not None else "none of the loads tried"
+    loads = ", ".join(f"{load:g}" for load in crossings.RESOLUTION_LOADS_FF)
+    out += ["### Resolution", "",
+            f"Both figures come from the {crossings_run_text(study)}, on the extracted pair. The smallest C is "
+            f"the smallest of {loads} fF that reads within {crossings.RESOLUTION_SHARE_PCT:g} % at every point, "
+            "with every larger one. The smallest step moves the reading by three times the σ of the zero-DUT "
+            f"reading over {found['samples']} mismatch seeds at tt, 27 °C, 3.3 V, plus the tester's assumed "
+            "0.1 nA a channel (0.2 nA over Vdd·f). The spread covers the kit's device and MIM mismatch only, "
+            "not lead or wiring mismatch.",
+            "",
+            table(["Figure", "Value"], [
+                [f"smallest C read within {crossings.RESOLUTION_SHARE_PCT:g} % at every point", smallest],
+                ["smallest step that moves the reading by 3σ plus the tester's resolution",
+                 f"{found['step_fF']:.3g} fF"],
+                ["σ of the zero-DUT reading", f"{found['sigma_fF']:.3g} fF"],
+                ["tester's resolution over Vdd·f", f"{found['tester_fF']:.3g} fF"],
+            ]),
+            ""]
 
     # Area
     out += ["### Area", "",
@@ -1064,7 +1114,7 @@ def write_outputs(out_dir, text, images):
 def generate(run=DEFAULT_RUN, config_path=DEFAULT_CONFIG, sizing_path=netlist.DEFAULT_SIZING,
              readme_path=DEFAULT_README, out_dir=DEFAULT_OUT, stamp_path=None, output_path=None,
              diagram_dir=diagram.DEFAULT_OUT, cells_path=real_dut.DEFAULT_CELLS, sizes_path=real_dut.DEFAULT_SIZES,
-             progress=print):
+             crossings_path=DEFAULT_CROSSINGS, progress=print):
     """Read a signoff run and write the datasheet and its plots; return the paths written."""
     run = Path(run)
     stamp_path = Path(stamp_path or f"{run}.run")
@@ -1119,6 +1169,10 @@ def generate(run=DEFAULT_RUN, config_path=DEFAULT_CONFIG, sizing_path=netlist.DE
     diagram_stamp, time, traces, diagram_figures = diagram.read(diagram_dir, sizing, sizing_path)
     progress(f"datasheet: timing diagram from {Path(diagram_dir) / diagram.RAW}, DUT swing "
              f"{diagram_figures['swing_V']:.4f} V, charge over Vdd {diagram_figures['c_q_fF']:.3f} fF")
+    study = crossings_figures(crossings_path, sizing, stamp)
+    progress(f"datasheet: crossings of commit {study['meta']['commit'][:12]}, gap window "
+             f"{study['window']['series']['gap_down']['edge']:g} to {study['window']['series']['gap_up']['edge']:g} ns, "
+             f"smallest step {study['resolution']['step_fF']:.4f} fF")
     zero_row = next((row for row in rows if row["spec"].figure == "offset.zero_raw"), None)
     if zero_row is None or not zero_row["points"]:
         raise GaugeError("no swept row of the specification reads offset.zero_raw")
@@ -1128,7 +1182,7 @@ def generate(run=DEFAULT_RUN, config_path=DEFAULT_CONFIG, sizing_path=netlist.DE
         "rows": rows, "others": others, "corners": config["corners"], "typical_point": typical_point,
         "pins": pins, "curves": curves, "mismatch": mismatch, "faults": faults, "area": area,
         "area_spec": area_row["spec"] if area_row else None, "cal_spec": cal_spec, "zero_spec": zero_row["spec"],
-        "diagram_stamp": diagram_stamp, "diagram_figures": diagram_figures, "real_dut": real,
+        "diagram_stamp": diagram_stamp, "diagram_figures": diagram_figures, "real_dut": real, "crossings": study,
     }
     text = render(facts)
     images = plots(curves, zero_row, cal_spec, zero_row["spec"])

@@ -4,6 +4,7 @@ import shutil
 import subprocess
 import sys
 
+import crossings_case
 import diagram_raw
 import pytest
 
@@ -71,15 +72,17 @@ def copy_run(cases, folder):
     for name in ("gauge.run", "gauge.out", "cbcm_pair.json"):
         shutil.copy(source / name, folder / name)
 
-    # Write an ideal timing diagram's raw file for the case's sizing
-    diagram_raw.write(folder / "diagram", design.load(folder / "cbcm_pair.json"), folder / "cbcm_pair.json")
+    # Write an ideal timing diagram's raw file and a recorded crossings table for the case's sizing
+    sizing = design.load(folder / "cbcm_pair.json")
+    diagram_raw.write(folder / "diagram", sizing, folder / "cbcm_pair.json")
+    crossings_case.datasheet_table(folder / "crossings.csv", sizing["timing"], design.sha256(folder / "cbcm_pair.json"))
     return folder
 
 
 def run_datasheet(root, folder, out):
     command = [sys.executable, "-m", "obelisk_gauge", "datasheet", "--run", str(folder / "gauge"),
                "--sizing", str(folder / "cbcm_pair.json"), "--config", CONFIG, "--out", str(out),
-               "--diagram", str(folder / "diagram")]
+               "--diagram", str(folder / "diagram"), "--crossings", str(folder / "crossings.csv")]
     print("running", " ".join(command[1:]))
     result = subprocess.run(command, cwd=root, capture_output=True, text=True)
     print(result.stdout[-3000:])
@@ -148,6 +151,19 @@ def test_end_to_end(root, cases, tmp_path):
     assert table_row(text, "charge from VDD_DUT over Vdd")[1] == (
         "60.000 fF, against 50 fF plus the sizing file's C_eff, 51.640 fF")
     assert "from commit 0000000000000000000000000000000000000000" in text
+
+    # Check the timing window: a miss one step down at ss and three up at ff, from the case's 15 ns gap
+    assert table_row(text, "gap from PHP_L falling")[1:] == ["15 ns", "14.5 to 16.5 ns"]
+    assert table_row(text, "frequency f")[1:] == ["10 MHz", "5 to 10 MHz"]
+    assert table_row(text, "input edge time")[1:] == ["2 ns", "1 to 5 ns"]
+    assert "crossings run of commit 000000000000 on 2026-12-25T12:00:00Z, `doc/crossings.md`" in text
+
+    # Hand figure of the resolution: sigma 0.003 sqrt(40/39) fF, tester 0.2 nA / (3.3 V * 10 MHz), slope 1.01
+    hand_step = (3 * 0.003 * (40 / 39) ** 0.5 + 0.2e-9 / 3.3e7 * 1e15) / 1.01
+    print(f"smallest step: hand {hand_step:.5f} fF")
+    assert table_row(text, "smallest step")[1] == f"{hand_step:.3g} fF" == "0.015 fF"
+    assert table_row(text, "smallest C read within 10 %")[1] == "0.5 fF"
+    assert "not lead or wiring mismatch" in text
 
     # Check the plots
     for name, size in (("cal_error.png", (640, 400)), ("zero_raw.png", (640, 400)), ("i_dut.png", (640, 400)),
@@ -218,6 +234,11 @@ BROKEN = [
      "has no trace v(dut_t) (DUT)"),
     ("diagram_phases_exchanged", lambda f: exchange(f / DIAGRAM_RAW, "v(php_l)", "v(phn_l)"),
      "the traces are not the pair's phases as named"),
+    ("crossings_missing", lambda f: (f / "crossings.csv").unlink(), "crossings.csv does not exist"),
+    ("crossings_other_gap", lambda f: replace_in(f / "crossings.csv", "t_nov_ns=15;", "t_nov_ns=16;"),
+     "run make crossings again"),
+    ("crossings_cut", lambda f: (f / "crossings.csv").write_text((f / "crossings.csv").read_text()[:3000]),
+     "fields"),
     ("diagram_stamp_missing", lambda f: (f / "diagram" / diagram.STAMP).unlink(), "run obelisk-gauge diagram"),
     ("diagram_other_sizing", lambda f: replace_in(f / "diagram" / diagram.STAMP, '"sizing_sha256": "',
                                                   '"sizing_sha256": "0'), "from another sizing file"),
