@@ -88,7 +88,8 @@ def _crossings(args):
 def _datasheet(args):
     datasheet.generate(run=args.run_dir, config_path=args.config, sizing_path=args.sizing, readme_path=args.readme,
                        out_dir=args.out, stamp_path=args.stamp, output_path=args.output, diagram_dir=args.diagram,
-                       cells_path=args.real_dut, sizes_path=args.real_dut_sizes, crossings_path=args.crossings)
+                       cells_path=args.real_dut, sizes_path=args.real_dut_sizes, crossings_path=args.crossings,
+                       extracted_path=args.extracted)
 
 
 def _diagram(args):
@@ -164,6 +165,8 @@ def main(argv=None):
                               help="drawn sizes of the test cells, written by make real-dut")
     sheet_parser.add_argument("--crossings", default=datasheet.DEFAULT_CROSSINGS,
                               help="committed values of the crossings study, written by make crossings")
+    sheet_parser.add_argument("--extracted", default=datasheet.DEFAULT_EXTRACTED,
+                              help="extracted pair, which must be the one the crossings study ran on")
     sheet_parser.set_defaults(run=_datasheet)
     diagram_parser = commands.add_parser("diagram", help="simulate one period of the extracted pair for the datasheet")
     diagram_parser.add_argument("--sizing", default=PAIR_SIZING)

@@ -5,6 +5,8 @@ import copy
 import csv
 import dataclasses
 import functools
+import hashlib
+import json
 import math
 import os
 import statistics
@@ -47,8 +49,8 @@ MIN_GAP_NS = 1.0
 MIN_WIDTH_NS = 3.0
 F_STEP_SHARE = 0.1
 F_STEPS = 5
-EDGES_DOWN_NS = (1.0,)
-EDGES_UP_NS = (3.0, 5.0)
+# Step the edge away from the sizing's own, down and up, through these
+EDGES_NS = (1.0, 3.0, 5.0)
 # Steps of a series run at once, ahead of a miss that they may pass
 SERIES_WIDTH = 4
 SERIES = ("gap_down", "gap_up", "f_down", "edge_down", "edge_up")
@@ -111,6 +113,11 @@ class Inputs:
     lib: str
     rows: dict
     slots: threading.Semaphore = None
+    stop: threading.Event = dataclasses.field(default_factory=threading.Event)
+
+
+class StudyStopped(Exception):
+    """A run refused because another task of the study failed."""
 
 
 def binding_rows(config_path):
@@ -181,9 +188,10 @@ def series_steps(timing, series):
     if series == "f_down":
         return [(("f_hz", round(timing["f_hz"] * (1 - F_STEP_SHARE * k))),) for k in range(1, F_STEPS + 1)]
     if series == "edge_down":
-        return [(("t_input_edge_ns", edge),) for edge in EDGES_DOWN_NS]
+        return [(("t_input_edge_ns", edge),) for edge in sorted(EDGES_NS, reverse=True)
+                if edge < timing["t_input_edge_ns"]]
     if series == "edge_up":
-        return [(("t_input_edge_ns", edge),) for edge in EDGES_UP_NS]
+        return [(("t_input_edge_ns", edge),) for edge in sorted(EDGES_NS) if edge > timing["t_input_edge_ns"]]
     raise GaugeError(f"no timing series {series!r}")
 
 
@@ -333,6 +341,8 @@ def check_supply(log, sizing, pairs, run):
 def measure(inputs, run, out_dir, progress):
     """Figures of one run; a failed run gives one figure with its reason and no value."""
     folder = Path(out_dir) / "runs" / run.slug
+    if inputs.stop.is_set():
+        raise StudyStopped(f"{run.slug} not run: the study stopped after a failure")
     try:
         with inputs.slots or contextlib.nullcontext():
             figures = run_bench(inputs, run, folder)
@@ -471,18 +481,33 @@ def study(sizing_path=netlist.DEFAULT_SIZING, ring_path=ring.DEFAULT_SIZING, rin
             for future in as_completed(futures):
                 records += future.result()
         except BaseException:
+            # Stop the running series at their next step, and start nothing more
+            inputs.stop.set()
             for future in futures:
                 future.cancel()
             raise
     values_path = out_dir / VALUES
+    timing = inputs.sizing["timing"]
     meta = {"format": FORMAT, "commit": stamp["commit"], "changes": "yes" if stamp["changes"] else "no",
             "date": stamp["date"], "groups": ",".join(groups), "pair_sizing": design.sha256(sizing_path),
-            "ring_sizing": design.sha256(ring_path, "ring sizing file"),
-            "f_hz": f"{inputs.sizing['timing']['f_hz']:.10g}", "t_nov_ns": f"{inputs.sizing['timing']['t_nov_ns']:.10g}",
-            "edge_ns": f"{inputs.sizing['timing']['t_input_edge_ns']:.10g}"}
+            "pair_design": design_digest(inputs.sizing),
+            "pair_extracted": design.sha256(inputs.extracted / "cbcm_pair.spice", "extracted pair"),
+            "ring_sizing": design.sha256(ring_path, "ring sizing file"), "f_hz": f"{timing['f_hz']:.10g}",
+            "t_nov_ns": f"{timing['t_nov_ns']:.10g}", "edge_ns": f"{timing['t_input_edge_ns']:.10g}"}
     write_values(values_path, meta, sorted(records, key=_order))
     progress(f"crossings: wrote {values_path}")
+
+    # Keep a partial run away from the committed report and table
+    if set(groups) != set(GROUPS):
+        doc_path, table_path = out_dir / "crossings.md", None
+        progress(f"crossings: only some groups ran, so the report goes to {doc_path} and {DEFAULT_TABLE} is kept")
     return report(values_path, doc_path, table_path, progress)
+
+
+def design_digest(sizing):
+    """sha256 of the sizing's supply, timing and devices, the parts that the study's figures follow."""
+    parts = {key: sizing[key] for key in ("supply", "timing", "devices")}
+    return hashlib.sha256(json.dumps(parts, sort_keys=True).encode()).hexdigest()
 
 
 def _order(record):
@@ -504,9 +529,10 @@ def _cell(value):
 
 
 def write_values(path, meta, records):
-    """Write the values CSV under a temporary name, then rename it."""
+    """Write the values CSV under a temporary name, then rename it; the first line counts the records."""
     path = Path(path)
     temporary = path.with_name(f".{path.name}.tmp")
+    meta = dict(meta, records=len(records))
     with temporary.open("w", newline="") as handle:
         handle.write("# " + "; ".join(f"{key}={value}" for key, value in meta.items()) + "\n")
         writer = csv.writer(handle)
@@ -520,27 +546,39 @@ def write_values(path, meta, records):
                 "temp": run.temp, "vdd": run.vdd, "f_hz": timing.get("f_hz"), "t_nov_ns": timing.get("t_nov_ns"),
                 "edge_ns": timing.get("t_input_edge_ns"), "seed": run.seed, "figure": record["figure"],
                 "load_fF": record["load_fF"], "value": record["value"], "unit": record["unit"], "row": record["row"],
-                "min": record["min"], "max": record["max"], "stretch": record["stretch"], "note": record["note"],
+                "min": record["min"], "max": record["max"], "stretch": record["stretch"],
+                # Keep a note on one line, since the reader takes the file line by line
+                "note": " ".join(str(record["note"]).split()),
             }
             writer.writerow([_cell(row[column]) for column in COLUMNS])
     os.replace(temporary, path)
 
 
-META_KEYS = ("format", "commit", "changes", "date", "groups", "pair_sizing", "ring_sizing", "f_hz", "t_nov_ns",
-             "edge_ns")
+META_KEYS = ("format", "commit", "changes", "date", "groups", "pair_sizing", "pair_design", "pair_extracted",
+             "ring_sizing", "f_hz", "t_nov_ns", "edge_ns", "records")
 FLOAT_COLUMNS = ("wiring", "vddl", "temp", "vdd")
 OPTIONAL_FLOATS = ("f_hz", "t_nov_ns", "edge_ns", "load_fF", "value", "min", "max")
 
 
-def read_values(path):
-    """(meta, records) of a values file; refuse a missing, garbled or cut one."""
+def read_text(path):
     path = Path(path)
     try:
-        text = path.read_text()
+        return path.read_text()
     except FileNotFoundError:
         raise GaugeError(f"crossings values {path} does not exist; run make crossings") from None
+    except IsADirectoryError:
+        raise GaugeError(f"crossings values {path} is a folder, not a file") from None
     except (OSError, UnicodeDecodeError) as error:
         raise GaugeError(f"cannot read crossings values {path}: {error}") from None
+
+
+def read_values(path):
+    """(meta, records) of a values file; refuse a missing, garbled or cut one."""
+    return parse_values(read_text(path), path)
+
+
+def parse_values(text, path):
+    """(meta, records) of a values file's text; path names it in messages."""
     lines = text.splitlines()
     if not lines or not lines[0].startswith("# "):
         raise GaugeError(f"crossings values {path} has no '# format=...' first line")
@@ -555,37 +593,87 @@ def read_values(path):
     missing = [key for key in META_KEYS if key not in meta]
     if missing:
         raise GaugeError(f"crossings values {path}: first line lacks {', '.join(missing)}")
+    try:
+        timing = {"f_hz": float(meta["f_hz"]), "t_nov_ns": float(meta["t_nov_ns"]),
+                  "t_input_edge_ns": float(meta["edge_ns"])}
+        count = int(meta["records"])
+    except ValueError as error:
+        raise GaugeError(f"crossings values {path}: first line: {error}") from None
     reader = csv.reader(lines[1:])
     header = next(reader, None)
     if header is None or tuple(header) != COLUMNS:
         raise GaugeError(f"crossings values {path}: header is not {','.join(COLUMNS)}")
-    records = []
+    records, seen = [], {}
     for number, cells in enumerate(reader, 3):
         where = f"crossings values {path} line {number}"
-        if len(cells) != len(COLUMNS):
-            raise GaugeError(f"{where} has {len(cells)} fields, not {len(COLUMNS)}")
-        row = dict(zip(COLUMNS, cells))
-        try:
-            parsed = {key: float(row[key]) for key in FLOAT_COLUMNS}
-            parsed.update({key: float(row[key]) if row[key] else None for key in OPTIONAL_FLOATS})
-            parsed["step"] = int(row["step"])
-            parsed["seed"] = int(row["seed"]) if row["seed"] else None
-        except ValueError as error:
-            raise GaugeError(f"{where}: {error}") from None
-        if row["group"] not in GROUPS or row["passive"] not in PASSIVES or row["stretch"] not in ("yes", "no"):
-            raise GaugeError(f"{where}: group, passive or stretch is garbled")
-        if parsed["value"] is None and not row["note"]:
-            raise GaugeError(f"{where}: {row['figure']} has neither a value nor a note")
-        if any(value is not None and not math.isfinite(value) for value in parsed.values()):
-            raise GaugeError(f"{where}: a number is not finite")
-        record = dict(row, **parsed)
-        record["stretch"] = row["stretch"] == "yes"
-        record["holds"] = (holds(record["value"], record["min"], record["max"]) if row["row"]
-                           else (False if row["figure"] == "failed" or record["value"] is None else None))
+        record = _parse_record(cells, where)
+        key = tuple(record[column] for column in ("group", "case", "bench", "seed", "figure", "load_fF", "row"))
+        if key in seen:
+            raise GaugeError(f"{where} gives {record['figure']} of {record['case']} twice (first on line {seen[key]})")
+        seen[key] = number
         records.append(record)
+    if len(records) != count:
+        raise GaugeError(f"crossings values {path} holds {len(records)} records, but its first line counts {count}; "
+                         "the file is cut or added to")
     if not records:
         raise GaugeError(f"crossings values {path} holds no figure")
+    _check_series(records, timing, path)
     return meta, records
+
+
+def _parse_record(cells, where):
+    if len(cells) != len(COLUMNS):
+        raise GaugeError(f"{where} has {len(cells)} fields, not {len(COLUMNS)}")
+    row = dict(zip(COLUMNS, cells))
+    try:
+        parsed = {key: float(row[key]) for key in FLOAT_COLUMNS}
+        parsed.update({key: float(row[key]) if row[key] else None for key in OPTIONAL_FLOATS})
+        parsed["step"] = int(row["step"])
+        parsed["seed"] = int(row["seed"]) if row["seed"] else None
+    except ValueError as error:
+        raise GaugeError(f"{where}: {error}") from None
+    if row["group"] not in GROUPS or row["passive"] not in PASSIVES or row["stretch"] not in ("yes", "no"):
+        raise GaugeError(f"{where}: group, passive or stretch is garbled")
+    if row["series"] not in ("",) + SERIES:
+        raise GaugeError(f"{where}: series {row['series']!r} is not one of {', '.join(SERIES)}")
+    if row["group"] != "timing" and (row["series"] or parsed["step"] != 0):
+        raise GaugeError(f"{where}: a {row['group']} record with a timing series or step")
+    if row["group"] == "timing" and (parsed["step"] == 0) != (not row["series"]):
+        raise GaugeError(f"{where}: a timing record whose series {row['series']!r} and step {parsed['step']} "
+                         "do not go together")
+    if row["series"] and parsed[SERIES_KEYS[row["series"]]] is None:
+        raise GaugeError(f"{where}: a {row['series']} step without its {SERIES_KEYS[row['series']]}")
+    if row["row"] and parsed["min"] is None and parsed["max"] is None:
+        raise GaugeError(f"{where}: row {row['row']} has no limit")
+    if parsed["value"] is None and not row["note"]:
+        raise GaugeError(f"{where}: {row['figure']} has neither a value nor a note")
+    if any(value is not None and not math.isfinite(value) for value in parsed.values()):
+        raise GaugeError(f"{where}: a number is not finite")
+    record = dict(row, **parsed)
+    record["stretch"] = row["stretch"] == "yes"
+    record["holds"] = (holds(record["value"], record["min"], record["max"]) if row["row"]
+                       else (False if row["figure"] == "failed" or record["value"] is None else None))
+    return record
+
+
+def _check_series(records, timing, path):
+    """Refuse a series whose steps do not run 1, 2, 3 and so on, or that stops short of its count without a miss."""
+    steps = {}
+    for record in records:
+        if record["series"]:
+            point = (record["process"], record["temp"], record["vdd"])
+            steps.setdefault((point, record["series"]), {}).setdefault(record["step"], []).append(record)
+    for (point, series), found in steps.items():
+        where = f"crossings values {path}: {series} at {point[0]}, {point[1]:g} °C, {point[2]:g} V"
+        numbers = sorted(found)
+        if numbers != list(range(1, len(numbers) + 1)):
+            raise GaugeError(f"{where} has steps {numbers}, not 1 to {len(numbers)}")
+        count = len(series_steps(timing, series))
+        held = [step_holds(found[number]) for number in numbers]
+        if False in held[:-1]:
+            raise GaugeError(f"{where} goes on after the miss at step {held.index(False) + 1}")
+        if held[-1] and len(numbers) != count:
+            raise GaugeError(f"{where} stops at step {len(numbers)} of {count} without a miss")
 
 
 # Summaries
@@ -643,6 +731,10 @@ SERIES_KEYS = {"gap_down": "t_nov_ns", "gap_up": "t_nov_ns", "f_down": "f_hz", "
                "edge_up": "edge_ns"}
 
 
+def timing_of(meta):
+    return {"f_hz": float(meta["f_hz"]), "t_nov_ns": float(meta["t_nov_ns"]), "t_input_edge_ns": float(meta["edge_ns"])}
+
+
 def timing_window(records, meta):
     """The timing window in which every binding row holds at every timing point, each figure swept alone."""
     start = {"t_nov_ns": float(meta["t_nov_ns"]), "f_hz": float(meta["f_hz"]), "edge_ns": float(meta["edge_ns"])}
@@ -666,7 +758,7 @@ def timing_window(records, meta):
             for record in timing:
                 if record["series"] == series and (record["process"], record["temp"], record["vdd"]) == point:
                     steps.setdefault(record["step"], []).append(record)
-            if not steps:
+            if not steps and series_steps(timing_of(meta), series):
                 raise GaugeError(f"the crossings values hold no {series} step at {point}")
             taken = [(step, group[0][key], step_holds(group)) for step, group in steps.items()]
             last, missed = series_edge(taken, start[key])
@@ -683,10 +775,12 @@ def timing_window(records, meta):
 
 def resolution(records, meta):
     """The zero-DUT spread, the tester's resolution, the smallest C read within 10 % and the smallest step."""
-    zeros = [record["value"] for record in records
-             if record["group"] == "mismatch" and record["figure"] == "reading" and record["load_fF"] == 0]
-    if len(zeros) != len(SEEDS):
-        raise GaugeError(f"the crossings values hold {len(zeros)} zero-DUT mismatch readings, not {len(SEEDS)}")
+    zero_records = [record for record in records
+                    if record["group"] == "mismatch" and record["figure"] == "reading" and record["load_fF"] == 0]
+    zeros = [record["value"] for record in zero_records]
+    if len(zeros) != len(SEEDS) or {record["seed"] for record in zero_records} != set(SEEDS):
+        raise GaugeError(f"the crossings values hold {len(zeros)} zero-DUT mismatch readings, not one at each of the "
+                         f"{len(SEEDS)} seeds")
     sigma = statistics.stdev(zeros)
     readings = [record for record in records if record["group"] == "resolution" and record["figure"] == "reading"]
     typical = [record for record in readings
@@ -700,8 +794,9 @@ def resolution(records, meta):
     loads = {}
     for load in RESOLUTION_LOADS_FF:
         at = [record for record in readings if record["load_fF"] == load]
-        if len(at) != 27:
-            raise GaugeError(f"the crossings values hold {len(at)} readings of {load:g} fF, not 27")
+        if len({(record["process"], record["temp"], record["vdd"]) for record in at}) != len(at) or len(at) != 27:
+            raise GaugeError(f"the crossings values hold {len(at)} readings of {load:g} fF, not one at each of the "
+                             "27 points")
         worst = max(at, key=lambda record: abs(record["value"] - load))
         loads[load] = {"worst": worst, "share_pct": abs(worst["value"] - load) / load * 100}
     smallest = None
@@ -723,14 +818,17 @@ def _slope(pairs):
 # Report
 
 def report(values_path, doc_path=DEFAULT_DOC, table_path=DEFAULT_TABLE, progress=PROGRESS):
-    """Write the report and the committed copy of the values from a values file; return 0, or 1 on a miss."""
-    meta, records = read_values(values_path)
-    text, missed = render(meta, records, values_path)
+    """Write the report, and the table copy unless table_path is None, from a values file; return 0, or 1 on a miss.
+
+    Nothing is written unless the whole file reads and the report renders.
+    """
+    text = read_text(values_path)
+    meta, records = parse_values(text, values_path)
+    report_text, missed = render(meta, records, values_path)
+    outputs = [(Path(doc_path), report_text)] + ([(Path(table_path), text)] if table_path is not None else [])
     written = []
     try:
-        for path, content in ((Path(table_path), Path(values_path).read_text()), (Path(doc_path), text)):
-            if path.resolve() == Path(values_path).resolve():
-                continue
+        for path, content in outputs:
             path.parent.mkdir(parents=True, exist_ok=True)
             temporary = path.with_name(f".{path.name}.tmp")
             temporary.write_text(content)
@@ -804,8 +902,12 @@ def render(meta, records, values_path):
                         missed.append(f"{group} {case} {bench}: {row} {_value_text(record)}, limit "
                                       f"{_limit_text(record)}" + (" (stretch)" if record["stretch"] else ""))
         lines.append("")
-    lines += _timing_lines(records, meta)
-    lines += _resolution_lines(records, meta)
+    for title, part in (("Tester timing", _timing_lines), ("Resolution", _resolution_lines)):
+        try:
+            lines += part(records, meta)
+        except GaugeError as error:
+            lines += [f"## {title}", "", f"Not found: {error}.", ""]
+            missed.append(f"{title.lower()}: {error}")
     binding = [line for line in missed if not line.endswith("(stretch)")]
     lines += ["## Misses", ""]
     lines += [f"- {line}" for line in missed] if missed else ["Every crossing case holds every row."]
@@ -822,7 +924,7 @@ def _timing_lines(records, meta):
              f"Each series steps one figure away from the sizing file's timing (gap {float(meta['t_nov_ns']):g} ns, "
              f"f {float(meta['f_hz']) * 1e-6:g} MHz, input edge {float(meta['edge_ns']):g} ns) at {points}, with "
              "the offset and charge benches on the extracted pair, until a binding row misses or the series' count "
-             "runs out. The window is where every binding row holds at both points.", "",
+             f"runs out. The window is where every binding row holds at {len(window['points'])} points.", "",
              "| Series | Steps | Window edge | First miss |", "|---|---|---|---|"]
     for series, found in window["series"].items():
         unit, scale = ("MHz", 1e-6) if series == "f_down" else ("ns", 1)

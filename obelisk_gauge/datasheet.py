@@ -20,6 +20,7 @@ DEFAULT_README = "README.md"
 DEFAULT_OUT = "doc"
 # The committed values of the crossings study, named here because crossings reads this module
 DEFAULT_CROSSINGS = "doc/crossings.csv"
+DEFAULT_EXTRACTED = "build/extracted/cbcm_pair.spice"
 NAME = "datasheet"
 COMMAND = "make datasheet"
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -598,14 +599,30 @@ def mismatch_figures(rows, sizing, values_path):
     return figures
 
 
-def crossings_figures(path, sizing, stamp):
-    """Timing window and resolution of the committed crossings values, which must share the sizing's timing."""
+def crossings_figures(path, sizing, stamp, config, extracted_path):
+    """Timing window and resolution of the committed crossings values, which must come from this design."""
     meta, records = crossings.read_values(path)
+    again = "; run make crossings again"
+    if set(meta["groups"].split(",")) != set(crossings.GROUPS):
+        raise GaugeError(f"crossings values {path} hold only the groups {meta['groups']}{again}")
     timing = sizing["timing"]
     for key, name in (("f_hz", "f_hz"), ("t_nov_ns", "t_nov_ns"), ("edge_ns", "t_input_edge_ns")):
         if not math.isclose(float(meta[key]), timing[name], rel_tol=1e-9):
             raise GaugeError(f"crossings values {path} were run with {key} = {meta[key]}, but the sizing file has "
-                             f"{timing[name]:g}; run make crossings again")
+                             f"{timing[name]:g}{again}")
+    if meta["pair_design"] != crossings.design_digest(sizing):
+        raise GaugeError(f"crossings values {path} were run on other supplies, timing or devices than the sizing "
+                         f"file's{again}")
+    found = design.sha256(extracted_path, "extracted pair")
+    if meta["pair_extracted"] != found:
+        raise GaugeError(f"crossings values {path} were run on an extracted pair with sha256 "
+                         f"{meta['pair_extracted'][:12]}, but {extracted_path} has {found[:12]}{again}")
+    specs = {spec.name: spec for spec in config["specs"]}
+    for record in records:
+        spec = specs.get(record["row"]) if record["row"] else None
+        if record["row"] and (spec is None or (spec.min, spec.max) != (record["min"], record["max"])):
+            raise GaugeError(f"crossings values {path} judge row {record['row']} by limits that the configuration "
+                             f"no longer gives{again}")
     return {"meta": meta, "path": str(path), "window": crossings.timing_window(records, meta),
             "resolution": crossings.resolution(records, meta),
             "same_sizing": meta["pair_sizing"] == stamp["sizing_sha256"]}
@@ -1114,7 +1131,7 @@ def write_outputs(out_dir, text, images):
 def generate(run=DEFAULT_RUN, config_path=DEFAULT_CONFIG, sizing_path=netlist.DEFAULT_SIZING,
              readme_path=DEFAULT_README, out_dir=DEFAULT_OUT, stamp_path=None, output_path=None,
              diagram_dir=diagram.DEFAULT_OUT, cells_path=real_dut.DEFAULT_CELLS, sizes_path=real_dut.DEFAULT_SIZES,
-             crossings_path=DEFAULT_CROSSINGS, progress=print):
+             crossings_path=DEFAULT_CROSSINGS, extracted_path=DEFAULT_EXTRACTED, progress=print):
     """Read a signoff run and write the datasheet and its plots; return the paths written."""
     run = Path(run)
     stamp_path = Path(stamp_path or f"{run}.run")
@@ -1136,6 +1153,10 @@ def generate(run=DEFAULT_RUN, config_path=DEFAULT_CONFIG, sizing_path=netlist.DE
     verdict = read_verdict(output_path, report)
     progress(f"datasheet: {verdict}")
     config = read_config(config_path)
+    study = crossings_figures(crossings_path, sizing, stamp, config, extracted_path)
+    progress(f"datasheet: crossings of commit {study['meta']['commit'][:12]}, gap window "
+             f"{study['window']['series']['gap_down']['edge']:g} to {study['window']['series']['gap_up']['edge']:g} ns, "
+             f"smallest step {study['resolution']['step_fF']:.4f} fF")
     cell = sizing.get("cell", "cbcm_pair")
     if cell not in config["cells"]:
         raise GaugeError(f"{config_path} has no [[cell]] {cell}")
@@ -1169,10 +1190,6 @@ def generate(run=DEFAULT_RUN, config_path=DEFAULT_CONFIG, sizing_path=netlist.DE
     diagram_stamp, time, traces, diagram_figures = diagram.read(diagram_dir, sizing, sizing_path)
     progress(f"datasheet: timing diagram from {Path(diagram_dir) / diagram.RAW}, DUT swing "
              f"{diagram_figures['swing_V']:.4f} V, charge over Vdd {diagram_figures['c_q_fF']:.3f} fF")
-    study = crossings_figures(crossings_path, sizing, stamp)
-    progress(f"datasheet: crossings of commit {study['meta']['commit'][:12]}, gap window "
-             f"{study['window']['series']['gap_down']['edge']:g} to {study['window']['series']['gap_up']['edge']:g} ns, "
-             f"smallest step {study['resolution']['step_fF']:.4f} fF")
     zero_row = next((row for row in rows if row["spec"].figure == "offset.zero_raw"), None)
     if zero_row is None or not zero_row["points"]:
         raise GaugeError("no swept row of the specification reads offset.zero_raw")

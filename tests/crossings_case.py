@@ -4,7 +4,8 @@ from obelisk_gauge import crossings
 
 TIMING = {"f_hz": 5e6, "t_nov_ns": 25.0, "t_input_edge_ns": 2.0}
 META = {"format": crossings.FORMAT, "commit": "0" * 40, "changes": "no", "date": "2026-12-25T12:00:00Z",
-        "groups": "timing,resolution,mismatch", "pair_sizing": "a" * 64, "ring_sizing": "b" * 64, "f_hz": "5000000",
+        "groups": "timing,resolution,mismatch", "pair_sizing": "a" * 64, "pair_design": "c" * 64,
+        "pair_extracted": "d" * 64, "ring_sizing": "b" * 64, "f_hz": "5000000",
         "t_nov_ns": "25", "edge_ns": "2"}
 ZERO_ROW = {"row": "zero_offset", "min": None, "max": 2.0, "stretch": False}
 TEN_ROW = {"row": "error_10f", "min": -1.0, "max": 1.0, "stretch": False}
@@ -82,11 +83,19 @@ def resolution_records(share_at=None):
 
 
 
-def datasheet_table(path, timing, sizing_sha256):
-    """A whole table for a datasheet of a sizing with timing: gap misses one step down at ss and three up at ff."""
+def datasheet_table(path, sizing, sizing_sha256, extracted_sha256, rows):
+    """A whole table for a datasheet of a sizing: the gap misses two steps down at ss and four up at ff.
+
+    A figure of a row that is not one of rows is kept without its row, as a configuration without it would judge it.
+    """
     ss, ff = crossings.TIMING_POINTS
-    meta = dict(META, groups=",".join(crossings.GROUPS), pair_sizing=sizing_sha256, f_hz=f"{timing['f_hz']:.10g}",
-                t_nov_ns=f"{timing['t_nov_ns']:.10g}", edge_ns=f"{timing['t_input_edge_ns']:.10g}")
+    timing = sizing["timing"]
+    meta = dict(META, groups=",".join(crossings.GROUPS), pair_sizing=sizing_sha256,
+                pair_design=crossings.design_digest(sizing), pair_extracted=extracted_sha256,
+                f_hz=f"{timing['f_hz']:.10g}", t_nov_ns=f"{timing['t_nov_ns']:.10g}",
+                edge_ns=f"{timing['t_input_edge_ns']:.10g}")
     records = timing_records({(ss, "gap_down"): 2, (ff, "gap_up"): 4}, timing) + resolution_records()
+    records = [found if found["row"] in rows else dict(found, row="", min=None, max=None, stretch=False)
+               for found in records]
     crossings.write_values(path, meta, records)
     return path

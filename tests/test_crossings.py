@@ -228,6 +228,22 @@ def test_report_writes_from_a_values_file(tmp_path):
     assert "commit 000000000000 on 2026-12-25T12:00:00Z" in text
 
 
+def drop_records(text, mark, keep=0):
+    """The values text without the records that hold mark after the first keep of its steps, the count mended."""
+    lines = text.splitlines()
+    kept, seen = lines[:2], set()
+    for line in lines[2:]:
+        if mark in line:
+            step = int(line.split(mark)[1].split(",")[0]) if mark.endswith(",") and not mark[-2].isdigit() else 0
+            if step > keep or not step:
+                continue
+            seen.add(step)
+        kept.append(line)
+    count = len(kept) - 2
+    kept[0] = re.sub(r"records=\d+", f"records={count}", kept[0])
+    return "\n".join(kept) + "\n"
+
+
 @pytest.mark.parametrize("garble, message", [
     (lambda text: None, "does not exist"),
     (lambda text: text.replace(crossings.FORMAT, "obelisk-gauge crossings 0"), "is not in the format"),
@@ -238,10 +254,17 @@ def test_report_writes_from_a_values_file(tmp_path):
     (lambda text: text.replace(",1.3,", ",1.3x,", 1), "could not convert"),
     (lambda text: text.replace(",1.3,", ",nan,", 1), "not finite"),
     (lambda text: text.replace(",1.3,", ",,", 1), "neither a value nor a note"),
-    (lambda text: "\n".join(text.splitlines()[:2]) + "\n", "holds no figure"),
+    (lambda text: "\n".join(text.splitlines()[:2]) + "\n", "holds 0 records, but its first line counts"),
+    (lambda text: "\n".join(text.splitlines()[:-3]) + "\n", "the file is cut"),
+    (lambda text: text.replace(",gap_down,3,", ",gap_dwn,3,"), "series 'gap_dwn' is not one of"),
+    (lambda text: drop_records(text, ",gap_down,1,"), "has steps"),
+    (lambda text: drop_records(text, ",gap_up,", keep=30), "without a miss"),
+    (lambda text: text.replace(",zero_offset,,2,no,", ",zero_offset,,,no,", 1), "has no limit"),
+    (lambda text: text.replace(",2.97,,24,,,", ",2.97,,,,,", 1), "without its t_nov_ns"),
+    (lambda text: text.replace("seed 40,", "seed 39,").replace(",40,reading,", ",39,reading,"), "twice"),
 ])
 def test_missing_or_garbled_values_fail_and_write_nothing(tmp_path, garble, message):
-    values = written(tmp_path, timing_records({}) + resolution_records())
+    values = written(tmp_path, timing_records({(SS, "gap_down"): 3}) + resolution_records())
     changed = garble(values.read_text())
     if changed is None:
         values.unlink()
@@ -250,6 +273,9 @@ def test_missing_or_garbled_values_fail_and_write_nothing(tmp_path, garble, mess
     doc, table = tmp_path / "crossings.md", tmp_path / "crossings.csv"
     with pytest.raises(GaugeError, match=message):
         crossings.report(values, doc, table)
+        # Read what the report could not render
+        meta, records = crossings.read_values(values)
+        crossings.resolution(records, meta)
     assert not doc.exists() and not table.exists()
     assert sorted(path.name for path in tmp_path.iterdir()) == ([] if changed is None else ["values.csv"])
 
@@ -265,7 +291,7 @@ def test_report_only_exits_2_without_values(tmp_path, capsys):
 def test_resolution_refuses_a_missing_seed(tmp_path):
     records = resolution_records()[:-1]
     meta, records = crossings.read_values(written(tmp_path, records))
-    with pytest.raises(GaugeError, match="39 zero-DUT mismatch readings, not 40"):
+    with pytest.raises(GaugeError, match="39 zero-DUT mismatch readings, not one at each of the 40 seeds"):
         crossings.resolution(records, meta)
 
 
@@ -291,3 +317,74 @@ def test_small_reading_against_the_placed_capacitor(tmp_path, sizing, sizing_pat
     # 1 fF at 3.3 V and 5 MHz is 16.5 nA, so a factor of 2 or a swapped sense reads far outside 2 %
     assert readings[5.0] - readings[0] == pytest.approx(5.0, rel=0.02)
     assert readings[0.5] - readings[0] == pytest.approx(0.5, abs=0.02)
+
+
+# Misses that the report lists
+
+def test_report_lists_a_failed_run_and_a_baseline_miss(tmp_path):
+    records = timing_records({})
+    for found in records:
+        if found["run"].series == "" and found["figure"] == "zero_raw":
+            found["value"] = 2.01
+    failed = crossings.Run("resolution", "ss/125/2.97", "small", "ss", "signoff", 125, 2.97, 1.8)
+    records += [found for found in resolution_records() if found["run"].case != "ss/125/2.97"]
+    records.append(record(failed, "failed", None, note="failed: ngspice failed on run.sp: 'Timestep too small'"))
+    values = written(tmp_path, records)
+    doc = tmp_path / "crossings.md"
+    status = crossings.report(values, doc, None)
+    text = doc.read_text()
+    print(text[text.index("## Tester timing"):])
+    assert status == 1
+    assert "Not found: a binding row misses at the sizing's own timing" in text
+    assert "Not found: the crossings values hold 26 readings of 0.5 fF" in text
+    assert "- tester timing: a binding row misses" in text and "- resolution: the crossings values hold 26" in text
+    assert not (tmp_path / "crossings.csv").exists()
+
+
+# Study
+
+def fake_study(monkeypatch, tmp_path, bench):
+    """Run the timing group with a fake bench in place of ngspice; return the number of bench calls."""
+    supply = {"vddl": 1.8, "temps": [-40, 27, 125], "vdd_points": [2.97, 3.3, 3.63]}
+    inputs = crossings.Inputs(sizing={"timing": dict(TIMING), "supply": supply}, sizing_path="", ring_sizing={},
+                              ring_path="", ring_netlist="", extracted=tmp_path, cells={}, cells_path="", lib="",
+                              rows={"offset.zero_raw": [crossings.datasheet.Spec("zero_offset", "offset.zero_raw", "fF",
+                                                                                 max=2.0)]})
+    monkeypatch.setattr(crossings, "load_inputs", lambda *args: inputs)
+    monkeypatch.setattr(crossings.ranges, "run_stamp", lambda: {"commit": "0" * 40, "changes": False,
+                                                                "date": "2026-12-25T12:00:00Z"})
+    monkeypatch.setattr(crossings.design, "sha256", lambda *args: "e" * 64)
+    monkeypatch.setattr(crossings, "design_digest", lambda sizing: "f" * 64)
+    monkeypatch.setattr(crossings, "run_bench", bench)
+    return crossings.study(out_dir=tmp_path / "out", groups=("timing",), jobs=2, progress=lambda line: None)
+
+
+def test_study_stops_soon_after_an_unexpected_failure(monkeypatch, tmp_path):
+    calls = []
+
+    def bench(inputs, run, folder):
+        calls.append(run.slug)
+        if len(calls) == 5:
+            raise ValueError("deliberate failure of the fifth run")
+        return [crossings._figure(run, "zero_raw", 1.0)]
+
+    with pytest.raises(ValueError, match="fifth run"):
+        fake_study(monkeypatch, tmp_path, bench)
+    print(f"{len(calls)} bench calls in all")
+    # Let the runs already started end, each series' batch at most, and start no more
+    assert len(calls) <= 5 + 2 + len(crossings.TIMING_POINTS) * len(crossings.SERIES) * crossings.SERIES_WIDTH
+    assert not (tmp_path / "out" / crossings.VALUES).exists()
+
+
+def test_partial_study_keeps_the_committed_report(monkeypatch, tmp_path):
+    def bench(inputs, run, folder):
+        return [crossings._figure(run, "zero_raw", 2.5 if run.series == "gap_down" and run.step == 2 else 1.0)]
+
+    monkeypatch.chdir(tmp_path)
+    status = fake_study(monkeypatch, tmp_path, bench)
+    text = (tmp_path / "out" / "crossings.md").read_text()
+    meta, records = crossings.read_values(tmp_path / "out" / crossings.VALUES)
+    print(text)
+    assert status == 0 and meta["groups"] == "timing"
+    assert "| gap down at ss, 125 °C, 2.97 V | 2 | 24.5 ns | 24 ns: `zero_offset` 2.5 fF |" in text
+    assert not (tmp_path / "doc").exists()

@@ -75,14 +75,18 @@ def copy_run(cases, folder):
     # Write an ideal timing diagram's raw file and a recorded crossings table for the case's sizing
     sizing = design.load(folder / "cbcm_pair.json")
     diagram_raw.write(folder / "diagram", sizing, folder / "cbcm_pair.json")
-    crossings_case.datasheet_table(folder / "crossings.csv", sizing["timing"], design.sha256(folder / "cbcm_pair.json"))
+    (folder / "extracted.spice").write_text("* extracted pair of the datasheet case\n")
+    crossings_case.datasheet_table(folder / "crossings.csv", sizing, design.sha256(folder / "cbcm_pair.json"),
+                                   design.sha256(folder / "extracted.spice"),
+                                   [spec.name for spec in datasheet.read_config(CONFIG)["specs"]])
     return folder
 
 
 def run_datasheet(root, folder, out):
     command = [sys.executable, "-m", "obelisk_gauge", "datasheet", "--run", str(folder / "gauge"),
                "--sizing", str(folder / "cbcm_pair.json"), "--config", CONFIG, "--out", str(out),
-               "--diagram", str(folder / "diagram"), "--crossings", str(folder / "crossings.csv")]
+               "--diagram", str(folder / "diagram"), "--crossings", str(folder / "crossings.csv"),
+               "--extracted", str(folder / "extracted.spice")]
     print("running", " ".join(command[1:]))
     result = subprocess.run(command, cwd=root, capture_output=True, text=True)
     print(result.stdout[-3000:])
@@ -191,6 +195,13 @@ def exchange(path, first, second):
     path.write_text(text.replace(first, "\0").replace(second, first).replace("\0", second))
 
 
+def resize(folder, old, new):
+    """Change the case's sizing file and stamp the run with the changed file, as a run on it would be."""
+    before = design.sha256(folder / "cbcm_pair.json")
+    replace_in(folder / "cbcm_pair.json", old, new)
+    replace_in(folder / "gauge.run", before, design.sha256(folder / "cbcm_pair.json"))
+
+
 def drop_lines(path, start):
     lines = path.read_text().splitlines(keepends=True)
     kept = [line for line in lines if not line.startswith(start)]
@@ -235,10 +246,17 @@ BROKEN = [
     ("diagram_phases_exchanged", lambda f: exchange(f / DIAGRAM_RAW, "v(php_l)", "v(phn_l)"),
      "the traces are not the pair's phases as named"),
     ("crossings_missing", lambda f: (f / "crossings.csv").unlink(), "crossings.csv does not exist"),
-    ("crossings_other_gap", lambda f: replace_in(f / "crossings.csv", "t_nov_ns=15;", "t_nov_ns=16;"),
-     "run make crossings again"),
+    ("crossings_other_gap", lambda f: resize(f, '"t_nov_ns": 15.0', '"t_nov_ns": 16.0'),
+     "were run with t_nov_ns = 15, but the sizing file has 16"),
     ("crossings_cut", lambda f: (f / "crossings.csv").write_text((f / "crossings.csv").read_text()[:3000]),
-     "fields"),
+     "crossings.csv"),
+    ("crossings_other_devices", lambda f: resize(f, '"w_um": 0.42', '"w_um": 0.84'), "other supplies, timing or devices"),
+    ("crossings_other_extraction", lambda f: (f / "extracted.spice").write_text("* another extraction\n"),
+     "were run on an extracted pair"),
+    ("crossings_other_limit", lambda f: replace_in(f / "crossings.csv", ",zero_offset,,2,", ",zero_offset,,2.2,"),
+     "no longer gives"),
+    ("crossings_partial", lambda f: replace_in(f / "crossings.csv", "groups=skewed,", "groups="),
+     "hold only the groups"),
     ("diagram_stamp_missing", lambda f: (f / "diagram" / diagram.STAMP).unlink(), "run obelisk-gauge diagram"),
     ("diagram_other_sizing", lambda f: replace_in(f / "diagram" / diagram.STAMP, '"sizing_sha256": "',
                                                   '"sizing_sha256": "0'), "from another sizing file"),
