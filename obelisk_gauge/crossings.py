@@ -42,7 +42,7 @@ VDDL_POINTS = (("ss", 125, 2.97), ("ff", -40, 3.63))
 TIMING_POINTS = (("ss", 125, 2.97), ("ff", 125, 2.97))
 GAP_STEP_NS = 0.5
 # Step the gap down to 1 ns, above the phase model's 0.1 ns gate, and up while each phase stays 3 ns wide
-# At 5 MHz, a 25 ns gap and 2 ns edges, the counts reach 1 ns and 95 ns.
+# and the phase model still makes the gap. At 5 MHz the steps reach 1 ns and 50 ns.
 GAP_DOWN_STEPS = 48
 GAP_UP_STEPS = 140
 MIN_GAP_NS = 1.0
@@ -182,7 +182,8 @@ def series_steps(timing, series):
         gaps = [timing["t_nov_ns"] - GAP_STEP_NS * k for k in range(1, GAP_DOWN_STEPS + 1)]
         return [(("t_nov_ns", gap),) for gap in gaps if gap >= MIN_GAP_NS]
     if series == "gap_up":
-        widest = 0.5e9 / timing["f_hz"] - timing["t_input_edge_ns"] - MIN_WIDTH_NS
+        widest = min(0.5e9 / timing["f_hz"] - timing["t_input_edge_ns"] - MIN_WIDTH_NS,
+                     netlist.widest_gap_ns(timing["f_hz"]) - 1e-6)
         gaps = [timing["t_nov_ns"] + GAP_STEP_NS * k for k in range(1, GAP_UP_STEPS + 1)]
         return [(("t_nov_ns", gap),) for gap in gaps if gap <= widest + 1e-9]
     if series == "f_down":
@@ -846,11 +847,22 @@ def report(values_path, doc_path=DEFAULT_DOC, table_path=DEFAULT_TABLE, progress
 
 
 GROUP_TITLES = {
-    "skewed": "Skewed devices",
-    "passives": "Passives against transistors",
-    "wiring": "Extracted wiring against transistors",
-    "vddl": "Level shifter supply",
+    "skewed": ("Skewed devices", "The kit's sf and fs sections, with their nominal resistor and capacitor parameters."),
+    "passives": ("Passives against transistors",
+                 "ss devices with the kit's low resistor and capacitor parameters, and ff devices with the high ones, "
+                 "the pairings that signoff's corners leave out. The offset bench holds no kit capacitor, only the "
+                 "extracted wiring and the devices' junctions, so its figures are those of signoff's own ss and ff. "
+                 "The MIMs of the real DUTs and the ring's C_X move, and their references are taken in the same run."),
+    "wiring": ("Extracted wiring against transistors",
+               "ss and ff devices with signoff's capacitor corners, every extracted capacitor of the pair and of "
+               "the test cells scaled by 0.85 or 1.15. The metal fingers of the test cells are extracted capacitors "
+               "too, so they scale with the wiring, and so do their references in the same run."),
+    "vddl": ("Level shifter supply", "VDDL at 1.62 and 1.98 V at two of signoff's points, with its capacitor corners."),
 }
+# Rows in the order of the case tables, with a short heading each
+CASE_ROWS = (("zero_offset", "zero_offset"), ("zero_offset_pair", "zero_offset_pair"), ("error_10f", "error_10f"),
+             ("error_5f", "error_5f"), ("lead_cancel_10f", "lead_cancel_10f"), ("real_dut_error", "real_dut_error"),
+             ("real_dut_10f", "real_dut_10f"), ("ring_error", "ring_error"))
 
 
 def _value_text(record):
@@ -860,15 +872,52 @@ def _value_text(record):
 
 
 def _limit_text(record):
+    unit = f" {record['unit']}" if record["unit"] else ""
     if record["min"] is not None and record["max"] is not None:
-        return f"{record['min']:g} to {record['max']:g}"
+        return f"{record['min']:g} to {record['max']:g}{unit}"
     if record["max"] is not None:
-        return f"at most {record['max']:g}"
-    return f"at least {record['min']:g}"
+        return f"at most {record['max']:g}{unit}"
+    return f"at least {record['min']:g}{unit}"
+
+
+def _verdict(record):
+    return "pass" if record["holds"] else ("stretch miss" if record["stretch"] else "miss")
+
+
+def _group_lines(group, found, missed):
+    """A group's case table, one line a case, and the worst of each row over its cases."""
+    title, intro = GROUP_TITLES[group]
+    read = [row for row, _ in CASE_ROWS if any(record["row"] == row for records in found.values()
+                                               for record in records)]
+    lines = [f"## {title}", "", intro, "",
+             "| Case | " + " | ".join(f"`{row}`" for row in read) + " | Verdict |",
+             "|---|" + "---|" * (len(read) + 1)]
+    every = []
+    for case, case_records in found.items():
+        failed = [record for record in case_records if record["figure"] == "failed"]
+        for record in failed:
+            missed.append(f"{group} {case} {record['bench']}: {record['note']}")
+        worst = row_worst(case_records)
+        every += list(worst.values())
+        cells = [_value_text(worst[row]) if row in worst else "" for row in read]
+        misses = [f"{row} {_verdict(record)}" for row, record in worst.items() if not record["holds"]]
+        misses += [f"{record['bench']} failed" for record in failed]
+        for row, record in worst.items():
+            if not record["holds"]:
+                missed.append(f"{group} {case} {record['bench']}: {row} {_value_text(record)}, limit "
+                              f"{_limit_text(record)}" + (" (stretch)" if record["stretch"] else ""))
+        lines.append(f"| {case} | " + " | ".join(cells) + f" | {', '.join(misses) or 'pass'} |")
+    lines += ["", "| Row | Limit | Worst | Case |", "|---|---|---|---|"]
+    worst_rows = row_worst(every)
+    for row in read:
+        record = worst_rows[row]
+        lines.append(f"| `{row}` | {_limit_text(record)} | {_value_text(record)} | {record['case']} |")
+    lines.append("")
+    return lines
 
 
 def render(meta, records, values_path):
-    """Markdown report and the list of misses."""
+    """Markdown report and the list of binding misses."""
     changes = ", with uncommitted changes" if meta["changes"] == "yes" else ""
     lines = ["# Crossings and resolution", "",
              f"This file is generated by `make crossings` (`obelisk-gauge crossings`) from `{values_path}`, the run "
@@ -877,31 +926,16 @@ def render(meta, records, values_path):
     missed = []
     cpu = sum(record["value"] for record in records if record["figure"] == "cpu_s")
     runs = sum(1 for record in records if record["figure"] == "cpu_s")
-    lines += [f"The study ran {runs} ngspice runs in {cpu:.0f} CPU s, groups {meta['groups'].replace(',', ', ')}.",
-              ""]
-    for group, title in GROUP_TITLES.items():
+    lines += [f"The study ran {runs} ngspice runs in {cpu:.0f} CPU s, groups {meta['groups'].replace(',', ', ')}. "
+              "A case table gives each row's value with the least margin over the case's benches, and a row table "
+              "the least margin over the group's cases. The offset and real_dut benches run on the extracted pair "
+              "and test cells, and the ring bench on the ring's schematic.", ""]
+    for group in GROUP_TITLES:
         found = cases(records, group)
         if not found:
-            lines += [f"## {title}", "", "Not run.", ""]
+            lines += [f"## {GROUP_TITLES[group][0]}", "", "Not run.", ""]
             continue
-        lines += [f"## {title}", "", "| Case | Bench | Worst row | Value | Limit | Verdict |", "|---|---|---|---|---|---|"]
-        for case, case_records in found.items():
-            for bench in dict.fromkeys(record["bench"] for record in case_records):
-                at = [record for record in case_records if record["bench"] == bench]
-                failed = [record for record in at if record["figure"] == "failed"]
-                if failed:
-                    lines.append(f"| {case} | {bench} | | {failed[0]['note']} | | miss |")
-                    missed.append(f"{group} {case} {bench}: {failed[0]['note']}")
-                    continue
-                worst = row_worst(at)
-                for row, record in worst.items():
-                    verdict = "pass" if record["holds"] else ("stretch miss" if record["stretch"] else "miss")
-                    lines.append(f"| {case} | {bench} | `{row}` | {_value_text(record)} | {_limit_text(record)} "
-                                 f"| {verdict} |")
-                    if verdict != "pass":
-                        missed.append(f"{group} {case} {bench}: {row} {_value_text(record)}, limit "
-                                      f"{_limit_text(record)}" + (" (stretch)" if record["stretch"] else ""))
-        lines.append("")
+        lines += _group_lines(group, found, missed)
     for title, part in (("Tester timing", _timing_lines), ("Resolution", _resolution_lines)):
         try:
             lines += part(records, meta)
@@ -939,6 +973,10 @@ def _timing_lines(records, meta):
                          f"| {first} |")
     gap_low = window["series"]["gap_down"]["edge"]
     gap_high = window["series"]["gap_up"]["edge"]
+    widest = netlist.widest_gap_ns(float(meta["f_hz"]))
+    lines += ["", f"The gap up stops below {widest:g} ns, a quarter period, because the benches' phase model "
+              "swallows a phase whose gap delay outlasts it. A real tester has no such limit, but no wider gap "
+              "was simulated."]
     lines += ["", f"Apply a gap of {gap_low:g} to {gap_high:g} ns, a frequency of "
               f"{window['series']['f_down']['edge'] * 1e-6:g} to {float(meta['f_hz']) * 1e-6:g} MHz and input edges of "
               f"{window['series']['edge_down']['edge']:g} to {window['series']['edge_up']['edge']:g} ns, one at a "

@@ -70,12 +70,26 @@ def phase_timing(sizing):
     }
 
 
+def widest_gap_ns(f_hz):
+    """The widest gap that the phase model makes, just below a quarter period.
+
+    Its delay line, an XSPICE buffer, swallows a pulse shorter than its own delay, so the gap's
+    delay must stay below the time each phase is high, half a period less the gap. At 5 MHz
+    a gap of 50.5 ns made the phases overlap.
+    """
+    return (0.5e9 / f_hz + GATE_DELAY_S * 1e9) / 2
+
+
 def _check_gap(timing):
-    """Gap and gate delay in whole ps; refuse a gap that leaves the delay line nothing."""
+    """Gap and gate delay in whole ps; refuse a gap that leaves the delay line nothing or swallows a phase."""
     gap_ps, gate_ps = round(timing["t_nov_ns"] * 1e3), round(GATE_DELAY_S * 1e12)
     if gap_ps <= gate_ps:
         raise GaugeError(f"t_nov of {timing['t_nov_ns']} ns leaves no gap delay after the "
                          f"{gate_ps} ps gate of the phase model")
+    if timing["t_nov_ns"] >= widest_gap_ns(timing["f_hz"]):
+        raise GaugeError(f"t_nov of {timing['t_nov_ns']} ns at {timing['f_hz'] / 1e6:g} MHz is not below "
+                         f"{widest_gap_ns(timing['f_hz']):g} ns, and the phase model's delay line would swallow the "
+                         "phase it delays")
     return gap_ps, gate_ps
 
 

@@ -13,6 +13,8 @@ from obelisk_gauge.cli import main
 from obelisk_gauge.errors import GaugeError
 
 SS, FF = crossings.TIMING_POINTS
+DOWN_COUNT = len(crossings.series_steps(TIMING, "gap_down"))
+UP_COUNT = len(crossings.series_steps(TIMING, "gap_up"))
 
 
 @pytest.mark.parametrize("misses, low, high", [
@@ -23,10 +25,10 @@ SS, FF = crossings.TIMING_POINTS
     # Misses at the first step of both counts leave the sizing's own gap
     ({(SS, "gap_down"): 1, (FF, "gap_up"): 1}, 25.0, 25.0),
     # Misses at the last step of both counts
-    ({(SS, "gap_down"): crossings.GAP_DOWN_STEPS, (FF, "gap_up"): crossings.GAP_UP_STEPS},
-     25.0 - 0.5 * (crossings.GAP_DOWN_STEPS - 1), 25.0 + 0.5 * (crossings.GAP_UP_STEPS - 1)),
+    ({(SS, "gap_down"): DOWN_COUNT, (FF, "gap_up"): UP_COUNT}, 25.0 - 0.5 * (DOWN_COUNT - 1),
+     25.0 + 0.5 * (UP_COUNT - 1)),
     # No miss in either count: the edges are the last steps
-    ({}, 25.0 - 0.5 * crossings.GAP_DOWN_STEPS, 25.0 + 0.5 * crossings.GAP_UP_STEPS),
+    ({}, 1.0, 50.0),
     # Unequal edges at both points, in both orders
     ({(SS, "gap_down"): 2, (FF, "gap_down"): 5, (SS, "gap_up"): 4, (FF, "gap_up"): 9}, 24.5, 26.5),
     ({(SS, "gap_down"): 5, (FF, "gap_down"): 2, (SS, "gap_up"): 9, (FF, "gap_up"): 4}, 24.5, 26.5),
@@ -63,8 +65,7 @@ def test_window_refuses_a_miss_at_the_sizing_timing(tmp_path):
 
 
 @pytest.mark.parametrize("width", [1, 4])
-@pytest.mark.parametrize("miss_at, taken", [(1, 1), (3, 3), (crossings.GAP_DOWN_STEPS, crossings.GAP_DOWN_STEPS),
-                                            (None, crossings.GAP_DOWN_STEPS)])
+@pytest.mark.parametrize("miss_at, taken", [(1, 1), (3, 3), (DOWN_COUNT, DOWN_COUNT), (None, DOWN_COUNT)])
 def test_search_stops_at_the_first_miss(miss_at, taken, width):
     asked = []
 
@@ -87,12 +88,20 @@ def test_series_steps():
     down = crossings.series_steps(TIMING, "gap_down")
     up = crossings.series_steps(TIMING, "gap_up")
     assert dict(down[0])["t_nov_ns"] == 24.5 and len(down) == crossings.GAP_DOWN_STEPS
-    assert dict(up[-1])["t_nov_ns"] == 25.0 + 0.5 * crossings.GAP_UP_STEPS == 95.0
+    # Stop the gap below a quarter period, which the phase model makes, and above 1 ns
+    assert dict(up[-1])["t_nov_ns"] == 50.0 and len(up) == 50 < crossings.GAP_UP_STEPS
     assert dict(down[-1])["t_nov_ns"] == 1.0
-    # Keep 3 ns of phase width and a 1 ns gap at a faster, tighter timing
     tight = {"f_hz": 10e6, "t_nov_ns": 15.0, "t_input_edge_ns": 2.0}
-    assert [dict(step)["t_nov_ns"] for step in crossings.series_steps(tight, "gap_up")][-1] == 45.0
+    assert [dict(step)["t_nov_ns"] for step in crossings.series_steps(tight, "gap_up")][-1] == 25.0
     assert [dict(step)["t_nov_ns"] for step in crossings.series_steps(tight, "gap_down")][-1] == 1.0
+    # Keep 3 ns of phase width where that binds first: long edges at 5 MHz
+    slow = {"f_hz": 5e6, "t_nov_ns": 25.0, "t_input_edge_ns": 48.0}
+    assert [dict(step)["t_nov_ns"] for step in crossings.series_steps(slow, "gap_up")][-1] == 49.0
+    # Step the edges away from the sizing's own
+    assert crossings.series_steps(dict(TIMING, t_input_edge_ns=4.0), "edge_up") == [(("t_input_edge_ns", 5.0),)]
+    assert crossings.series_steps(dict(TIMING, t_input_edge_ns=4.0), "edge_down") == [
+        (("t_input_edge_ns", 3.0),), (("t_input_edge_ns", 1.0),)]
+    assert crossings.series_steps(dict(TIMING, t_input_edge_ns=0.5), "edge_down") == []
     assert [dict(step)["f_hz"] for step in crossings.series_steps(TIMING, "f_down")] == [4.5e6, 4e6, 3.5e6, 3e6,
                                                                                         2.5e6]
     assert [dict(step)["t_input_edge_ns"] for step in crossings.series_steps(TIMING, "edge_down")

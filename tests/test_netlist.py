@@ -101,3 +101,14 @@ def test_phase_model_needs_a_gap_beyond_one_gate(t_nov_ns, refused):
                 render(timing)
         else:
             render(timing)
+
+
+@pytest.mark.parametrize("gap_ns, refused", [(50.0, False), (50.05, True), (60.0, True)])
+def test_phase_model_refuses_a_gap_its_delay_line_swallows(gap_ns, refused):
+    """At 5 MHz the gap's delay line must stay shorter than the 100 ns half period less the gap."""
+    timing = {"f_hz": 5e6, "t_nov_ns": gap_ns, "t_input_edge_ns": 2.0}
+    if refused:
+        with pytest.raises(GaugeError, match="would swallow the phase it delays"):
+            netlist.phase_model(timing)
+    else:
+        assert float(netlist.phase_model(timing)["gap_delay"]) == pytest.approx(49.9e-9)
