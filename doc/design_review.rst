@@ -987,3 +987,92 @@ of the plan's third review round, worked through on the built pair.
      - None. The two differ by the square of the gap, 1 % of the figure at a 10 % gap. The
        ring sizing, proved on its schematic at all 27 points, reads at most 4.55 %.
      - ``tests/test_prove.py``, gaps just past each tolerance in both senses.
+
+Findings while building the crossings study
+-------------------------------------------
+
+These came from runs and tests of this change and from a reading of its code by a helper
+with small probe scripts, not from a reviewer. The first is finding 24 of the plan's third
+review round, worked through. The figures are from ``make crossings`` on a clean clone of
+commit 60d91d5, which ``doc/crossings.md`` names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 1
+     - Finding 24 of the plan's review. The pair's extracted wiring does not move with any
+       corner, so the passives crossing changes nothing on the offset bench. The crossed
+       ss and ff runs read zero_offset 1.374 fF at ff, 125 °C, 3.63 V with the high
+       capacitor parameters, the same figure as signoff's ff with the low ones.
+     - minor
+     - The study scales every extracted capacitor of the pair and the test cells by 0.85
+       and 1.15 against ss and ff devices. zero_offset moves from 1.14 to 1.49 fF over those
+       runs and every row holds.
+     - The wiring group of ``make crossings``; ``tests/test_crossings.py`` scales a small
+       netlist by hand figures.
+   * - 2
+     - The tester timing search first stepped the gap 12 steps down and 30 up. The pair's
+       figures hardly move over that span (zero_offset 1.33 to 1.37 fF at ss, 125 °C,
+       2.97 V), so neither count would have reached a miss, and the window would only have
+       been the counts' ends.
+     - moderate
+     - The counts now reach a 1 ns gap and a quarter period, and each series runs four
+       steps at once. The gap down misses zero_offset at 15.5 ns at ss, 125 °C, 2.97 V
+       and at 14.5 ns at ff, 125 °C, 2.97 V.
+     - ``tests/test_crossings.py``, the window on recorded tables and the search with one
+       and four steps at once.
+   * - 3
+     - At a gap of 51 ns at 5 MHz the DUT branch alone read 23.3 fF at zero at ff and
+       4.26 fF at ss, at the same step at both points. The phases overlapped because the
+       phase model's delay line, an XSPICE buffer, swallows a pulse shorter than its own
+       delay, and at a gap over a quarter period each phase is high for less than the gap.
+       The pair did not fail; the bench's tester did.
+     - serious
+     - The phase model refuses a gap at or over a quarter period plus half a gate delay,
+       and the gap-up series stops below it, at 50 ns. A real tester has no such limit, and
+       the report says that no wider gap was simulated.
+     - ``tests/test_netlist.py``, 50 ns passes and 50.05 ns is refused;
+       ``tests/test_crossings.py``, the series' last steps.
+   * - 4
+     - The helper's probes found that a values file cut at a line end, or with a renamed
+       series or lost steps, was read, and that the cut could widen the window. A blank gap
+       or a row without limits crashed with a Python error and exit 1, the status of a miss.
+     - serious
+     - The first line counts the records, and the reader refuses another count, an unknown
+       series, a series whose steps do not run 1, 2, 3, a series that goes on after its
+       miss or stops short of its count without one, a step without its timing figure, a
+       row without a limit and a figure given twice.
+     - ``tests/test_crossings.py``, the garbled and cut tables, which must fail and write
+       nothing.
+   * - 5
+     - An unexpected error in one task let the running series start new batches until the
+       end, and then the study wrote nothing. A failed resolution run or a miss at the
+       sizing's own timing stopped the report instead of listing a miss.
+     - moderate
+     - A failure stops every series at its next step. A window or a resolution that cannot
+       be found is written into the report as a miss, and the study exits 1.
+     - ``tests/test_crossings.py``, a fake bench that fails on its fifth run, and a table
+       with a failed run and a baseline miss.
+   * - 6
+     - The datasheet took the window and the resolution from a table of another sizing or
+       layout with only a hash to show it, and judged it by limits copied into the table.
+     - moderate
+     - The datasheet refuses a table of other supplies, timing or devices, of another
+       extracted pair, with limits that the configuration no longer gives, or of only some
+       groups. It names the table's run. The test cells' extractions and the ring sizing
+       are recorded but not compared.
+     - ``tests/test_datasheet.py``, one bad input for each.
+   * - 7
+     - The smallest C that reads within 10 % is sought only over 0.5, 1, 2 and 5 fF, as the
+       issue lists them. 0.5 fF reads within 2.44 % at every point, so the answer
+       is a bound, not the smallest C itself.
+     - minor
+     - None in this change. The report and the datasheet say that 0.5 fF is the smallest
+       load tried.
+     - The resolution group of ``make crossings``.

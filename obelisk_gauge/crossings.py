@@ -114,6 +114,7 @@ class Inputs:
     rows: dict
     slots: threading.Semaphore = None
     stop: threading.Event = dataclasses.field(default_factory=threading.Event)
+    failure: BaseException = None
 
 
 class StudyStopped(Exception):
@@ -342,13 +343,20 @@ def check_supply(log, sizing, pairs, run):
 def measure(inputs, run, out_dir, progress):
     """Figures of one run; a failed run gives one figure with its reason and no value."""
     folder = Path(out_dir) / "runs" / run.slug
-    if inputs.stop.is_set():
-        raise StudyStopped(f"{run.slug} not run: the study stopped after a failure")
     try:
         with inputs.slots or contextlib.nullcontext():
+            # Look again once a slot is free, since a failure may have come while waiting
+            if inputs.stop.is_set():
+                raise StudyStopped(f"{run.slug} not run: the study stopped after a failure")
             figures = run_bench(inputs, run, folder)
     except GaugeError as error:
         figures = [_figure(run, "failed", None, note=f"failed: {error}")]
+    except BaseException as error:
+        # Stop every other task at its next run, before the failure reaches the study
+        if not inputs.stop.is_set():
+            inputs.failure = error
+            inputs.stop.set()
+        raise
     judged = [judge(figure, inputs.rows) for figure in figures]
     records = [record for group in judged for record in group]
     misses = [record for record in records if record["holds"] is False and not record["stretch"]]
@@ -476,17 +484,21 @@ def study(sizing_path=netlist.DEFAULT_SIZING, ring_path=ring.DEFAULT_SIZING, rin
     # Hold ngspice to jobs runs at once, while each timing series waits on its own batch
     inputs.slots = threading.BoundedSemaphore(jobs)
     series_tasks = len(TIMING_POINTS) * len(SERIES) if "timing" in groups else 0
+    failed = None
     with ThreadPoolExecutor(max_workers=jobs + series_tasks) as pool:
         futures = [pool.submit(task) for task in work]
         try:
             for future in as_completed(futures):
                 records += future.result()
-        except BaseException:
+        except BaseException as error:
             # Stop the running series at their next step, and start nothing more
             inputs.stop.set()
             for future in futures:
                 future.cancel()
-            raise
+            failed = error
+    if failed is not None:
+        # Raise the failure that stopped the study, not a run that it refused
+        raise inputs.failure or failed
     values_path = out_dir / VALUES
     timing = inputs.sizing["timing"]
     meta = {"format": FORMAT, "commit": stamp["commit"], "changes": "yes" if stamp["changes"] else "no",
@@ -826,20 +838,8 @@ def report(values_path, doc_path=DEFAULT_DOC, table_path=DEFAULT_TABLE, progress
     text = read_text(values_path)
     meta, records = parse_values(text, values_path)
     report_text, missed = render(meta, records, values_path)
-    outputs = [(Path(doc_path), report_text)] + ([(Path(table_path), text)] if table_path is not None else [])
-    written = []
-    try:
-        for path, content in outputs:
-            path.parent.mkdir(parents=True, exist_ok=True)
-            temporary = path.with_name(f".{path.name}.tmp")
-            temporary.write_text(content)
-            written.append((temporary, path))
-        for temporary, path in written:
-            os.replace(temporary, path)
-    finally:
-        for temporary, _ in written:
-            temporary.unlink(missing_ok=True)
-    for _, path in written:
+    outputs = [(doc_path, report_text)] + ([(table_path, text)] if table_path is not None else [])
+    for path in datasheet.replace_files([(path, content.encode()) for path, content in outputs]):
         progress(f"crossings: wrote {path}")
     for line in missed:
         progress(f"crossings: miss: {line}")
@@ -958,7 +958,7 @@ def _timing_lines(records, meta):
              f"Each series steps one figure away from the sizing file's timing (gap {float(meta['t_nov_ns']):g} ns, "
              f"f {float(meta['f_hz']) * 1e-6:g} MHz, input edge {float(meta['edge_ns']):g} ns) at {points}, with "
              "the offset and charge benches on the extracted pair, until a binding row misses or the series' count "
-             f"runs out. The window is where every binding row holds at {len(window['points'])} points.", "",
+             f"runs out. The window is where every binding row holds at {_points_word(len(window['points']))}.", "",
              "| Series | Steps | Window edge | First miss |", "|---|---|---|---|"]
     for series, found in window["series"].items():
         unit, scale = ("MHz", 1e-6) if series == "f_down" else ("ns", 1)
@@ -985,6 +985,10 @@ def _timing_lines(records, meta):
     return lines
 
 
+def _points_word(count):
+    return {1: "its one point", 2: "both points"}.get(count, f"all {count} points")
+
+
 def _resolution_lines(records, meta):
     if not any(record["group"] in ("resolution", "mismatch") for record in records):
         return ["## Resolution", "", "Not run.", ""]
@@ -1000,7 +1004,8 @@ def _resolution_lines(records, meta):
              f"| smallest step that moves the reading by 3σ plus the tester's resolution | {found['step_fF']:.4f} fF |"]
     smallest = found["smallest_fF"]
     lines.append(f"| smallest C that reads within {RESOLUTION_SHARE_PCT:g} % at every point | "
-                 + (f"{smallest:g} fF" if smallest is not None else "none of the loads") + " |")
+                 + (f"{smallest:g} fF" if smallest is not None else "none of the loads")
+                 + (", the smallest load tried" if smallest == min(RESOLUTION_LOADS_FF) else "") + " |")
     lines += ["", "| C | Worst error | Share | Where |", "|---|---|---|---|"]
     for load, entry in found["loads"].items():
         worst = entry["worst"]

@@ -1021,6 +1021,8 @@ def render(facts):
     # Resolution
     found = study["resolution"]
     smallest = f"{found['smallest_fF']:g} fF" if found["smallest_fF"] is not None else "none of the loads tried"
+    if found["smallest_fF"] == min(crossings.RESOLUTION_LOADS_FF):
+        smallest += ", the smallest load tried"
     loads = ", ".join(f"{load:g}" for load in crossings.RESOLUTION_LOADS_FF)
     out += ["### Resolution", "",
             f"Both figures come from the {crossings_run_text(study)}, on the extracted pair. The smallest C is "
@@ -1113,10 +1115,17 @@ def write_outputs(out_dir, text, images):
     out_dir = Path(out_dir)
     image_dir = out_dir / NAME
     image_dir.mkdir(parents=True, exist_ok=True)
+    return replace_files([*((image_dir / name, data) for name, data in images.items()),
+                          (out_dir / f"{NAME}.md", text.encode())])
+
+
+def replace_files(files):
+    """Write each (path, bytes) under a temporary name, then rename them all; return the paths."""
     written = []
     try:
-        for name, data in [*((image_dir / name, data) for name, data in images.items()),
-                           (out_dir / f"{NAME}.md", text.encode())]:
+        for name, data in files:
+            name = Path(name)
+            name.parent.mkdir(parents=True, exist_ok=True)
             temporary = name.with_name(f".{name.name}.tmp")
             temporary.write_bytes(data)
             written.append((temporary, name))

@@ -380,8 +380,8 @@ def test_study_stops_soon_after_an_unexpected_failure(monkeypatch, tmp_path):
     with pytest.raises(ValueError, match="fifth run"):
         fake_study(monkeypatch, tmp_path, bench)
     print(f"{len(calls)} bench calls in all")
-    # Let the runs already started end, each series' batch at most, and start no more
-    assert len(calls) <= 5 + 2 + len(crossings.TIMING_POINTS) * len(crossings.SERIES) * crossings.SERIES_WIDTH
+    # Let the one other run that held a slot end, and start no more
+    assert len(calls) <= 5 + 1
     assert not (tmp_path / "out" / crossings.VALUES).exists()
 
 

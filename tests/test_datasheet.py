@@ -166,7 +166,7 @@ def test_end_to_end(root, cases, tmp_path):
     hand_step = (3 * 0.003 * (40 / 39) ** 0.5 + 0.2e-9 / 3.3e7 * 1e15) / 1.01
     print(f"smallest step: hand {hand_step:.5f} fF")
     assert table_row(text, "smallest step")[1] == f"{hand_step:.3g} fF" == "0.015 fF"
-    assert table_row(text, "smallest C read within 10 %")[1] == "0.5 fF"
+    assert table_row(text, "smallest C read within 10 %")[1] == "0.5 fF, the smallest load tried"
     assert "not lead or wiring mismatch" in text
 
     # Check the plots

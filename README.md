@@ -139,14 +139,20 @@ timing below, which `make size` chose and wrote to the sizing file
 | frequency f | 5 MHz | `timing.f_hz` of the sizing file |
 | gap from PHP_L falling to PHN_L rising, at 0.9 V | 25 ns | `timing.t_nov_ns` of the sizing file |
 | gap from PHN_L falling to PHP_L rising, at 0.9 V | 25 ns | `timing.t_nov_ns` of the sizing file |
-| input edge, 0 to 100 % | at most 2 ns (1.6 ns from 10 to 90 %), the only edge simulated | `timing.t_input_edge_ns`, from `design/start.json` |
+| input edge, 0 to 100 % | 2 ns (1.6 ns from 10 to 90 %), the edge of every row's runs | `timing.t_input_edge_ns`, from `design/start.json` |
 | levels | 0 V and VDDL (1.8 V) | the benches' phase model |
 
-Apply at least 24.9 ns and at most 33 ns. A shorter gap eats the 0.13 ns left between the
-gate ramps at ss, 125 °C, 2.97 V (rule 3 in the sizing file), and a longer one eats the
-8.39 ns of settling margin at the same point (rule 2). A gap that closes is not a small
-error. With the phases overlapping by 1 ns, the DUT branch alone reads far above its 2 fF
-limit at zero at every point (the phase_overlap fault in the datasheet's Planted faults).
+Apply a gap of 16 to 50 ns, a frequency of 2.5 to 5 MHz and input edges of 1 to 5 ns. The
+crossings study (`doc/crossings.md`, run of commit 60d91d5) stepped each of them alone, the
+others at the table's values, at ss, 125 °C, 2.97 V and at ff, 125 °C, 2.97 V, with the offset
+and charge benches on the extracted pair. Every row held over that window. At 15.5 ns the
+DUT branch alone read 2.16 fF at zero at ss, past the 2 fF of zero_offset. The gap was
+not stepped past 50 ns, where the benches' phase model stops making it, and f and the edges
+met no miss within their counts. The window replaces the 24.9 to 33 ns that the sizing
+rules' margins gave (rules 3 and 2 in the sizing file), which bound the gate ramps and a
+0.1 % settling, not the rows. A gap that closes is not a small error. With the phases
+overlapping by 1 ns, the DUT branch alone reads far above its 2 fF limit at zero at every
+point (the phase_overlap fault in the datasheet's Planted faults).
 
 The driver paths of the two phases differ in delay, so the gap reaches the 3.3 V branch
 gates less their skew. `tests/test_phases.py` measures it at mid-swing on the schematic pair,
@@ -460,6 +466,68 @@ runs the same devices in its own decks. At tt, 27 °C, 3.3 V, the schematic with
 with` reads C_eff 107 % off, and the extracted pair with `--wiring without` 51.7 % off, so
 the wrong choice of kind fails at once. The ring's predictions, from short decks of single
 stages, lie up to 4.6 % above the simulated frequencies when the ring is hot.
+
+## Crossings and resolution
+
+    make crossings
+    obelisk-gauge crossings [--groups GROUP,...] [--jobs N] [--out DIR] [--doc FILE] [--table FILE] [--report-only]
+
+signoff proves the blocks at tt, ss and ff over its temperatures and supplies. `make
+crossings` runs each block's shortest benches once more at the crossings that the
+specification's ranges allow but signoff's corners leave out, and answers how small a
+capacitor the pair resolves. It runs outside `make test`. Run it again after you change the
+sizing, the pair's layout or the phase timing, and commit the two files that it writes. The
+datasheet refuses a table of other supplies, timing or devices, of another extracted pair,
+or judged by limits that the configuration no longer gives, so CI tells you when the table
+is stale.
+
+| Group | Benches | Cases |
+|---|---|---|
+| skewed | offset and real_dut on the extracted pair and test cells, ring on its schematic | sf and fs at -40 and 125 °C, at 2.97 and 3.63 V |
+| passives | the same | ss devices with the kit's low resistor and capacitor parameters and ff with the high ones, at the same temperatures and supplies |
+| wiring | offset and real_dut | every extracted capacitor scaled by 0.85 and by 1.15, at ss and ff with signoff's capacitor corners, at the same temperatures and supplies |
+| vddl | offset, real_dut and ring | VDDL at 1.62 and 1.98 V, at ss, 125 °C, 2.97 V and at ff, -40 °C, 3.63 V |
+| timing | offset and charge | the gap stepped down and up by 0.5 ns, f stepped down by 10 % to half, the input edge stepped to 1, 3 and 5 ns, each at ss, 125 °C, 2.97 V and at ff, 125 °C, 2.97 V, until a binding row misses or the series' count ends |
+| resolution | pairs with 0, 0.5, 1, 2 and 5 fF on the extracted pair | all 27 points |
+| mismatch | the same | tt, 27 °C, 3.3 V, 40 mismatch seeds |
+
+The study renders its own model sections from the kit's files under `$PDK_ROOT`. A section
+keeps the corner's device parameters, reads the capacitor and resistor parameter files of
+the chosen level, then the same model files. It copies no kit file. The ring's C_X and the
+real DUTs' references are taken in the same ngspice run as their readings, as in signoff.
+A timing series takes four steps at once and stops at the first step where a binding row of
+the offset or charge bench misses. The gap up stops below a quarter period, because the
+benches' phase model swallows a phase whose gap delay outlasts it.
+
+The resolution study reads the calibrated reading, (I_DUT − I_ref)/(Vdd·f). The smallest C
+is the smallest of 0.5, 1, 2 and 5 fF that reads within 10 % at every point, with every larger
+load. The smallest step moves the reading by three times the σ of the zero-DUT reading over
+the 40 seeds, plus the tester's resolution, an assumed 0.1 nA a channel, so 0.2 nA over
+Vdd·f. The step is that sum over the reading's slope from 0 to 5 fF at tt, 27 °C, 3.3 V. The
+spread covers the kit's device and MIM mismatch only, not lead or wiring mismatch.
+
+Each run has its own folder under `DIR/runs/` (`build/crossings/` by default), with one ngspice
+thread, `--jobs` at a time. The study writes every figure, each row's limits and each run's
+CPU seconds to `DIR/values.csv`, then the report `doc/crossings.md` and the committed copy of
+the values, `doc/crossings.csv`, which the datasheet reads. `--report-only` writes the two
+from `DIR/values.csv` without running anything. A run with `--groups` writes its report to
+`DIR/crossings.md` and keeps the committed files.
+
+| Exit | Meaning |
+|---|---|
+| 0 | every crossing holds its binding rows, and the window and the resolution were found |
+| 1 | a binding row missed, a run failed, or the window or the resolution could not be found; the report lists each miss |
+| 2 | the study was refused, or the values file is missing, cut or garbled; nothing is written |
+
+The committed report is from `make crossings` on a clean clone of commit 60d91d5, which took
+15 min 14 s on eight cores with the sizing, layout and extraction. Its 475 ngspice runs took
+5933 CPU s, 2887 of them in the timing series. Every crossing held every row. The figures
+nearest their limits were zero_offset at 1.565 fF (sf, 125 °C, 3.63 V, limit 2 fF),
+error_10f at +0.096 fF (fs, 125 °C, 2.97 V), lead_cancel_10f at -0.039 fF (ff, 125 °C,
+2.97 V, wiring × 0.85), real_dut_error at 0.55 % (fs, 125 °C, 2.97 V) and the ring's
+ring_error at 3.44 % (ff, -40 °C, 3.63 V, high capacitor parameters). The smallest step is
+0.0163 fF, from a zero-DUT σ of 0.0014 fF and the tester's 0.0121 fF, and 0.5 fF, the
+smallest load tried, reads within 2.44 % at every point.
 
 ## Verification
 
@@ -841,11 +909,13 @@ To remake it from the last run without signing off again, use `make -o run datas
 and the sha256 of the sizing file, and it keeps signoff's output in
 `build/signoff/gauge.out`. The datasheet names that commit, date and signoff's verdict line.
 It reads signoff's `spec/values.csv`, `spec/table.md` and `report.json`, the linearity and
-real_dut run logs, the sizing file, the test cells' drawn sizes and the timing diagram's raw file, and never runs signoff itself. Each worst value that it picks is
-checked against `spec/table.md`. The command stops and writes nothing when an input is
-missing or garbled, a row is absent, a value is not a number, a pick disagrees with the
-table, the sizing file is not the run's, or the timing diagram's raw file is missing,
-garbled, short of a trace or from another sizing file. `make test` writes the same files into
+real_dut run logs, the sizing file, the test cells' drawn sizes, the timing diagram's raw file
+and the committed crossings values `doc/crossings.csv`, and never runs signoff itself. Each
+worst value that it picks is checked against `spec/table.md`. The command stops and writes
+nothing when an input is missing or garbled, a row is absent, a value is not a number, a
+pick disagrees with the table, the sizing file is not the run's, the timing diagram's raw
+file is missing, garbled, short of a trace or from another sizing file, or the crossings
+values are from other supplies, timing, devices, extracted pair or limits. `make test` writes the same files into
 `build/datasheet/`, so every CI run exercises the generator. The committed datasheet was
 made with `make datasheet` on a clean clone of commit e4f9c19, whose signoff run ended in
 `SIGNOFF PASS`.
@@ -855,12 +925,12 @@ made with `make datasheet` on a clean clone of commit e4f9c19, whose signoff run
 | Folder | Contains |
 |---|---|
 | `.ci/` | `run`, the CI script, and `check-setup`, the tool and kit check that `make` and `run` share |
-| `obelisk_gauge/` | the package: sizing tool, sizing file reader, netlist writer, prove command, estimator, bench post scripts, range study, timing diagram, command line |
+| `obelisk_gauge/` | the package: sizing tool, sizing file reader, netlist writer, prove command, estimator, bench post scripts, range study, crossings and resolution study, timing diagram, command line |
 | `obelisk_gauge/templates/` | jinja2 templates of the cell, the benches and the sizing tool's decks |
 | `design/` | `start.json`, the fixed parts, the branch width ladder and the edge-control stages that `obelisk-gauge size` chooses from; `real_dut.json`, the real-DUT test cells; `ring_start.json`, the ring monitor's fixed parts and the drive, mux gate, stage and C_X candidates that `make ring` chooses from |
 | `layout/` | the Magic Tcl layout and LEF scripts, the real-DUT test cell script `real_dut.tcl`, the KLayout guard-ring check and the metal-run study |
 | `verilog/` | the Verilog twin of the phase model and its Icarus testbench |
 | `signoff/` | `gauge.toml`, the locked `gauge.limits.toml` and `pending` |
 | `views/` | the xschem symbol and its example, the committed LEF abstract and the Verilog-A model |
-| `doc/` | the design review table, the metal-run study, the range report `ranges.md` and the generated datasheet with its plots in `doc/datasheet/` |
-| `tests/` | the pytest suite; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults, `tests/record_size_values.py` writes `tests/cases/size_values_one.json`, the recorded runs that `tests/test_size_flow.py` replays, and `tests/record_ring_values.py` writes `tests/cases/ring_values.json` for `tests/test_ring_size_flow.py` |
+| `doc/` | the design review table, the metal-run study, the range report `ranges.md`, the crossings report `crossings.md` with its values `crossings.csv`, and the generated datasheet with its plots in `doc/datasheet/` |
+| `tests/` | the pytest suite; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults, `tests/record_size_values.py` writes `tests/cases/size_values_one.json`, the recorded runs that `tests/test_size_flow.py` replays, `tests/record_ring_values.py` writes `tests/cases/ring_values.json` for `tests/test_ring_size_flow.py`, and `tests/crossings_case.py` writes the recorded crossings tables of `tests/test_crossings.py` and `tests/test_datasheet.py` when they run |
