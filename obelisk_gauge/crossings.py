@@ -121,7 +121,7 @@ class StudyStopped(Exception):
     """A run refused because another task of the study failed."""
 
 
-def binding_rows(config_path):
+def spec_rows(config_path):
     """{figure: [spec rows]} of a signoff configuration, stretch rows included."""
     rows = {}
     for spec in datasheet.read_config(config_path)["specs"]:
@@ -134,7 +134,7 @@ def load_inputs(sizing_path, ring_path, ring_netlist, extracted_dir, cells_path,
     inputs = Inputs(sizing=sizing, sizing_path=str(sizing_path), ring_sizing=ring.load(ring_path),
                     ring_path=str(ring_path), ring_netlist=str(ring_netlist), extracted=Path(extracted_dir),
                     cells=real_dut.load(cells_path), cells_path=str(cells_path),
-                    lib=str(kit.model_library(sizing["kit"])), rows=binding_rows(config_path))
+                    lib=str(kit.model_library(sizing["kit"])), rows=spec_rows(config_path))
     for name in ["cbcm_pair", *real_dut.bench_cells(inputs.cells)]:
         path = inputs.extracted / f"{name}.spice"
         if not path.is_file():
@@ -446,10 +446,11 @@ def run_baseline(inputs, point, out_dir, progress):
 # Study
 
 def tasks(inputs, groups, out_dir, progress):
-    """(weight, callable) of every task of the chosen groups, each returning records."""
+    """Every task of the chosen groups, each a callable that returns records, the longest first."""
     def one(run):
         return lambda: measure(inputs, run, out_dir, progress)
 
+    # Weigh each task by its CPU seconds, about 68 for a ring run and 10 to 15 for a pair run
     runs = [run for run in crossing_runs(inputs.sizing) + resolution_runs(inputs.sizing) if run.group in groups]
     work = [(68 if run.bench == "ring" else 10, one(run)) for run in runs]
     if "timing" in groups:
@@ -459,7 +460,6 @@ def tasks(inputs, groups, out_dir, progress):
                 weight = 15 * len(series_steps(inputs.sizing["timing"], series))
                 work.append((weight, lambda point=point, series=series: run_series(inputs, point, series, out_dir,
                                                                                     progress)))
-    # Start the longest first
     work.sort(key=lambda item: -item[0])
     return [task for _, task in work]
 

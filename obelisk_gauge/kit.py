@@ -121,17 +121,16 @@ def signoff_corner_models(lib, process):
     level = PASSIVE_CORNER[process]
     if level is None:
         return corner_models(lib, process)
-    text = passive_corner_models(lib, process, level)
-    return text.replace(f", with {level} resistors and capacitors", f", with {level} resistors and capacitors as "
-                                                                       f"signoff runs it", 1)
+    return passive_corner_models(lib, process, level, " as signoff runs it")
 
 
 @functools.lru_cache(maxsize=None)
-def passive_corner_models(lib, section, level):
+def passive_corner_models(lib, section, level, how=""):
     """A device section of the kit with its resistor and capacitor files swapped for level's, as deck lines.
 
     The section keeps its own device parameters, then reads the level's parameter files and
-    the same model files, as the kit's own passive corners do around typical devices.
+    the same model files, as the kit's own passive corners do around typical devices. how ends
+    the section's first comment line.
     """
     if level not in PASSIVE_LEVELS:
         raise GaugeError(f"passive corner {level!r} is not one of {', '.join(PASSIVE_LEVELS)}")
@@ -154,5 +153,5 @@ def passive_corner_models(lib, section, level):
         lines.append(line)
     if swaps:
         raise GaugeError(f"model library {lib}: section {section} has no {', '.join(sorted(swaps))} to swap")
-    lines[0] += f", with {level} resistors and capacitors"
+    lines[0] += f", with {level} resistors and capacitors{how}"
     return "\n".join(lines)
