@@ -916,8 +916,8 @@ nothing when an input is missing or garbled, a row is absent, a value is not a n
 pick disagrees with the table, the sizing file is not the run's, the timing diagram's raw
 file is missing, garbled, short of a trace or from another sizing file, or the crossings
 values are from other supplies, timing, devices, extracted pair or limits. `make test` writes the same files into
-`build/datasheet/`, so every CI run exercises the generator. The committed datasheet was
-made with `make datasheet` on a clean clone of commit e4f9c19, whose signoff run ended in
+`build/datasheet/`, so every CI run exercises the generator. The committed datasheet is the
+one that `.ci/run` wrote on a clean clone of commit 8a1b90e, whose signoff run ended in
 `SIGNOFF PASS`.
 
 ## Files
