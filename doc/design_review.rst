@@ -1065,8 +1065,8 @@ commit 60d91d5, which ``doc/crossings.md`` names.
      - moderate
      - The datasheet refuses a table of other supplies, timing or devices, of another
        extracted pair, with limits that the configuration no longer gives, or of only some
-       groups. It names the table's run. The test cells' extractions and the ring sizing
-       are recorded but not compared.
+       groups. It names the table's run. The ring sizing's sha256 is recorded but not
+       compared, and the test cells' extractions are neither recorded nor compared.
      - ``tests/test_datasheet.py``, one bad input for each.
    * - 7
      - The smallest C that reads within 10 % is sought only over 0.5, 1, 2 and 5 fF, as the

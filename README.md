@@ -49,14 +49,16 @@ The Python packages are the ones the tool imports:
 
 ### Run time
 
-The newest two-core figures are from a clean clone of commit 7ceb5f0 with HOME empty, run
-with `taskset -c 6,7` while the `.ci/run` of another clone used six other cores for its first
-28 minutes. The whole CI took 3460 s (57 min 40 s), within the 60 minutes that a two-core
-machine allows, but with less margin than the 2458 s of commit 1271ff7. The signoff spec
-checks, which this change did not touch, took 1665 s against 1177 s there, so the machine ran
-slower. The prove tests of pytest took 105 CPU s when timed alone with `/usr/bin/time`, and
-`make prove` took 120 CPU s in that run (pair 24 CPU s, ring 96 CPU s), about 70 s on two
-cores, because each prove runs its two points side by side. Its pytest holds the pair's sizing,
+The newest two-core figures are from a clean clone of commit 8a1b90e with HOME empty, run
+with `taskset -c 6,7` while the `.ci/run` of two other clones used six other cores for all
+but its last seven minutes. The whole CI took 3049 s (50 min 49 s), within the 60 minutes
+that a two-core machine allows. The crossings tests of pytest took 14.3 CPU s and the
+datasheet tests of the crossings inputs 7 CPU s, timed alone with `/usr/bin/time`, and
+`make crossings` stays outside CI. The run of commit 7ceb5f0 took 3460 s (57 min 40 s) in the
+same way, and its signoff spec checks took 1665 s against 1177 s on commit 1271ff7, so the
+load of the machine moves these figures by minutes. In the run of 7ceb5f0 the prove tests of
+pytest took 105 CPU s when timed alone, and `make prove` took 120 CPU s (pair 24 CPU s, ring
+96 CPU s), about 70 s on two cores, because each prove runs its two points side by side. Its pytest holds the pair's sizing,
 which the step guide of commit 3fc0f5d made shorter. The specification's checks run 175 spec
 runs (27 offset, 27 linearity, 27 charge, 40 mismatch samples, 27 ring and 27 real_dut) and
 eight faults, each of those on a pair row run at all 27 points. Commits 1271ff7 and e4f9c19
@@ -65,15 +67,15 @@ columns of commit 002ecd8, before the real_dut bench, ran at the same time on se
 cores of one eight-core machine: `.ci/run` on two cores, `.ci/run` on three cores, and
 `make run` alone, as a new user would run it, on three other cores.
 
-| Part | 7ceb5f0, `.ci/run`, two cores | 1271ff7, `.ci/run`, two cores | e4f9c19, `.ci/run`, two cores | 002ecd8, `.ci/run`, two cores | 002ecd8, `.ci/run`, three cores | 002ecd8, `make run`, three cores |
-|---|---|---|---|---|---|---|
-| virtual environment | 26 s | 17 s | 17 s | 29 s | 24 s | 25 s |
-| pytest, with both sizings | 923 s | 615 s | 885 s | 1027 s | 826 s | not run |
-| pair and ring sizing | in pytest | in pytest | in pytest | in pytest | in pytest | 424 s and 96 s |
-| `make prove` | about 70 s, from its CPU s | not run | not run | not run | not run | not run |
-| signoff spec, with the ring and real_dut benches | 1665 s | 1177 s | 1359 s | 1476 s | 976 s | 959 s |
-| signoff faults | 760 s | 640 s | 737 s | 896 s | 690 s | 711 s |
-| whole run | 3460 s | 2458 s | 3008 s | 3441 s | 2531 s | 2219 s |
+| Part | 8a1b90e, `.ci/run`, two cores | 7ceb5f0, `.ci/run`, two cores | 1271ff7, `.ci/run`, two cores | e4f9c19, `.ci/run`, two cores | 002ecd8, `.ci/run`, two cores | 002ecd8, `.ci/run`, three cores | 002ecd8, `make run`, three cores |
+|---|---|---|---|---|---|---|---|
+| virtual environment | 19 s | 26 s | 17 s | 17 s | 29 s | 24 s | 25 s |
+| pytest, with both sizings | 747 s | 923 s | 615 s | 885 s | 1027 s | 826 s | not run |
+| pair and ring sizing | in pytest | in pytest | in pytest | in pytest | in pytest | in pytest | 424 s and 96 s |
+| `make prove` | 165 CPU s, about 90 s | about 70 s, from its CPU s | not run | not run | not run | not run | not run |
+| signoff spec, with the ring and real_dut benches | 1449 s | 1665 s | 1177 s | 1359 s | 1476 s | 976 s | 959 s |
+| signoff faults | 719 s | 760 s | 640 s | 737 s | 896 s | 690 s | 711 s |
+| whole run | 3049 s | 3460 s | 2458 s | 3008 s | 3441 s | 2531 s | 2219 s |
 
 The runs of 002ecd8 shared the machine with more busy cores, so the two two-core columns
 are not a like-for-like comparison.
