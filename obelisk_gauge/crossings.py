@@ -377,7 +377,13 @@ def holds(value, low, high):
     """Whether value lies within the limits; a missing value never holds."""
     if value is None or not math.isfinite(value):
         return False
-    return (low is None or value >= low) and (high is None or value <= high)
+    return datasheet.Spec("", "", "", min=low, max=high).margin(value) >= 0
+
+
+def _spec(record):
+    """The row of a record, as the datasheet's own rows are kept."""
+    return datasheet.Spec(record["row"], record["figure"], record["unit"], min=record["min"], max=record["max"],
+                          stretch=record["stretch"])
 
 
 def judge(figure, rows):
@@ -574,15 +580,7 @@ OPTIONAL_FLOATS = ("f_hz", "t_nov_ns", "edge_ns", "load_fF", "value", "min", "ma
 
 
 def read_text(path):
-    path = Path(path)
-    try:
-        return path.read_text()
-    except FileNotFoundError:
-        raise GaugeError(f"crossings values {path} does not exist; run make crossings") from None
-    except IsADirectoryError:
-        raise GaugeError(f"crossings values {path} is a folder, not a file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise GaugeError(f"cannot read crossings values {path}: {error}") from None
+    return datasheet.read_text(path, "run make crossings")
 
 
 def read_values(path):
@@ -718,14 +716,7 @@ def row_worst(records):
 
 
 def _margin(record):
-    if record["value"] is None:
-        return -math.inf
-    margins = []
-    if record["min"] is not None:
-        margins.append(record["value"] - record["min"])
-    if record["max"] is not None:
-        margins.append(record["max"] - record["value"])
-    return min(margins)
+    return -math.inf if record["value"] is None else _spec(record).margin(record["value"])
 
 
 def series_edge(steps, start):
@@ -868,16 +859,13 @@ CASE_ROWS = (("zero_offset", "zero_offset"), ("zero_offset_pair", "zero_offset_p
 def _value_text(record):
     if record["value"] is None:
         return record["note"]
+    if record["row"]:
+        return datasheet.value_text(_spec(record), record["value"])
     return f"{record['value']:.4g} {record['unit']}".strip()
 
 
 def _limit_text(record):
-    unit = f" {record['unit']}" if record["unit"] else ""
-    if record["min"] is not None and record["max"] is not None:
-        return f"{record['min']:g} to {record['max']:g}{unit}"
-    if record["max"] is not None:
-        return f"at most {record['max']:g}{unit}"
-    return f"at least {record['min']:g}{unit}"
+    return datasheet.limit_text(_spec(record))
 
 
 def _verdict(record):

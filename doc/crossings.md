@@ -10,24 +10,24 @@ The kit's sf and fs sections, with their nominal resistor and capacitor paramete
 
 | Case | `zero_offset` | `zero_offset_pair` | `error_10f` | `error_5f` | `lead_cancel_10f` | `real_dut_error` | `real_dut_10f` | `ring_error` | Verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| fs/-40/2.97 | 1.323 fF | -3.502e-05 fF | 0.03939 fF | 0.0256 fF | -0.008519 fF | 0.2613 % | 0.02459 fF | 2.427 % | pass |
-| fs/-40/3.63 | 1.294 fF | -5.675e-05 fF | 0.03227 fF | 0.02082 fF | -0.006578 fF | 0.2639 % | 0.02712 fF | 2.704 % | pass |
-| fs/125/2.97 | 1.316 fF | -0.004158 fF | 0.09574 fF | 0.07108 fF | -0.03538 fF | 0.5474 % | 0.08789 fF | 1.679 % | pass |
-| fs/125/3.63 | 1.317 fF | -0.003478 fF | 0.06643 fF | 0.05571 fF | -0.03421 fF | 0.3775 % | 0.05617 fF | 1.263 % | pass |
-| sf/-40/2.97 | 1.268 fF | -3.771e-05 fF | 0.0455 fF | 0.02954 fF | -0.009737 fF | 0.3485 % | 0.0326 fF | 2.328 % | pass |
-| sf/-40/3.63 | 1.24 fF | -1.763e-05 fF | 0.03504 fF | 0.02237 fF | -0.00695 fF | 0.2849 % | 0.02971 fF | 2.404 % | pass |
-| sf/125/2.97 | 1.439 fF | -0.004189 fF | 0.05624 fF | 0.05272 fF | -0.03706 fF | 0.2677 % | 0.05048 fF | 1.693 % | pass |
-| sf/125/3.63 | 1.565 fF | -0.003345 fF | -0.001294 fF | 0.00368 fF | -0.01136 fF | 0.05136 % | -0.006712 fF | 1.624 % | pass |
+| fs/-40/2.97 | 1.323 fF | -3.502e-05 fF | +0.03939 fF | +0.0256 fF | -0.008519 fF | 0.2613 % | +0.02459 fF | 2.427 % | pass |
+| fs/-40/3.63 | 1.294 fF | -5.675e-05 fF | +0.03227 fF | +0.02082 fF | -0.006578 fF | 0.2639 % | +0.02712 fF | 2.704 % | pass |
+| fs/125/2.97 | 1.316 fF | -0.004158 fF | +0.09574 fF | +0.07108 fF | -0.03538 fF | 0.5474 % | +0.08789 fF | 1.679 % | pass |
+| fs/125/3.63 | 1.317 fF | -0.003478 fF | +0.06643 fF | +0.05571 fF | -0.03421 fF | 0.3775 % | +0.05617 fF | 1.263 % | pass |
+| sf/-40/2.97 | 1.268 fF | -3.771e-05 fF | +0.0455 fF | +0.02954 fF | -0.009737 fF | 0.3485 % | +0.0326 fF | 2.328 % | pass |
+| sf/-40/3.63 | 1.24 fF | -1.763e-05 fF | +0.03504 fF | +0.02237 fF | -0.00695 fF | 0.2849 % | +0.02971 fF | 2.404 % | pass |
+| sf/125/2.97 | 1.439 fF | -0.004189 fF | +0.05624 fF | +0.05272 fF | -0.03706 fF | 0.2677 % | +0.05048 fF | 1.693 % | pass |
+| sf/125/3.63 | 1.565 fF | -0.003345 fF | -0.001294 fF | +0.00368 fF | -0.01136 fF | 0.05136 % | -0.006712 fF | 1.624 % | pass |
 
 | Row | Limit | Worst | Case |
 |---|---|---|---|
 | `zero_offset` | at most 2 fF | 1.565 fF | sf/125/3.63 |
-| `zero_offset_pair` | -2 to 2 fF | -0.004189 fF | sf/125/2.97 |
-| `error_10f` | -1 to 1 fF | 0.09574 fF | fs/125/2.97 |
-| `error_5f` | -0.5 to 0.5 fF | 0.07108 fF | fs/125/2.97 |
-| `lead_cancel_10f` | -0.2 to 0.2 fF | -0.03706 fF | sf/125/2.97 |
+| `zero_offset_pair` | within ±2 fF | -0.004189 fF | sf/125/2.97 |
+| `error_10f` | within ±1 fF | +0.09574 fF | fs/125/2.97 |
+| `error_5f` | within ±0.5 fF | +0.07108 fF | fs/125/2.97 |
+| `lead_cancel_10f` | within ±0.2 fF | -0.03706 fF | sf/125/2.97 |
 | `real_dut_error` | at most 3 % | 0.5474 % | fs/125/2.97 |
-| `real_dut_10f` | -1 to 1 fF | 0.08789 fF | fs/125/2.97 |
+| `real_dut_10f` | within ±1 fF | +0.08789 fF | fs/125/2.97 |
 | `ring_error` | at most 5 % | 2.704 % | fs/-40/3.63 |
 
 ## Passives against transistors
@@ -36,24 +36,24 @@ ss devices with the kit's low resistor and capacitor parameters, and ff devices 
 
 | Case | `zero_offset` | `zero_offset_pair` | `error_10f` | `error_5f` | `lead_cancel_10f` | `real_dut_error` | `real_dut_10f` | `ring_error` | Verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| ff/-40/2.97 high C | 1.261 fF | -3.165e-05 fF | 0.04009 fF | 0.02629 fF | -0.00915 fF | 0.2994 % | 0.03256 fF | 2.424 % | pass |
-| ff/-40/3.63 high C | 1.236 fF | -5.51e-05 fF | 0.03209 fF | 0.02112 fF | -0.0072 fF | 0.2468 % | 0.02427 fF | 3.437 % | pass |
-| ff/125/2.97 high C | 1.332 fF | -0.004229 fF | 0.08463 fF | 0.06637 fF | -0.03628 fF | 0.4206 % | 0.07771 fF | 1.56 % | pass |
-| ff/125/3.63 high C | 1.374 fF | -0.003426 fF | 0.04717 fF | 0.04337 fF | -0.0323 fF | 0.2096 % | 0.02932 fF | 1.954 % | pass |
-| ss/-40/2.97 low C | 1.338 fF | -0.0003178 fF | 0.03795 fF | 0.02298 fF | -0.005922 fF | 0.2694 % | 0.02883 fF | 1.814 % | pass |
-| ss/-40/3.63 low C | 1.299 fF | -3.251e-05 fF | 0.03477 fF | 0.02202 fF | -0.006604 fF | 0.2721 % | 0.02369 fF | 2.032 % | pass |
-| ss/125/2.97 low C | 1.339 fF | -0.00414 fF | 0.07799 fF | 0.06266 fF | -0.0355 fF | 0.2732 % | 0.06882 fF | 1.757 % | pass |
-| ss/125/3.63 low C | 1.345 fF | -0.003391 fF | 0.035 fF | 0.03077 fF | -0.02486 fF | 0.1954 % | 0.02974 fF | 1.995 % | pass |
+| ff/-40/2.97 high C | 1.261 fF | -3.165e-05 fF | +0.04009 fF | +0.02629 fF | -0.00915 fF | 0.2994 % | +0.03256 fF | 2.424 % | pass |
+| ff/-40/3.63 high C | 1.236 fF | -5.51e-05 fF | +0.03209 fF | +0.02112 fF | -0.0072 fF | 0.2468 % | +0.02427 fF | 3.437 % | pass |
+| ff/125/2.97 high C | 1.332 fF | -0.004229 fF | +0.08463 fF | +0.06637 fF | -0.03628 fF | 0.4206 % | +0.07771 fF | 1.56 % | pass |
+| ff/125/3.63 high C | 1.374 fF | -0.003426 fF | +0.04717 fF | +0.04337 fF | -0.0323 fF | 0.2096 % | +0.02932 fF | 1.954 % | pass |
+| ss/-40/2.97 low C | 1.338 fF | -0.0003178 fF | +0.03795 fF | +0.02298 fF | -0.005922 fF | 0.2694 % | +0.02883 fF | 1.814 % | pass |
+| ss/-40/3.63 low C | 1.299 fF | -3.251e-05 fF | +0.03477 fF | +0.02202 fF | -0.006604 fF | 0.2721 % | +0.02369 fF | 2.032 % | pass |
+| ss/125/2.97 low C | 1.339 fF | -0.00414 fF | +0.07799 fF | +0.06266 fF | -0.0355 fF | 0.2732 % | +0.06882 fF | 1.757 % | pass |
+| ss/125/3.63 low C | 1.345 fF | -0.003391 fF | +0.035 fF | +0.03077 fF | -0.02486 fF | 0.1954 % | +0.02974 fF | 1.995 % | pass |
 
 | Row | Limit | Worst | Case |
 |---|---|---|---|
 | `zero_offset` | at most 2 fF | 1.374 fF | ff/125/3.63 high C |
-| `zero_offset_pair` | -2 to 2 fF | -0.004229 fF | ff/125/2.97 high C |
-| `error_10f` | -1 to 1 fF | 0.08463 fF | ff/125/2.97 high C |
-| `error_5f` | -0.5 to 0.5 fF | 0.06637 fF | ff/125/2.97 high C |
-| `lead_cancel_10f` | -0.2 to 0.2 fF | -0.03628 fF | ff/125/2.97 high C |
+| `zero_offset_pair` | within ±2 fF | -0.004229 fF | ff/125/2.97 high C |
+| `error_10f` | within ±1 fF | +0.08463 fF | ff/125/2.97 high C |
+| `error_5f` | within ±0.5 fF | +0.06637 fF | ff/125/2.97 high C |
+| `lead_cancel_10f` | within ±0.2 fF | -0.03628 fF | ff/125/2.97 high C |
 | `real_dut_error` | at most 3 % | 0.4206 % | ff/125/2.97 high C |
-| `real_dut_10f` | -1 to 1 fF | 0.07771 fF | ff/125/2.97 high C |
+| `real_dut_10f` | within ±1 fF | +0.07771 fF | ff/125/2.97 high C |
 | `ring_error` | at most 5 % | 3.437 % | ff/-40/3.63 high C |
 
 ## Extracted wiring against transistors
@@ -62,32 +62,32 @@ ss and ff devices with signoff's capacitor corners, every extracted capacitor of
 
 | Case | `zero_offset` | `zero_offset_pair` | `error_10f` | `error_5f` | `lead_cancel_10f` | `real_dut_error` | `real_dut_10f` | Verdict |
 |---|---|---|---|---|---|---|---|---|
-| ff/-40/2.97 wiring x0.85 | 1.165 fF | -2.761e-05 fF | 0.04192 fF | 0.02733 fF | -0.009475 fF | 0.2988 % | 0.02835 fF | pass |
-| ff/-40/2.97 wiring x1.15 | 1.358 fF | 1.01e-05 fF | 0.03933 fF | 0.02578 fF | -0.008805 fF | 0.2503 % | 0.03363 fF | pass |
-| ff/-40/3.63 wiring x0.85 | 1.14 fF | -3.14e-05 fF | 0.03401 fF | 0.02219 fF | -0.006712 fF | 0.253 % | 0.02539 fF | pass |
-| ff/-40/3.63 wiring x1.15 | 1.331 fF | -3.085e-05 fF | 0.03197 fF | 0.02084 fF | -0.006907 fF | 0.2712 % | 0.033 fF | pass |
-| ff/125/2.97 wiring x0.85 | 1.233 fF | -0.003563 fF | 0.07071 fF | 0.06128 fF | -0.03939 fF | 0.2656 % | 0.05406 fF | pass |
-| ff/125/2.97 wiring x1.15 | 1.431 fF | -0.004805 fF | 0.09028 fF | 0.06451 fF | -0.03013 fF | 0.2595 % | 0.08849 fF | pass |
-| ff/125/3.63 wiring x0.85 | 1.256 fF | -0.002894 fF | 0.02199 fF | 0.02476 fF | -0.02485 fF | 0.07349 % | 0.001011 fF | pass |
-| ff/125/3.63 wiring x1.15 | 1.493 fF | -0.003958 fF | 0.06383 fF | 0.05363 fF | -0.03267 fF | 0.1493 % | 0.05202 fF | pass |
-| ss/-40/2.97 wiring x0.85 | 1.234 fF | -2.963e-05 fF | 0.04771 fF | 0.03041 fF | -0.009415 fF | 0.3664 % | 0.03025 fF | pass |
-| ss/-40/2.97 wiring x1.15 | 1.473 fF | -0.00241 fF | 0.0287 fF | 0.02266 fF | -0.01245 fF | 0.1945 % | 0.0262 fF | pass |
-| ss/-40/3.63 wiring x0.85 | 1.203 fF | -3.581e-05 fF | 0.0361 fF | 0.0228 fF | -0.006682 fF | 0.3361 % | 0.02917 fF | pass |
-| ss/-40/3.63 wiring x1.15 | 1.395 fF | -1.433e-05 fF | 0.03444 fF | 0.02187 fF | -0.006608 fF | 0.2905 % | 0.02781 fF | pass |
-| ss/125/2.97 wiring x0.85 | 1.253 fF | -0.003549 fF | 0.05612 fF | 0.04912 fF | -0.03486 fF | 0.3075 % | 0.04759 fF | pass |
-| ss/125/2.97 wiring x1.15 | 1.43 fF | -0.004804 fF | 0.0837 fF | 0.06003 fF | -0.02833 fF | 0.4654 % | 0.08372 fF | pass |
-| ss/125/3.63 wiring x0.85 | 1.247 fF | -0.002873 fF | 0.02343 fF | 0.0158 fF | -0.01022 fF | 0.1764 % | 0.01428 fF | pass |
-| ss/125/3.63 wiring x1.15 | 1.437 fF | -0.003904 fF | 0.05647 fF | 0.04867 fF | -0.03168 fF | 0.2719 % | 0.0516 fF | pass |
+| ff/-40/2.97 wiring x0.85 | 1.165 fF | -2.761e-05 fF | +0.04192 fF | +0.02733 fF | -0.009475 fF | 0.2988 % | +0.02835 fF | pass |
+| ff/-40/2.97 wiring x1.15 | 1.358 fF | +1.01e-05 fF | +0.03933 fF | +0.02578 fF | -0.008805 fF | 0.2503 % | +0.03363 fF | pass |
+| ff/-40/3.63 wiring x0.85 | 1.14 fF | -3.14e-05 fF | +0.03401 fF | +0.02219 fF | -0.006712 fF | 0.253 % | +0.02539 fF | pass |
+| ff/-40/3.63 wiring x1.15 | 1.331 fF | -3.085e-05 fF | +0.03197 fF | +0.02084 fF | -0.006907 fF | 0.2712 % | +0.033 fF | pass |
+| ff/125/2.97 wiring x0.85 | 1.233 fF | -0.003563 fF | +0.07071 fF | +0.06128 fF | -0.03939 fF | 0.2656 % | +0.05406 fF | pass |
+| ff/125/2.97 wiring x1.15 | 1.431 fF | -0.004805 fF | +0.09028 fF | +0.06451 fF | -0.03013 fF | 0.2595 % | +0.08849 fF | pass |
+| ff/125/3.63 wiring x0.85 | 1.256 fF | -0.002894 fF | +0.02199 fF | +0.02476 fF | -0.02485 fF | 0.07349 % | +0.001011 fF | pass |
+| ff/125/3.63 wiring x1.15 | 1.493 fF | -0.003958 fF | +0.06383 fF | +0.05363 fF | -0.03267 fF | 0.1493 % | +0.05202 fF | pass |
+| ss/-40/2.97 wiring x0.85 | 1.234 fF | -2.963e-05 fF | +0.04771 fF | +0.03041 fF | -0.009415 fF | 0.3664 % | +0.03025 fF | pass |
+| ss/-40/2.97 wiring x1.15 | 1.473 fF | -0.00241 fF | +0.0287 fF | +0.02266 fF | -0.01245 fF | 0.1945 % | +0.0262 fF | pass |
+| ss/-40/3.63 wiring x0.85 | 1.203 fF | -3.581e-05 fF | +0.0361 fF | +0.0228 fF | -0.006682 fF | 0.3361 % | +0.02917 fF | pass |
+| ss/-40/3.63 wiring x1.15 | 1.395 fF | -1.433e-05 fF | +0.03444 fF | +0.02187 fF | -0.006608 fF | 0.2905 % | +0.02781 fF | pass |
+| ss/125/2.97 wiring x0.85 | 1.253 fF | -0.003549 fF | +0.05612 fF | +0.04912 fF | -0.03486 fF | 0.3075 % | +0.04759 fF | pass |
+| ss/125/2.97 wiring x1.15 | 1.43 fF | -0.004804 fF | +0.0837 fF | +0.06003 fF | -0.02833 fF | 0.4654 % | +0.08372 fF | pass |
+| ss/125/3.63 wiring x0.85 | 1.247 fF | -0.002873 fF | +0.02343 fF | +0.0158 fF | -0.01022 fF | 0.1764 % | +0.01428 fF | pass |
+| ss/125/3.63 wiring x1.15 | 1.437 fF | -0.003904 fF | +0.05647 fF | +0.04867 fF | -0.03168 fF | 0.2719 % | +0.0516 fF | pass |
 
 | Row | Limit | Worst | Case |
 |---|---|---|---|
 | `zero_offset` | at most 2 fF | 1.493 fF | ff/125/3.63 wiring x1.15 |
-| `zero_offset_pair` | -2 to 2 fF | -0.004805 fF | ff/125/2.97 wiring x1.15 |
-| `error_10f` | -1 to 1 fF | 0.09028 fF | ff/125/2.97 wiring x1.15 |
-| `error_5f` | -0.5 to 0.5 fF | 0.06451 fF | ff/125/2.97 wiring x1.15 |
-| `lead_cancel_10f` | -0.2 to 0.2 fF | -0.03939 fF | ff/125/2.97 wiring x0.85 |
+| `zero_offset_pair` | within ±2 fF | -0.004805 fF | ff/125/2.97 wiring x1.15 |
+| `error_10f` | within ±1 fF | +0.09028 fF | ff/125/2.97 wiring x1.15 |
+| `error_5f` | within ±0.5 fF | +0.06451 fF | ff/125/2.97 wiring x1.15 |
+| `lead_cancel_10f` | within ±0.2 fF | -0.03939 fF | ff/125/2.97 wiring x0.85 |
 | `real_dut_error` | at most 3 % | 0.4654 % | ss/125/2.97 wiring x1.15 |
-| `real_dut_10f` | -1 to 1 fF | 0.08849 fF | ff/125/2.97 wiring x1.15 |
+| `real_dut_10f` | within ±1 fF | +0.08849 fF | ff/125/2.97 wiring x1.15 |
 
 ## Level shifter supply
 
@@ -95,20 +95,20 @@ VDDL at 1.62 and 1.98 V at two of signoff's points, with its capacitor corners.
 
 | Case | `zero_offset` | `zero_offset_pair` | `error_10f` | `error_5f` | `lead_cancel_10f` | `real_dut_error` | `real_dut_10f` | `ring_error` | Verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| ff/-40/3.63 VDDL 1.62 | 1.236 fF | -1.488e-05 fF | 0.03306 fF | 0.02153 fF | -0.007048 fF | 0.2872 % | 0.03144 fF | 2.539 % | pass |
-| ff/-40/3.63 VDDL 1.98 | 1.235 fF | -9.917e-06 fF | 0.03286 fF | 0.02161 fF | -0.007371 fF | 0.2668 % | 0.02703 fF | 2.553 % | pass |
-| ss/125/2.97 VDDL 1.62 | 1.339 fF | -0.003753 fF | 0.0784 fF | 0.06307 fF | -0.03553 fF | 0.3659 % | 0.06866 fF | 1.626 % | pass |
-| ss/125/2.97 VDDL 1.98 | 1.339 fF | -0.004571 fF | 0.0774 fF | 0.06212 fF | -0.03545 fF | 0.4005 % | 0.07064 fF | 1.651 % | pass |
+| ff/-40/3.63 VDDL 1.62 | 1.236 fF | -1.488e-05 fF | +0.03306 fF | +0.02153 fF | -0.007048 fF | 0.2872 % | +0.03144 fF | 2.539 % | pass |
+| ff/-40/3.63 VDDL 1.98 | 1.235 fF | -9.917e-06 fF | +0.03286 fF | +0.02161 fF | -0.007371 fF | 0.2668 % | +0.02703 fF | 2.553 % | pass |
+| ss/125/2.97 VDDL 1.62 | 1.339 fF | -0.003753 fF | +0.0784 fF | +0.06307 fF | -0.03553 fF | 0.3659 % | +0.06866 fF | 1.626 % | pass |
+| ss/125/2.97 VDDL 1.98 | 1.339 fF | -0.004571 fF | +0.0774 fF | +0.06212 fF | -0.03545 fF | 0.4005 % | +0.07064 fF | 1.651 % | pass |
 
 | Row | Limit | Worst | Case |
 |---|---|---|---|
 | `zero_offset` | at most 2 fF | 1.339 fF | ss/125/2.97 VDDL 1.98 |
-| `zero_offset_pair` | -2 to 2 fF | -0.004571 fF | ss/125/2.97 VDDL 1.98 |
-| `error_10f` | -1 to 1 fF | 0.0784 fF | ss/125/2.97 VDDL 1.62 |
-| `error_5f` | -0.5 to 0.5 fF | 0.06307 fF | ss/125/2.97 VDDL 1.62 |
-| `lead_cancel_10f` | -0.2 to 0.2 fF | -0.03553 fF | ss/125/2.97 VDDL 1.62 |
+| `zero_offset_pair` | within ±2 fF | -0.004571 fF | ss/125/2.97 VDDL 1.98 |
+| `error_10f` | within ±1 fF | +0.0784 fF | ss/125/2.97 VDDL 1.62 |
+| `error_5f` | within ±0.5 fF | +0.06307 fF | ss/125/2.97 VDDL 1.62 |
+| `lead_cancel_10f` | within ±0.2 fF | -0.03553 fF | ss/125/2.97 VDDL 1.62 |
 | `real_dut_error` | at most 3 % | 0.4005 % | ss/125/2.97 VDDL 1.98 |
-| `real_dut_10f` | -1 to 1 fF | 0.07064 fF | ss/125/2.97 VDDL 1.98 |
+| `real_dut_10f` | within ±1 fF | +0.07064 fF | ss/125/2.97 VDDL 1.98 |
 | `ring_error` | at most 5 % | 2.553 % | ff/-40/3.63 VDDL 1.98 |
 
 ## Tester timing
